@@ -1,0 +1,11 @@
+namespace eval tilco {
+    variable home [file dirname [file normalize [info script]]]
+    variable primitives {xpair tailsw modesw}
+}
+
+source [file join $tilco::home util.tcl]
+foreach primitive $tilco::primitives {
+    source [file join $tilco::home $primitive.tcl]
+}
+
+package provide tilco 0.1
