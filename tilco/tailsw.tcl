@@ -8,7 +8,7 @@ proc tilco::tailsw_check {params} {
     set w [check_number $name $params w]
     check_number $name $params l 0.15
     set rows [check_count $name $params rows 1]
-    set fingers [check_count $name $params fingers 2]
+    set fingers [check_count $name $params fingers 2 2]
     if {$fingers % (2 * $rows) != 0} {
         error "$name: parameter fingers is $fingers, not an even number for each of $rows rows"
     }

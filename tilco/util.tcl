@@ -465,8 +465,9 @@ proc tilco::build {params folder} {
     new_cell $cell
     [dict get $params primitive]_draw $params
     select top cell
-    file mkdir [file join $folder gds] [file join $folder mag]
+    file mkdir [file join $folder gds] [file join $folder mag] [file join $folder lef]
     gds write [file join $folder gds $cell.gds]
+    lef write [file join $folder lef $cell.lef]
     set here [pwd]
     cd [file join $folder mag]
     save $cell

@@ -1,0 +1,43 @@
+BUILD ?= build
+PYTHON_EXE ?= python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+export TILCO_BUILD := $(abspath $(BUILD))
+
+SOURCES := $(wildcard tilco/*.tcl params/*.tcl)
+CELLS := $(shell tclsh scripts/cells.tcl | cut -d' ' -f1)
+SYMMETRIC := $(shell tclsh scripts/cells.tcl | awk '/ axis [xy]=/ {for (i = 2; i < NF; i++) if ($$i == "axis") print $$1 ":" $$(i + 1)}')
+
+.PHONY: all layout netlists test symmetry signoff clean
+
+all: layout netlists
+
+layout: $(BUILD)/layout.done
+
+$(BUILD)/layout.done: $(SOURCES) scripts/layout.tcl
+	mkdir -p $(BUILD)/home
+	HOME=$(abspath $(BUILD))/home $(MAGIC) scripts/layout.tcl </dev/null >$(BUILD)/layout.out 2>&1 || (tail -20 $(BUILD)/layout.out; exit 1)
+	@! grep -E '^tilco: .* failed' $(BUILD)/layout.out
+	@for cell in $(CELLS); do test -s $(BUILD)/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+	touch $@
+
+netlists: $(BUILD)/netlists.done
+
+$(BUILD)/netlists.done: $(SOURCES) $(wildcard xschem/*) scripts/netlist.tcl
+	tclsh scripts/netlist.tcl
+	touch $@
+
+symmetry: layout
+	@status=0; for entry in $(SYMMETRIC); do \
+		cell=$${entry%%:*}; axis=$${entry#*:}; \
+		$(PYTHON_EXE) checks/symmetry.py $(BUILD)/gds/$$cell.gds $$cell $$axis || status=1; \
+	done; exit $$status
+
+test: all symmetry
+	bash tests/run.sh
+
+signoff: all
+	signoff run signoff/prims.toml
+
+clean:
+	rm -rf $(BUILD)

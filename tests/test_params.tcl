@@ -1,0 +1,59 @@
+source [file join [file dirname [info script]] lib.tcl]
+package require tilco
+
+proc checked {primitive args} {
+    return [tilco::${primitive}_check [dict merge [tilco::${primitive}_defaults] $args]]
+}
+
+# every listed set resolves
+foreach primitive $tilco::primitives {
+    foreach set [dict keys [tilco::sets $primitive]] {
+        case "resolve_${primitive}_$set" {dict get [tilco::resolve $primitive $set] cell} "tilco_${primitive}_$set"
+    }
+}
+
+# xpair limits
+case xpair_l_at_minimum {dict get [checked xpair l 0.15] l} 0.15
+rejects xpair_l_below_minimum {checked xpair l 0.145} "xpair: parameter l is 0.145, below the minimum of 0.15"
+rejects xpair_w_negative {checked xpair w -32} "xpair: parameter w must be positive*"
+rejects xpair_w_off_grid {checked xpair w 32.002} "xpair: parameter w is 32.002 um, off the 5 nm grid"
+rejects xpair_w_text {checked xpair w wide} "xpair: parameter w must be a number*"
+rejects xpair_finger_width_off_grid {checked xpair w 32.01} "xpair: width 32.01 um over 16 fingers*off the 5 nm grid"
+case xpair_finger_width_at_minimum {dict get [checked xpair w 5.44 fingers 4] finger_width} 1.36
+rejects xpair_finger_width_below_minimum {checked xpair w 5.42 fingers 4} "xpair: parameter w gives fingers of 1.355 um*"
+rejects xpair_fingers_per_row {checked xpair fingers 12 rows 2} "xpair: parameter fingers is 12, not a multiple of 4 for each of 2 rows"
+rejects xpair_dummies_odd {checked xpair dummies 3} "xpair: parameter dummies is 3, not a multiple of 2"
+rejects xpair_dummies_none {checked xpair dummies 0} "xpair: parameter dummies is 0, below the minimum of 2"
+rejects xpair_coupling {checked xpair coupling rf} "xpair: parameter coupling is 'rf', not one of ac, dc"
+rejects xpair_axis {checked xpair axis middle} "xpair: parameter axis is 'middle'*"
+rejects xpair_missing_key {tilco::xpair_check {w 32 l 0.15 fingers 16 rows 1 dummies 2 coupling ac axis x=0}} "xpair: parameter ring is missing"
+rejects xpair_unknown_key {checked xpair width 3} "xpair: parameter width is not known"
+
+# tailsw limits
+rejects tailsw_l_below_minimum {checked tailsw l 0.1} "tailsw: parameter l is 0.1, below the minimum of 0.15"
+rejects tailsw_fingers_odd {checked tailsw fingers 15} "tailsw: parameter fingers is 15, not a multiple of 2"
+case tailsw_finger_width_at_minimum {dict get [checked tailsw w 3.44 fingers 4] finger_width} 0.86
+rejects tailsw_finger_width_below_minimum {checked tailsw w 3.42 fingers 4} "tailsw: parameter w gives fingers of 0.855 um*"
+rejects tailsw_missing_key {tilco::tailsw_check {w 40 l 0.15 fingers 16 rows 1 axis none}} "tailsw: parameter ring is missing"
+
+# modesw sizing: 1100 ohm um / 4 ohm = 275 um, 55 fingers of 5 um, two rows of 28
+case modesw_width_from_target {dict get [checked modesw ron 4.0] w} 280
+case modesw_rows_from_target {dict get [checked modesw ron 4.0] rows} 2
+# twice the length needs 550 um, 110 fingers, so three rows of 38
+case modesw_longer_gate {dict get [checked modesw ron 4.0 l 0.3] w} 570
+rejects modesw_ron_zero {checked modesw ron 0} "modesw: parameter ron must be a positive resistance*"
+rejects modesw_ron_text {checked modesw ron low} "modesw: parameter ron must be a positive resistance*"
+rejects modesw_finger_width_below_minimum {checked modesw finger_width 0.855} "modesw: parameter finger_width is 0.855, below the minimum of 0.86"
+rejects modesw_row_fingers_odd {checked modesw row_fingers 41} "modesw: parameter row_fingers is 41, not a multiple of 2"
+rejects modesw_missing_key {tilco::modesw_check {ron 4 l 0.15 finger_width 5 row_fingers 40 axis x=0}} "modesw: parameter ring is missing"
+
+# parameter files
+rejects unknown_set {tilco::resolve xpair nokit} "xpair: no parameter set named nokit"
+rejects unknown_primitive {tilco::sets nothing} "nothing: no parameter file*"
+
+# every set is a cell of the library sign-off
+set config [read [open [file join $root signoff prims.toml]]]
+foreach params [tilco::cells] {
+    set cell [dict get $params cell]
+    case "signoff_lists_$cell" {regexp "\"$cell\"" $config} 1
+}
