@@ -1,0 +1,186 @@
+Design review
+=============
+
+The table below records every finding against the tilco_vco plan. Each row gives the failing case, its
+severity, the change made to the design and the test or run that must cover it. Rows R1 to R10 are the
+findings of the Design review of the Tilco architecture, and their severities are the ones given there.
+Rows S1 to S3 come from a second review of the plan, filed as an issue and done by reading only. Their
+figures have been checked by hand calculation and were not simulated.
+
+Only the core primitives (xpair, tailsw, modesw) exist so far. Their library sign-off covers DRC, LVS,
+extraction and LEF, and a mirror-symmetry check runs on them. None of the tests or runs named in the
+table has been built, so every row is still open and names the row of the pending list that keeps it
+open.
+
+S1 and S2 are rated major because a core that stays dead at a listed code or at a corner crossing fails
+the block while every binding row passes. S3 is rated major because the missing inductance moves the
+high band by more than twice the 1 % allowed between the tank testbench and the design prediction, and no
+simulation can show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R1
+     - The crossing sweep found no limit. In the starting tank (La = Lk = 16 nH, Lb = 1.9 nH, Q 10) the
+       active port in modes 1 and 2 keeps one phase zero-crossing from 1 ohm to 100 kohm, and mode 3
+       keeps one per port up to several hundred ohm. Sizing a switch to half the limit had no basis,
+       and no single row could fail.
+     - blocker
+     - ronsweep reports the crossing count per port (and for in-phase drive in mode 3) with the crossing
+       frequency and peak impedance, and prints "no limit up to 100 kohm" where there is none. Each
+       switch is sized to the smaller of the stability limit and the sizing limit (crossing within
+       0.5 %, peak impedance within 12 % of the zero-resistance tank).
+     - Planned: ronsweep tests on a tank with and without a second crossing, and a ronsweep run recorded
+       in the documentation. Not covered yet. Pending row ``tilco:design:ronsweep``.
+   * - R2
+     - In mode 3 S_Z carries the difference of the reactive currents of the two ports (about 18 mA
+       peak). At 25 ohm differential the mid crossing falls to 2.35 GHz and the tank resistance from 260
+       to 117 ohm, and cover_mid and power_mid fail. At the paper's 50 ohm the mid mode sits near
+       1.9 GHz.
+     - blocker
+     - S_Z is sized near 2 ohm differential, and its on and off capacitance enters the resonance
+       equations of each mode. The planted fault narrows S_Z.
+     - Planned: single_mid, cover_mid and power_mid from tank_mid and tune_mid, and the modesw_narrow
+       fault, which must fail cover_mid or single_mid. Not covered yet. Pending rows ``vco:*`` and
+       ``tilco:fault:modesw_narrow``.
+   * - R3
+     - The design code needed the parasitics of the tank testbench, which exist only after sign-off,
+       while CI runs make on a fresh clone. Without them the low band centres near 1.46 GHz and
+       cover_low fails.
+     - major
+     - A per-mode parasitic table is committed. make parasitics records it outside CI and names the run
+       that made it. A vco.toml row holds the f0 of every tank testbench within 1 % of the design
+       prediction, so a stale table fails.
+     - Planned: tank_MODE.f0_err_pct rows. Not covered yet. Pending rows ``tilco:design:resonance`` and
+       ``vco:*``.
+   * - R4
+     - The annotator replaced the spiral resistor with its own value and lost the temperature
+       coefficient of the PDK. At ss and 125 C the spiral resistance came out 33 % low (Q 8.4 instead of
+       6.3), at the corner where start-up is hardest.
+     - major
+     - The PDK resistor element is kept, with its length scaled by the skin-effect factor, and the
+       inductance is placed in series with it.
+     - Planned: annotator test at 125 C, within 1 % of the PDK device. Not covered yet. Pending row
+       ``tilco:model:spiral``.
+   * - R5
+     - A bank switch drain held at 1.8 V follows the tank swing through the MIM capacitor to about
+       2.4 V at code 0, in every mode and corner.
+     - major
+     - Off drains are held between 0.6 V and 1.1 V. stress_v is the largest voltage between any two
+       terminals of a 1.8 V device, varactor gate to well included.
+     - Planned: stress_MODE rows in vco.toml from tune_MODE.stress_v. Not covered yet. Pending rows
+       ``tilco:primitive:mimbank`` and ``vco:*``.
+   * - R6
+     - At the starting point the mid tank resistance is about 150 ohm at the highest code with an ideal
+       S_Z. An amplitude of 1.05 V then costs about 4.05 mW, above the 4 mW limit.
+     - major
+     - vdd_core is chosen per mode from power at tt and amplitude at ss together, with the amplitude near
+       0.9 V at tt. The short branches have a Q of at least 8, and La is as large as the area allows.
+     - Planned: power_mid and amp_mid rows. Not covered yet. Pending rows ``tilco:design:resonance`` and
+       ``vco:*``.
+   * - R7
+     - The CI budget rested on the timing of a toy run with the slow model library (5 to 8 s of model
+       loading per run).
+     - major
+     - The sign-off header loads the models in 0.4 s, and a 60 ns ideal-tank transient takes 0.3 s. The
+       budget is stated as about 130 core-minutes, and the first extracted start-up run is timed before
+       Monte Carlo is enabled.
+     - Planned: timing of one extracted start-up run, recorded with the step that builds the start-up
+       testbench. Not covered yet. Pending row ``vco:*``.
+   * - R8
+     - purity_low searched 0.3 to 1.7 times the wanted tone and missed the only competitor of the low
+       mode, near 3.9 GHz. A tone between FFT bins read up to 3.9 dB low (a real -27 dBc read
+       -30.9 dBc).
+     - minor
+     - The search covers 0.5 to 8 GHz with the harmonics of the wanted tone excluded, and every other
+       tone is summed over two bins either side of its peak.
+     - Planned: purity tests in which a -28 dBc tone at half-bin offset must fail and a 3.9 GHz
+       competitor in mode 1 must count. Not covered yet. Pending row ``vco:*``.
+   * - R9
+     - Layout faults written into parameter files were caught by the generator's check, not by DRC or
+       LVS. An MSB mis-sized by less than 7 % does not reach 0.5 LSB.
+     - minor
+     - Layout faults are planted in the draw procedures, after the check procedure, and the MSB is
+       mis-sized by a whole unit (7 or 9 units). make test confirms that every patched copy builds.
+     - Planned: the six [[fault]] entries. Not covered yet. Pending rows ``tilco:fault:xpair_shrunk``,
+       ``tilco:fault:modesw_narrow``, ``tilco:fault:msb_missized``, ``tilco:fault:bank_unit_short``,
+       ``tilco:fault:cap_spacing`` and ``tilco:fault:ring_deleted``.
+   * - R10
+     - The phase-noise check compared the static linearisation with itself, which cannot catch a factor
+       of 2 in Q, and a static point gives neither the amplitude nor the oscillating DC power.
+     - minor (stretch)
+     - Q comes from the phase slope of the cores-off tank, the noise factor from the operating point,
+       and amplitude and power from a short transient. The .noise run keeps the cores below start-up,
+       and the correction is stated.
+     - Planned: pn_mid testbench test against a hand calculation. Not covered yet. Pending row
+       ``vco:*``.
+   * - S1
+     - A core that cannot start from noise at high codes passes every row. startup_MODE runs one code
+       per mode with a free kick size, and tune_MODE starts at code 0 and steps up while oscillating.
+       In mid mode the tank is near 200 ohm at code 0 and about 150 ohm at code 15, so start-up needs
+       a gm above 10 mS and 13.3 mS. A core with 12 mS of quiescent gm starts at code 0 and its large
+       gate swing sustains it up to code 15, so amplitude, cover and purity pass. Enabled at code 15 it
+       stays dead. A large kick hides the same fault at any code.
+     - major
+     - The small-signal loop gain (gm times the tank resistance over 2) must exceed 1 with margin at the
+       quiescent point and the worst code, in every mode and at every corner, as a row of its own. The
+       start-up kick is limited to a few millivolts, and startup_MODE includes code 15.
+     - Planned: the loop-gain row, and startup_MODE at code 15 with a small kick. Not built yet and not
+       covered. Pending row ``vco:*``.
+   * - S2
+     - The slow and cold crossing would be run on the cores-off tank testbench, which passes with a
+       dead oscillator. vbias is a fixed voltage, and both ss and -40 C raise the threshold, so the
+       cores have less overdrive there than at any sign-off corner.
+     - major
+     - startup_MODE runs with the cores on and a small kick at every crossing before the corners close.
+       If start-up fails, vbias is made to track the threshold and the case is kept as a row.
+     - Planned: startup_MODE at every crossing. Not built yet and not covered. Pending row
+       ``tilco:corners:crossings``.
+   * - S3
+     - Tank wiring outside the spiral has no inductance in any simulation. Magic extracts only R and C,
+       and the annotator adds inductance only to segments under the resistor markers. A 100 um
+       differential route (10 um lines at 20 um pitch) has about 0.08 nH. Against the 1.7 nH of the
+       high-band tank the real frequency is about 2.3 % (90 MHz) lower than simulated. In mid mode the
+       same length in series with S_Z adds about 1.3 ohm of reactance, close to its 2 ohm sizing.
+     - major
+     - Every route that carries tank current, the S_Z links included, enters the partial-inductance
+       sum, and the annotator adds its inductance and couplings.
+     - Planned: annotator and inductance tests with the routes included, and the tank_MODE rows. Not
+       built yet and not covered. Pending rows ``tilco:model:spiral`` and ``tilco:primitive:route``.
+
+Figures of the second review
+----------------------------
+
+The figures in S1 and S3 were checked by hand calculation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Row
+     - Calculation
+     - Result
+   * - S1
+     - start-up gm, 2/Rp at 150 ohm and at 200 ohm
+     - 13.3 mS and 10 mS
+   * - S1
+     - loop gain gm Rp/2 with 12 mS, at code 0 and at code 15
+     - 1.2 and 0.9
+   * - S3
+     - loop inductance of two 100 um strips, 10 um wide at 20 um pitch, met4 thickness, Grover self and
+       mutual terms, met3 shield ignored
+     - 0.078 nH
+   * - S3
+     - frequency shift, 1 - sqrt(1.7/1.78), at 3.9 GHz
+     - 2.3 % (89 MHz)
+   * - S3
+     - reactance of 0.08 nH at 2.6 GHz, 2 pi f L
+     - 1.31 ohm
+
+The review itself gave the high-band shift as about 2.4 %, and the calculation above gives 2.3 %.
