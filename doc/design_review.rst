@@ -5,7 +5,8 @@ The table below records every finding against the tilco_vco plan. Each row gives
 severity, the change made to the design and the test or run that must cover it. Rows R1 to R10 are the
 findings of the Design review of the Tilco architecture, and their severities are the ones given there.
 Rows S1 to S3 come from a second review of the plan, filed as an issue and done by reading only. Their
-figures have been checked by hand calculation and were not simulated.
+figures were recomputed from the stated values and were not simulated. Rows L1 and up are found while
+building the library.
 
 Only the core primitives (xpair, tailsw, modesw) exist so far. Their library sign-off covers DRC, LVS,
 extraction and LEF, and a mirror-symmetry check runs on them. None of the tests or runs named in the
@@ -154,10 +155,23 @@ simulation can show it.
      - Planned: annotator and inductance tests with the routes included, and the tank_MODE rows. Not
        built yet and not covered. Pending rows ``tilco:model:spiral`` and ``tilco:primitive:route``.
 
+   * - L1
+     - The wiring of the mode switches is not in their on-resistance rows. With Magic's resistance
+       extraction (parasitics "rc") the wiring adds about 1.0 ohm to each device of tilco_modesw_sz,
+       1.9 ohm to tilco_modesw_sxy and 8 ohm to tilco_modesw_small (then drawn with 2.5 um fingers), and
+       every row fails at ss, sz with 2.0 ohm against 1 ohm. Straps of 6 um instead of 2 um bring sz to
+       1.6 ohm. Part of the added resistance is Magic's path from each finger terminal through li and
+       diffusion, which the PDK model of the device already holds, and the split has not been measured.
+     - major
+     - None yet. The library rows use the capacitance-only extraction, which gives the device with the
+       diffusion resistance of the PDK model. The S_Z path must be judged in tilco_vco, where the tank
+       routes set the current path, and ronsweep must size S_Z with the wiring included.
+     - Not covered yet. Pending rows ``tilco:design:ronsweep`` and ``vco:*``.
+
 Figures of the second review
 ----------------------------
 
-The figures in S1 and S3 were checked by hand calculation only.
+The figures in S1 and S3 were recomputed from the stated values only.
 
 .. list-table::
    :header-rows: 1

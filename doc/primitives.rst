@@ -80,7 +80,7 @@ target needs. A p-tap strip on the axis keeps every finger within 15 um of a tap
      - at least 0.15
    * - finger_width
      - width of one finger
-     - at least 0.86
+     - at least 5, where the product holds
    * - row_fingers
      - largest number of fingers of one device in a row
      - even, at least 2
@@ -122,5 +122,5 @@ Parameter sets
      - ron 4 ohm, 5 um fingers (280 um, 2 rows)
      - S_X and S_Y across a port
    * - tilco_modesw_small
-     - ron 20 ohm, 2.5 um fingers (55 um, 1 row)
+     - ron 20 ohm, 5 um fingers (60 um, 1 row)
      - smaller switch

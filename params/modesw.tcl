@@ -3,5 +3,5 @@
 return {
     sz    {ron 1.0 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
     sxy   {ron 4.0 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
-    small {ron 20.0 l 0.15 finger_width 2.5 row_fingers 40 axis x=0 ring ptap}
+    small {ron 20.0 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
 }

@@ -43,7 +43,7 @@ case modesw_rows_from_target {dict get [checked modesw ron 4.0] rows} 2
 case modesw_longer_gate {dict get [checked modesw ron 4.0 l 0.3] w} 570
 rejects modesw_ron_zero {checked modesw ron 0} "modesw: parameter ron must be a positive resistance*"
 rejects modesw_ron_text {checked modesw ron low} "modesw: parameter ron must be a positive resistance*"
-rejects modesw_finger_width_below_minimum {checked modesw finger_width 0.855} "modesw: parameter finger_width is 0.855, below the minimum of 0.86"
+rejects modesw_finger_width_below_minimum {checked modesw finger_width 4.995} "modesw: parameter finger_width is 4.995, below the minimum of 5.0"
 rejects modesw_row_fingers_odd {checked modesw row_fingers 41} "modesw: parameter row_fingers is 41, not a multiple of 2"
 rejects modesw_missing_key {tilco::modesw_check {ron 4 l 0.15 finger_width 5 row_fingers 40 axis x=0}} "modesw: parameter ring is missing"
 

@@ -4,7 +4,8 @@
 namespace eval tilco {
     # on-resistance times width of nfet_01v8 at L 0.15 um, gate 1.8 V, source
     # at 0 V and a small drain voltage, at ss and 125 C (1063 ohm um in
-    # ngspice), rounded up; it scales with L
+    # ngspice), rounded up; it scales with L. It holds for fingers of 5 um
+    # and more: extracted 2.5 um fingers gave 1135 ohm um.
     variable modesw_ron_width 1100.0
 }
 
@@ -21,7 +22,7 @@ proc tilco::modesw_check {params} {
         error "$name: parameter ron must be a positive resistance in ohm, not '$ron'"
     }
     set l [check_number $name $params l 0.15]
-    set width [check_number $name $params finger_width 0.86]
+    set width [check_number $name $params finger_width 5.0]
     set limit [check_count $name $params row_fingers 2 2]
     check_choice $name $params ring {ptap}
     check_axis $name $params
