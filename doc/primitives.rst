@@ -124,3 +124,42 @@ Parameter sets
    * - tilco_modesw_small
      - ron 20 ohm, 5 um fingers (60 um, 1 row)
      - smaller switch
+
+Sign-off results
+----------------
+
+The figures below come from ``signoff run signoff/prims.toml`` at commit 3981065, which ended SIGNOFF
+PASS. Every cell passed DRC (KLayout deck and Magic's full rules), LVS, extraction and LEF. The
+on-resistance is that of the worse device, from the capacitance-only extraction, with the gate at 1.8 V
+and 10 mV across. It leaves out the wiring resistance (see finding L1 of the design review).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Target (ohm)
+     - tt 27 C (ohm)
+     - ss 125 C (ohm)
+     - ff -40 C (ohm)
+   * - tilco_modesw_sz
+     - 2457
+     - 1
+     - 0.670
+     - 0.926
+     - 0.459
+   * - tilco_modesw_sxy
+     - 764.8
+     - 4
+     - 2.728
+     - 3.772
+     - 1.869
+   * - tilco_modesw_small
+     - 304.0
+     - 20
+     - 12.73
+     - 17.60
+     - 8.720
+
+The other cells have these areas: tilco_xpair_vco 249.8, tilco_xpair_small 129.9, tilco_xpair_large
+416.9, tilco_tailsw_vco 140.2, tilco_tailsw_small 101.6 and tilco_tailsw_large 250.7 um2.
