@@ -15,6 +15,7 @@ all: layout netlists
 layout: $(BUILD)/layout.done
 
 $(BUILD)/layout.done: $(SOURCES) scripts/layout.tcl
+	tclsh scripts/cells.tcl >/dev/null
 	mkdir -p $(BUILD)/home
 	HOME=$(abspath $(BUILD))/home $(MAGIC) scripts/layout.tcl </dev/null >$(BUILD)/layout.out 2>&1 || (tail -20 $(BUILD)/layout.out; exit 1)
 	@! grep -E '^tilco: .* failed' $(BUILD)/layout.out
@@ -28,6 +29,7 @@ $(BUILD)/netlists.done: $(SOURCES) $(wildcard xschem/*) scripts/netlist.tcl
 	touch $@
 
 symmetry: layout
+	@test -n "$(SYMMETRIC)" || { echo "symmetry: no cell names an axis"; exit 1; }
 	@status=0; for entry in $(SYMMETRIC); do \
 		cell=$${entry%%:*}; axis=$${entry#*:}; \
 		$(PYTHON_EXE) checks/symmetry.py $(BUILD)/gds/$$cell.gds $$cell $$axis || status=1; \
