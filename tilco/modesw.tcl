@@ -44,8 +44,7 @@ proc tilco::modesw_draw {params} {
     set width [iu [dict get $params finger_width]]
     set count [dict get $params row_count]
     set gap [iu 2.0]
-    set above [expr {[rule strap_gap] + [rule strap_height] + [rule bar_gap] + [rule bar_height] + [rule bar_space]}]
-    set pitch [expr {[rule poly_endcap] + $width + $above + [rule row_space]}]
+    set pitch [row_pitch $width 1]
     set span [expr {2 * [rule diff_licon] + [rule licon] + $count * ($length + [rule licon] + 2 * [rule licon_poly])}]
 
     set rows {}

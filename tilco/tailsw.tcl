@@ -14,10 +14,7 @@ proc tilco::tailsw_check {params} {
     }
     check_choice $name $params ring {ptap}
     check_axis $name $params
-    set width [finger_width $name $w $fingers]
-    if {$width < 0.86 - 1e-9} {
-        error "$name: parameter w gives fingers of $width um, below the 0.86 um that two met2 tracks need"
-    }
+    set width [finger_width $name $w $fingers 2]
     dict set params finger_width $width
     dict set params row_fingers [expr {$fingers / $rows}]
     return $params
@@ -27,8 +24,7 @@ proc tilco::tailsw_draw {params} {
     set length [iu [dict get $params l]]
     set width [iu [dict get $params finger_width]]
     set count [dict get $params row_fingers]
-    set above [expr {[rule strap_gap] + [rule strap_height] + [rule bar_gap] + [rule bar_height] + [rule bar_space]}]
-    set pitch [expr {[rule poly_endcap] + $width + $above + [rule row_space]}]
+    set pitch [row_pitch $width 1]
 
     set cols {s}
     set gates {}

@@ -140,11 +140,18 @@ proc tilco::check_axis {primitive params} {
     return $axis
 }
 
-# finger width from a total width and a finger count, on the grid
-proc tilco::finger_width {primitive total fingers} {
+# finger width from a total width and a finger count, on the grid and wide
+# enough for the met2 tracks of the row
+proc tilco::finger_width {primitive total fingers tracks} {
+    variable rule
     set width [expr {double($total) / $fingers}]
     if {[catch {iu $width}]} {
         error "$primitive: width $total um over $fingers fingers gives $width um, off the 5 nm grid"
+    }
+    set least [expr {$tracks * [dict get $rule track_min] + ($tracks - 1) * [dict get $rule track_space] \
+        + 2 * [dict get $rule track_margin]}]
+    if {$width < $least - 1e-9} {
+        error "$primitive: parameter w gives fingers of $width um, below the [format %.2f $least] um that $tracks met2 tracks need"
     }
     return $width
 }
@@ -235,6 +242,14 @@ proc tilco::strip {x0 ybot width length cols gates} {
     }
     return [dict create columns $columns groups $groups x0 $x0 x1 $x1 ybot $ybot ytop $ytop \
         bottom $py0 top $sy1]
+}
+
+# distance between rows of fingers of the given width with the given number
+# of gate bars
+proc tilco::row_pitch {width bars} {
+    set above [expr {[rule strap_gap] + [rule strap_height] + [rule bar_gap] \
+        + $bars * ([rule bar_height] + [rule bar_space])}]
+    return [expr {[rule poly_endcap] + $width + $above + [rule row_space]}]
 }
 
 # Buses and gate bars of one row of strips. tracks lists, bottom to top, the

@@ -21,10 +21,7 @@ proc tilco::xpair_check {params} {
     check_choice $name $params coupling {ac dc}
     check_choice $name $params ring {ptap}
     check_axis $name $params
-    set width [finger_width $name $w $fingers]
-    if {$width < 1.36 - 1e-9} {
-        error "$name: parameter w gives fingers of $width um, below the 1.36 um that three met2 tracks need"
-    }
+    set width [finger_width $name $w $fingers 3]
     dict set params finger_width $width
     dict set params row_fingers [expr {$fingers / $rows}]
     return $params
@@ -44,9 +41,7 @@ proc tilco::xpair_draw {params} {
     set drain [dict create A d_p B d_n]
     set blocks [expr {[dict get $params row_fingers] / 4}]
 
-    set above [expr {[rule strap_gap] + [rule strap_height] + [rule bar_gap] \
-        + [llength $bars] * ([rule bar_height] + [rule bar_space])}]
-    set pitch [expr {[rule poly_endcap] + $width + $above + [rule row_space]}]
+    set pitch [row_pitch $width [llength $bars]]
 
     set rows {}
     for {set row 0} {$row < [dict get $params rows]} {incr row} {
