@@ -34,25 +34,41 @@ proc symbol_pins {path} {
 proc cell_schematic {params} {
     set primitive [dict get $params primitive]
     set pins [symbol_pins [file join $::root xschem tilco_$primitive.sym]]
+
+    # a primitive may give its own symbol parameters, and may tie symbol
+    # pins to other nets of the cell
     set ties {}
-    if {$primitive eq "xpair" && [dict get $params coupling] eq "dc"} {
-        set ties {g_p d_p g_n d_n}
+    if {[info commands ::tilco::${primitive}_nets] ne ""} {
+        set ties [tilco::${primitive}_nets $params]
+    }
+    if {[info commands ::tilco::${primitive}_symbol] ne ""} {
+        set values [tilco::${primitive}_symbol $params]
+    } else {
+        set values [list W [dict get $params w] L [dict get $params l]]
+    }
+    set attributes "name=x1"
+    dict for {key value} $values {
+        append attributes " $key=$value"
     }
 
     set lines {"v {xschem version=3.4.7 file_version=1.2" "}" "G {}" "K {}" "V {}" "S {}" "E {}"}
-    lappend lines "C {tilco_$primitive.sym} 0 0 0 0 {name=x1 W=[dict get $params w] L=[dict get $params l]}"
+    lappend lines "C {tilco_$primitive.sym} 0 0 0 0 {$attributes}"
     set index 0
     foreach {pin x y} $pins {
         set net [expr {[dict exists $ties $pin] ? [dict get $ties $pin] : $pin}]
         lappend lines "C {devices/lab_pin.sym} $x $y 0 0 {name=l[incr index] lab=$net}"
     }
 
-    # xschem writes the ports in the order of the pin instances
+    # xschem writes the ports in the order of the pin instances; a pin tied
+    # to another port is no port of its own
     set index 0
+    set ports {}
     foreach {pin x y} $pins {
-        if {[dict exists $ties $pin]} continue
+        set net [expr {[dict exists $ties $pin] ? [dict get $ties $pin] : $pin}]
+        if {$net in $ports} continue
+        lappend ports $net
         set y [expr {-200 + 30 * $index}]
-        lappend lines "C {devices/iopin.sym} -300 $y 0 0 {name=p[incr index] lab=$pin}"
+        lappend lines "C {devices/iopin.sym} -300 $y 0 0 {name=p[incr index] lab=$net}"
     }
     return [join $lines \n]\n
 }
@@ -77,7 +93,11 @@ proc write_netlist {cell params} {
     if {[llength $problems] > 0} {
         error "[join $problems {; }] (log in $log)"
     }
-    if {![file exists $netlist] || ![regexp -line {^X\S+ .* sky130_fd_pr__} [read_text $netlist]]} {
+    if {![file exists $netlist]} {
+        error "no netlist $netlist (log in $log)"
+    }
+    # a guard ring is wiring only
+    if {[dict get $params primitive] ne "ring" && ![regexp -line {^X\S+ .* sky130_fd_pr__} [read_text $netlist]]} {
         error "no devices in $netlist (log in $log)"
     }
 }

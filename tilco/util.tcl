@@ -390,33 +390,6 @@ proc tilco::straps {points order width left right} {
     return $straps
 }
 
-# p-tap guard ring on met1 around the box, labelled with its net
-proc tilco::ptap_ring {x0 y0 x1 y1 net} {
-    set clear [rule ring_clear]
-    set width [rule ring_width]
-    set ox0 [expr {$x0 - $clear - $width}]
-    set oy0 [expr {$y0 - $clear - $width}]
-    set ox1 [expr {$x1 + $clear + $width}]
-    set oy1 [expr {$y1 + $clear + $width}]
-    set contact [rule licon]
-    set inset [expr {($width - $contact) / 2}]
-    foreach layer {psd locali metal1} {
-        rect $layer $ox0 $oy0 $ox1 [expr {$oy0 + $width}]
-        rect $layer $ox0 [expr {$oy1 - $width}] $ox1 $oy1
-        rect $layer $ox0 $oy0 [expr {$ox0 + $width}] $oy1
-        rect $layer [expr {$ox1 - $width}] $oy0 $ox1 $oy1
-    }
-    set gap [expr {$width + $contact}]
-    foreach layer {psc mcon} {
-        rect $layer [expr {$ox0 + $inset}] [expr {$oy0 + $inset}] [expr {$ox1 - $inset}] [expr {$oy0 + $inset + $contact}]
-        rect $layer [expr {$ox0 + $inset}] [expr {$oy1 - $inset - $contact}] [expr {$ox1 - $inset}] [expr {$oy1 - $inset}]
-        rect $layer [expr {$ox0 + $inset}] [expr {$oy0 + $gap}] [expr {$ox0 + $inset + $contact}] [expr {$oy1 - $gap}]
-        rect $layer [expr {$ox1 - $inset - $contact}] [expr {$oy0 + $gap}] [expr {$ox1 - $inset}] [expr {$oy1 - $gap}]
-    }
-    port_label $net metal1 $ox0 $oy0 [expr {$ox0 + $width}] [expr {$oy0 + $width}]
-    return [list $ox0 $oy0 $ox1 $oy1]
-}
-
 proc tilco::port_label {net layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
     label $net c $layer
@@ -455,10 +428,7 @@ proc tilco::finish {rows order width ring} {
         port_label $net metal3 $sx0 [expr {$sy1 - $width}] $sx1 $sy1
     }
     lassign [extent] x0 y0 x1 y1
-    if {$ring eq "ptap"} {
-        return [ptap_ring $x0 $y0 $x1 $y1 b]
-    }
-    return [list $x0 $y0 $x1 $y1]
+    return [ring_around $ring $x0 $y0 $x1 $y1 b]
 }
 
 # vertical p-tap on the axis, from one side of the ring to the other, for

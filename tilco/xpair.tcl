@@ -66,3 +66,10 @@ proc tilco::xpair_draw {params} {
     }
     finish $rows {s d_p d_n g_p g_n} [iu 0.8] [dict get $params ring]
 }
+
+proc tilco::xpair_nets {params} {
+    if {[dict get $params coupling] eq "dc"} {
+        return {g_p d_p g_n d_n}
+    }
+    return {}
+}
