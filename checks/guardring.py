@@ -1,0 +1,214 @@
+import os
+import sys
+
+try:
+    import klayout.db as db
+except ImportError as error:
+    print(f"guardring: error: {error}", file=sys.stderr)
+    sys.exit(2)
+
+GRID_UM = 0.005
+KINDS = ("ptap", "nwell")
+
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI1 = (67, 20)
+NWELL = (64, 20)
+DNWELL = (64, 18)
+CAPM = (89, 44)
+CAPM2 = (97, 44)
+RPM = (86, 20)
+URPM = (79, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+DEVICES = [
+    ("diff", DIFF),
+    ("poly", POLY),
+    ("capm", CAPM),
+    ("capm2", CAPM2),
+    ("rpm", RPM),
+    ("urpm", URPM),
+]
+
+
+class CannotRun(Exception):
+    pass
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise CannotRun(f"no such GDS file: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        raise CannotRun(f"cannot read {path}: {error}")
+    if layout.dbu <= 0:
+        raise CannotRun(f"{path} has database unit {layout.dbu}")
+    return layout
+
+
+class Layers:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.grid = max(1, round(GRID_UM / layout.dbu))
+
+    def __call__(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+
+        # texts are left out so that labels never count as geometry
+        shapes = self.cell.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.SPolygons | db.Shapes.SBoxes | db.Shapes.SPaths
+        return db.Region(shapes).merged()
+
+    def place(self, region):
+        # the middle of the lowest, leftmost piece, or its first corner when
+        # the middle is not on it (a band around a hole, say)
+        polygon = min(region.merged().each(), key=lambda polygon: polygon.bbox().p1)
+        point = polygon.bbox().center()
+        if not polygon.inside(point):
+            point = next(polygon.each_point_hull())
+        return f"({point.x * self.layout.dbu:.3f}, {point.y * self.layout.dbu:.3f})"
+
+
+def devices(layers):
+    found = [(label, layers(layer)) for label, layer in DEVICES]
+    found = [(label, region) for label, region in found if not region.is_empty()]
+    if not found:
+        raise CannotRun(f"cell {layers.cell.name} has no device shape")
+    return found
+
+
+def outside(layers, found, area, where):
+    reasons = []
+    for label, region in found:
+        stray = region - area
+        if stray.is_empty():
+            continue
+        place = layers.place(stray)
+        print(f"{label}: outside {where} at {place}")
+        if not reasons:
+            reasons.append(f"device outside {where} at {place}")
+    return reasons
+
+
+def check_ptap(layers):
+    found = devices(layers)
+    tap = layers(TAP)
+    conductor = (tap & layers(PSDM) & layers(LI1)).merged()
+    if conductor.is_empty():
+        return ["no ring"]
+
+    # a tap must be closed in tap, psdm and li at once to count as a ring
+    closed = [polygon for polygon in conductor.each() if polygon.holes() > 0]
+    if not closed:
+        return ["ring open"]
+
+    # the largest closed piece is the ring
+    polygon = max(closed, key=lambda polygon: polygon.bbox().area())
+    ring = db.Region(polygon)
+    inside = db.Region(db.Polygon(list(polygon.each_point_hull()))) - ring
+
+    reasons = []
+    if layers(LICON).inside(ring).is_empty():
+        reasons.append("no contact on ring")
+
+    # Tap that touches the ring (an axis strip, say) is part of it and may
+    # split the hole in two. Any other tap is checked like a device.
+    found.append(("nwell", layers(NWELL)))
+    found.append(("tap", tap.not_interacting(ring)))
+    reasons += outside(layers, found, inside, "ring")
+    return reasons
+
+
+def check_nwell(layers):
+    found = devices(layers)
+    dnwell = layers(DNWELL)
+    if dnwell.is_empty():
+        return ["no dnwell"]
+
+    # the band must cover one grid step on each side of the dnwell edge
+    nwell = layers(NWELL)
+    edge = dnwell.sized(layers.grid) - dnwell.sized(-layers.grid)
+    band = nwell.interacting(edge)
+    if band.is_empty():
+        return ["no ring"]
+
+    reasons = []
+    gaps = edge - nwell
+    if not gaps.is_empty():
+        reasons.append(f"ring open at {layers.place(gaps)}")
+
+    tap = layers(TAP)
+    ntap = tap & layers(NSDM) & band
+    if ntap.is_empty():
+        reasons.append("no n-tap on ring")
+    elif (ntap & layers(LICON) & layers(LI1)).is_empty():
+        reasons.append("no contact on ring")
+
+    # n-well away from the edge is a device's own well, and tap off the band
+    # is checked like a device
+    found.append(("nwell", nwell.not_interacting(edge)))
+    found.append(("tap", tap.not_interacting(band)))
+    reasons += outside(layers, found, dnwell, "dnwell")
+    return reasons
+
+
+def check_cell(layout, name, kind):
+    cell = layout.cell(name)
+    if cell is None:
+        raise CannotRun(f"no cell {name} in the GDS file")
+    layers = Layers(layout, cell)
+    if kind == "ptap":
+        return check_ptap(layers)
+    return check_nwell(layers)
+
+
+def main(arguments):
+    if len(arguments) < 3:
+        usage = "guardring.py GDS CELL [CELL ...] ptap|nwell"
+        print(f"guardring: error: usage: {usage}", file=sys.stderr)
+        return 2
+    path, names, kind = arguments[0], arguments[1:-1], arguments[-1]
+    status = 0
+
+    try:
+        if kind not in KINDS:
+            raise CannotRun(f"unknown kind '{kind}', expected ptap or nwell")
+        layout = load(path)
+    except CannotRun as error:
+        print(f"guardring: error: {error}", file=sys.stderr)
+        for name in names:
+            print(f"guardring {name} {kind}: fail (cannot run)")
+        return 2
+
+    for name in names:
+        try:
+            reasons = check_cell(layout, name, kind)
+        except CannotRun as error:
+            print(f"guardring: error: {error}", file=sys.stderr)
+            print(f"guardring {name} {kind}: fail (cannot run)")
+            status = 2
+            continue
+        if reasons:
+            print(f"guardring {name} {kind}: fail ({', '.join(reasons)})")
+            status = max(status, 1)
+        else:
+            print(f"guardring {name} {kind}: pass")
+    return status
+
+
+if __name__ == "__main__":
+    try:
+        code = main(sys.argv[1:])
+    except BaseException as error:
+        # any unexpected path counts as a check that could not run
+        print(f"guardring: error: {type(error).__name__}: {error}", file=sys.stderr)
+        code = 2
+    sys.exit(code)
