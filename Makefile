@@ -7,8 +7,9 @@ export TILCO_BUILD := $(abspath $(BUILD))
 SOURCES := $(wildcard tilco/*.tcl params/*.tcl)
 CELLS := $(shell tclsh scripts/cells.tcl | cut -d' ' -f1)
 SYMMETRIC := $(shell tclsh scripts/cells.tcl | awk '/ axis [xy]=/ {for (i = 2; i < NF; i++) if ($$i == "axis") print $$1 ":" $$(i + 1)}')
+RINGED := $(shell tclsh scripts/cells.tcl | awk '{for (i = 2; i < NF; i += 2) if ($$i == "ring" && ($$(i + 1) == "ptap" || $$(i + 1) == "nwell")) print $$1 ":" $$(i + 1)}')
 
-.PHONY: all layout netlists test symmetry signoff clean
+.PHONY: all layout netlists test symmetry guardring signoff clean
 
 all: layout netlists
 
@@ -35,7 +36,14 @@ symmetry: layout
 		$(PYTHON_EXE) checks/symmetry.py $(BUILD)/gds/$$cell.gds $$cell $$axis || status=1; \
 	done; exit $$status
 
-test: all symmetry
+guardring: layout
+	@test -n "$(RINGED)" || { echo "guardring: no cell names a ring"; exit 1; }
+	@status=0; for entry in $(RINGED); do \
+		cell=$${entry%%:*}; kind=$${entry#*:}; \
+		$(PYTHON_EXE) checks/guardring.py $(BUILD)/gds/$$cell.gds $$cell $$kind || status=1; \
+	done; exit $$status
+
+test: all symmetry guardring
 	bash tests/run.sh
 
 signoff: all

@@ -19,11 +19,33 @@ doc/primitives.rst.
 On a fresh machine these two commands do all set-up and work:
 
     make          # every view: GDS, Magic views and LEF in build/, LVS netlists from xschem
-    make test     # the tests and the symmetry check of every cell that names an axis
+    make test     # the tests, and the symmetry and guard ring checks of every cell
 
 `make signoff` runs `signoff run signoff/prims.toml`, the library sign-off (DRC, LVS, extraction, LEF and
 the on-resistance rows of the mode switches at tt, ss and ff). Only a run whose last line is SIGNOFF PASS
 is signed off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
+
+## Guard ring check
+
+RC extraction cannot show whether a cell is enclosed by its guard ring, so `make guardring` checks it on
+the GDS of every cell whose parameters name a ring (`ring ptap` or `ring nwell`). It runs
+`checks/guardring.py GDS CELL [CELL ...] KIND` and prints `guardring CELL KIND: pass` or
+`guardring CELL KIND: fail (REASON)` for each cell. Device shapes are diff, poly, capm, capm2, rpm and
+urpm, plus the n-well and tap that are not part of the ring.
+
+| Kind | Passes when |
+|---|---|
+| ptap | tap, psdm and li1 together form a closed ring with licon on it, and every device shape lies in its hole |
+| nwell | n-well covers the deep n-well edge by at least one 5 nm grid step on both sides, carries a contacted n-tap, and every device shape lies inside the deep n-well |
+
+Tap that touches a p-tap ring belongs to the ring, so a tap strip on the axis that joins the ring splits
+its hole in two. For the nwell kind, n-well away from the deep n-well edge is the well of a device.
+
+| Exit code | Meaning |
+|---|---|
+| 0 | every cell passes |
+| 1 | a cell fails |
+| 2 | the check cannot run: a missing or unreadable GDS, a missing cell, a cell without device shapes, an unknown kind or wrong arguments |
 
 ## Tools
 
