@@ -6,8 +6,8 @@ export TILCO_BUILD := $(abspath $(BUILD))
 
 SOURCES := $(wildcard tilco/*.tcl params/*.tcl)
 CELLS := $(shell tclsh scripts/cells.tcl | cut -d' ' -f1)
-SYMMETRIC := $(shell tclsh scripts/cells.tcl | awk '/ axis [xy]=/ {for (i = 2; i < NF; i++) if ($$i == "axis") print $$1 ":" $$(i + 1)}')
-RINGED := $(shell tclsh scripts/cells.tcl | awk '{for (i = 2; i < NF; i += 2) if ($$i == "ring" && ($$(i + 1) == "ptap" || $$(i + 1) == "nwell")) print $$1 ":" $$(i + 1)}')
+SYMMETRIC := $(shell tclsh scripts/cells.tcl axis | awk '$$2 ~ /^[xy]=/ {print $$1 ":" $$2}')
+RINGED := $(shell tclsh scripts/cells.tcl ring | awk '$$2 == "ptap" || $$2 == "nwell" {print $$1 ":" $$2}')
 
 .PHONY: all layout netlists test symmetry guardring signoff clean
 

@@ -80,8 +80,11 @@ class Layers:
 def devices(layers):
     found = [(label, layers(layer)) for label, layer in DEVICES]
     found = [(label, region) for label, region in found if not region.is_empty()]
-    if not found:
-        raise CannotRun(f"cell {layers.cell.name} has no device shape")
+
+    # a ring cell holds a ring and no device, but a cell with neither is no
+    # layout to judge
+    if not found and all(layers(layer).is_empty() for layer in (TAP, LI1, NWELL, DNWELL)):
+        raise CannotRun(f"cell {layers.cell.name} has no device or ring shape")
     return found
 
 

@@ -104,8 +104,10 @@ case("missing_gds_fails", lambda: cannot_run(missing, "ptap", "ptap", cells=["pt
 case("garbled_gds_fails", lambda: cannot_run(garbled, "ptap", "ptap", cells=["ptap"]))
 case("empty_gds_fails", lambda: cannot_run(empty, "ptap", "ptap", cells=["ptap"]))
 case("missing_cell_fails", lambda: cannot_run(layouts, "nocell", "ptap", cells=["nocell"]))
-case("cell_without_devices_fails",
-     lambda: cannot_run(layouts, "ring_only", "ptap", cells=["ring_only"]))
+case("ring_alone_passes", lambda: passes("ring_only", "ptap"))
+case("ring_alone_open_fails", lambda: fails("ring_only_open", "ptap", "ring open)"))
+case("cell_without_devices_or_ring_fails",
+     lambda: cannot_run(layouts, "labels_only", "ptap", cells=["labels_only"]))
 case("unknown_kind_fails", lambda: cannot_run(layouts, "ptap", "nokind", cells=["ptap"]))
 case("kind_left_out_fails", lambda: cannot_run(layouts, "ptap", "nwell_cut", cells=["ptap"]))
 case("too_few_arguments_fails", lambda: cannot_run(layouts, "ptap"))

@@ -20,12 +20,12 @@ namespace eval tilco {
 }
 
 proc tilco::mimarray_defaults {} {
-    return {unit 5 rows 4 columns 4 groups {1 2 4 8} axis x=0 ring none}
+    return {unit 5 rows 4 columns 4 groups {1 2 4 8} unit_ff 53.05 tolerance 20 axis x=0 ring none}
 }
 
 proc tilco::mimarray_check {params} {
     set name mimarray
-    require $name $params {unit rows columns groups axis ring}
+    require $name $params {unit rows columns groups unit_ff tolerance axis ring}
     set unit [check_number $name $params unit 2.0]
     if {$unit > 30} {
         error "$name: parameter unit is $unit, above the generator's largest unit of 30"
@@ -47,6 +47,12 @@ proc tilco::mimarray_check {params} {
     set total [tcl::mathop::+ {*}$groups]
     if {$total > $rows * $columns} {
         error "$name: parameter groups needs $total units, more than the $rows x $columns positions of a half"
+    }
+    foreach key {unit_ff tolerance} {
+        set value [dict get $params $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name: parameter $key must be a positive number, not '$value'"
+        }
     }
     check_choice $name $params ring {none}
     if {[check_axis $name $params] ne "x=0"} {
@@ -355,4 +361,13 @@ proc tilco::mirrored_box {side box} {
         return [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]
     }
     return $box
+}
+
+proc tilco::mimarray_symbol {params} {
+    set unit [dict get $params unit]
+    set values [list W $unit L $unit]
+    foreach count [dict get $params groups] index {0 1 2 3} {
+        lappend values M$index $count
+    }
+    return $values
 }

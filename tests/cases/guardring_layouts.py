@@ -158,11 +158,10 @@ def write_all(folder):
     own_well = builder.nwell_ring("nwell_device_well")
     builder.box(own_well, NWELL, -1.5, -0.3, 1.5, 0.3)
 
-    # nothing for a ring to guard
-    bare = builder.layout.create_cell("ring_only")
-    for box in sides(*RING, RING_WIDTH).values():
-        for layer in (TAP, LI1, PSDM):
-            builder.box(bare, layer, *box)
+    # a ring cell guards nothing, and a cell of labels is no layout
+    builder.ptap_ring("ring_only", fets=())
+    builder.ptap_ring("ring_only_open", gap=LI1, fets=())
+    bare = builder.layout.create_cell("labels_only")
     builder.text(bare, DIFF, "d", 0, 0)
 
     layouts = folder / "guardring.gds"
