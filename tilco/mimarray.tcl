@@ -142,8 +142,9 @@ proc tilco::mimarray_draw {params} {
     }
 }
 
-# draws the array with its bottom dummy row at y and returns its extent, the
-# shapes to label and the buses
+# Draws the array with its bottom dummy row at y. Returns its extent, the
+# shapes to label, the buses, the met2 track span of each channel and the row
+# gaps of half p, and the x span of its dummy column.
 proc tilco::mimarray_body {params y} {
     variable mim_unit
     variable mim_array
@@ -274,6 +275,7 @@ proc tilco::mimarray_body {params y} {
     }
 
     # tracks and stubs
+    set channels {}
     for {set column 0} {$column < $columns} {incr column} {
         set channel_left [expr {$centre_x($column) + $half_plate}]
         set index 0
@@ -299,6 +301,10 @@ proc tilco::mimarray_body {params y} {
             lappend bus_left($group) $tx0
             incr index
         }
+        if {$index > 0} {
+            lappend channels [list [expr {$channel_left + $track_margin}] [expr {$channel_left + $track_margin \
+                + $index * ($track + $track_space) - $track_space}]]
+        }
     }
     set ports {}
     for {set group 0} {$group < $groups} {incr group} {
@@ -321,8 +327,8 @@ proc tilco::mimarray_body {params y} {
 
     set extent [list $full [lindex $bus_y([expr {$groups - 1}]) 0] [expr {-$full}] \
         [expr {$centre_y($rows) + $half_height}]]
-    return [dict create extent $extent ports $ports buses $buses \
-        tops [list [lindex $bars 0] [lindex $bars end]] inner $inner]
+    return [dict create extent $extent ports $ports buses $buses channels $channels gaps $bars \
+        dummy [list $full [expr {$centre_x(-1) + $half_plate}]] inner $inner]
 }
 
 # A cell holding one unit from the PDK's generator, drawn about its origin.

@@ -1,6 +1,6 @@
 namespace eval tilco {
     variable home [file dirname [file normalize [info script]]]
-    variable primitives {ring xpair tailsw modesw mimarray}
+    variable primitives {ring xpair tailsw modesw mimarray mimbank}
 }
 
 source [file join $tilco::home util.tcl]

@@ -291,7 +291,7 @@ proc tilco::row_wiring {strips tracks bars} {
         incr index
     }
 
-    set top 0
+    set top [dict get [lindex $strips 0] top]
     foreach strip $strips {
         set top [expr {max($top, [dict get $strip top])}]
     }
