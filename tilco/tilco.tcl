@@ -1,6 +1,6 @@
 namespace eval tilco {
     variable home [file dirname [file normalize [info script]]]
-    variable primitives {ring xpair tailsw modesw}
+    variable primitives {ring biasnet xpair tailsw modesw}
 }
 
 source [file join $tilco::home util.tcl]
