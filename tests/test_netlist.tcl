@@ -31,10 +31,10 @@ proc widths {cell} {
     return $found
 }
 
-# one ac pair, one dc pair and one mode switch
+# one ac pair, one dc pair, one mode switch and one bias network
 case netlist_runs {
-    exec env TILCO_BUILD=$out tclsh $script tilco_xpair_vco tilco_xpair_small tilco_modesw_sxy
-} "netlist: wrote tilco_xpair_vco*netlist: wrote tilco_modesw_sxy"
+    exec env TILCO_BUILD=$out tclsh $script tilco_xpair_vco tilco_xpair_small tilco_modesw_sxy tilco_biasnet_gate
+} "netlist: wrote tilco_xpair_vco*netlist: wrote tilco_modesw_sxy*netlist: wrote tilco_biasnet_gate"
 
 case xpair_ac_ports {line tilco_xpair_vco {^\.subckt .*}} ".subckt tilco_xpair_vco d_p d_n s b g_p g_n"
 case xpair_ac_devices {devices tilco_xpair_vco} 2
@@ -49,6 +49,14 @@ set width [dict get [tilco::resolve modesw sxy] w]
 case modesw_ports {line tilco_modesw_sxy {^\.subckt .*}} ".subckt tilco_modesw_sxy d_p s_p d_n s_n g b"
 case modesw_devices {devices tilco_modesw_sxy} 2
 case modesw_widths {widths tilco_modesw_sxy} "$width $width"
+
+# each string is one device of the whole length
+set length [dict get [tilco::resolve biasnet gate] length]
+case biasnet_ports {line tilco_biasnet_gate {^\.subckt .*}} ".subckt tilco_biasnet_gate c p n b"
+case biasnet_sizes {line tilco_biasnet_gate {^x1 .*}} "x1 c p n b tilco_biasnet W=0.69 L=$length"
+case biasnet_devices {
+    llength [regexp -all -inline -line {^X\S+ \S+ c b sky130_fd_pr__res_high_po W=W L=L } [netlist tilco_biasnet_gate]]
+} 2
 
 # unknown cell
 case unknown_cell_exit {
