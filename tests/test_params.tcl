@@ -47,6 +47,27 @@ rejects modesw_finger_width_below_minimum {checked modesw finger_width 4.995} "m
 rejects modesw_row_fingers_odd {checked modesw row_fingers 41} "modesw: parameter row_fingers is 41, not a multiple of 2"
 rejects modesw_missing_key {tilco::modesw_check {ron 4 l 0.15 finger_width 5 row_fingers 40 axis x=0}} "modesw: parameter ring is missing"
 
+# biasnet sizing at tt: (20000 / 4 - 345.83 / (0.689 + 0.1558)) * 0.689 / 325 - 0.247 = 9.485 um
+case biasnet_length_from_value {dict get [checked biasnet value 20000 w 0.69 segments 4] l} 9.49
+case biasnet_total_length {dict get [checked biasnet value 20000 w 0.69 segments 4] length} 37.96
+case biasnet_w_pdk {dict get [checked biasnet w 0.350] w} 0.35
+rejects biasnet_w_not_pdk {checked biasnet w 0.70} "biasnet: parameter w is 0.70, not a PDK width (0.35, 0.69, 1.41, 2.85, 5.73)"
+rejects biasnet_w_text {checked biasnet w wide} "biasnet: parameter w must be a number*"
+case biasnet_segments_one {dict get [checked biasnet value 3000 segments 1] segments} 1
+rejects biasnet_segments_zero {checked biasnet segments 0} "biasnet: parameter segments is 0, below the minimum of 1"
+rejects biasnet_segments_fraction {checked biasnet segments 2.5} "biasnet: parameter segments must be a whole number*"
+# 1457 ohm in one 0.35 um segment rounds to 0.50 um, 1456 ohm to 0.49 um
+case biasnet_length_at_minimum {dict get [checked biasnet value 1457 w 0.35 segments 1] l} 0.5
+rejects biasnet_length_below_minimum {checked biasnet value 1456 w 0.35 segments 1} "biasnet: parameter value 1456 ohm gives segments of 0.494 um (segments 1), below the minimum length of 0.5 um"
+rejects biasnet_value_zero {checked biasnet value 0} "biasnet: parameter value must be a positive resistance*"
+rejects biasnet_value_text {checked biasnet value 20k} "biasnet: parameter value must be a positive resistance*"
+rejects biasnet_tolerance_zero {checked biasnet tolerance 0} "biasnet: parameter tolerance must be a percentage*"
+rejects biasnet_tolerance_full {checked biasnet tolerance 100} "biasnet: parameter tolerance must be a percentage*"
+rejects biasnet_axis {checked biasnet axis x=1} "biasnet: parameter axis is 'x=1', not one of x=0"
+rejects biasnet_ring {checked biasnet ring nwell} "biasnet: parameter ring is 'nwell', not one of ptap"
+rejects biasnet_missing_key {tilco::biasnet_check {value 20000 w 0.69 segments 4 tolerance 20 axis x=0}} "biasnet: parameter ring is missing"
+rejects biasnet_unknown_key {checked biasnet l 10} "biasnet: parameter l is not known"
+
 # parameter files
 rejects unknown_set {tilco::resolve xpair nokit} "xpair: no parameter set named nokit"
 rejects unknown_primitive {tilco::sets nothing} "nothing: no parameter file*"
@@ -56,4 +77,27 @@ set config [read [open [file join $root signoff prims.toml]]]
 foreach params [tilco::cells] {
     set cell [dict get $params cell]
     case "signoff_lists_$cell" {regexp "\"$cell\"" $config} 1
+}
+
+# every biasnet set has its bench and both rows at value +- tolerance
+foreach params [tilco::cells] {
+    if {[dict get $params primitive] ne "biasnet"} continue
+    set set [dict get $params set]
+    set value [dict get $params value]
+    set tolerance [dict get $params tolerance]
+    case "signoff_bench_res_$set" {
+        regexp "command = \"tclsh benches/res.tcl tilco_biasnet_$set\"" $config
+    } 1
+    case "signoff_max_res_$set" {
+        if {![regexp "name = \"res_$set\"\nfigure = \"res_$set.res_ohm\"\nmax = (\\S+)\n" $config -> limit]} {
+            error "no row res_$set with a max"
+        }
+        expr {abs($limit - $value * (1 + $tolerance / 100.0)) < 1e-6}
+    } 1
+    case "signoff_min_res_$set" {
+        if {![regexp "name = \"res_low_$set\"\nfigure = \"res_$set.res_low_ohm\"\nmin = (\\S+)\n" $config -> limit]} {
+            error "no row res_low_$set with a min"
+        }
+        expr {abs($limit - $value * (1 - $tolerance / 100.0)) < 1e-6}
+    } 1
 }
