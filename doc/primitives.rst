@@ -88,6 +88,88 @@ target needs. A p-tap strip on the axis keeps every finger within 15 um of a tap
      - mirror axis (``x=0``) and guard ring (``ptap``)
      -
 
+biasnet
+-------
+
+Bias network: a res_high_po resistor from ``c`` to ``p`` left of the axis and its mirror image from
+``c`` to ``n``. The p-tap ring ``b`` is the substrate and the body terminal of both resistors. One pair
+biases the core gates (``c`` on vbias, ``p`` and ``n`` on the gates). Two pairs stacked, one with ``c``
+on vdd_logic and one with ``c`` on vss, form the drain-hold divider of the MIM bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - c
+     - common end of both resistors, met1 across the axis at the bottom
+   * - p, n
+     - far end of the left and the right resistor, met1 pad on the outer segment
+   * - b
+     - p-tap ring, substrate
+
+Each resistor is a string of equal straight segments placed side by side, 0.48 um apart as in the
+kit's own resistor arrays. Counting from the axis, segment k joins segment k + 1 at the top for even k
+and at the bottom for odd k, on li and met1. One dummy segment of the same size closes each end of the
+row, so that the outer segments have the same neighbours as the inner ones, and both its ends are
+tied to the ring. The cell holds no diffusion other than the ring, so no tap is needed inside.
+
+Every segment is drawn by the kit's Magic generator (``sky130::sky130_fd_pr__res_high_po_0p35_draw`` and
+its siblings for the other widths) without its guard ring. The generator always draws at the origin of
+the edit cell, whatever the box, so one segment is drawn in a scratch cell and copied flat to each place
+with Magic's ``dump``. The scratch cell is deleted afterwards.
+
+The check sizes the segments from the kit's continuous model at tt. The body has a sheet resistance of
+325 ohm per square over a width weff = w - 0.001 - 0.0672 max(0.69 - w, 0) and a length l + 0.247 um.
+One head resistor of 345.83 ohm per square over weff + 0.1558 um stands for both contacts, 409 ohm at
+w = 0.69 and 718 ohm at w = 0.35. The segment length l is solved from::
+
+   value = segments * (325 * (l + 0.247) / weff + 345.83 / (weff + 0.1558))
+
+The model's temperature coefficient is referred to 30 C and makes the body 0.15 % lower at 27 C, which
+the check leaves out. Because the generator centres a segment on its origin, l is rounded to 10 nm so
+that every edge stays on the 5 nm grid. The check adds ``l``, the total ``length`` and the tt
+``estimate`` in ohm to the parameters.
+
+The schematic holds one device of the whole length for each resistor, the kit's generic
+``sky130_fd_pr__res_high_po`` with W = w and L = segments x l, because a symbol cannot choose the
+fixed-width model name for each cell. LVS merges the drawn segments in series and drops the shorted
+dummies. Note that the schematic device has one head where the layout has one for each segment, so a
+simulation of the schematic reads low by (segments - 1) heads, 6 % for the gate set. The figures below
+come from the extracted netlist.
+
+The MIM bank reuses the drawing through ``tilco::biasnet_body params x y``. It draws the pair with its
+dummies, without ring or labels, centred on x with its lower edge at y, both in internal units (5 nm).
+It returns a dictionary whose ``extent`` is the box ``{x0 y0 x1 y1}`` of the painted layers, and whose
+``c``, ``p`` and ``n`` each list the met1 rectangles where a connection can land. The rpm and implant
+layers that Magic writes to GDS reach up to 0.29 um beyond the extent at the sides and 0.2 um at the
+ends (measured on tilco_biasnet_gate). The entry ``b`` lists
+the four met1 pads of the dummies, which the caller must tie to its substrate net. ``tilco::biasnet_draw``
+is this body, a p-tap ring 1 um clear of the extent, met1 from the dummy pads to the ring and the
+labels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - value
+     - target resistance of each resistor at tt, in ohm
+     - positive, and segments of at least 0.5 um (the generator's minimum)
+   * - w
+     - width of the resistor
+     - a PDK width, 0.35, 0.69, 1.41, 2.85 or 5.73
+   * - segments
+     - segments in series in each resistor
+     - at least 1
+   * - tolerance
+     - percentage by which the sign-off figures may stray from value at any corner
+     - above 0 and below 100
+   * - axis, ring
+     - mirror axis (``x=0``) and guard ring (``ptap``)
+     -
+
 Parameter sets
 --------------
 
@@ -124,6 +206,19 @@ Parameter sets
    * - tilco_modesw_small
      - ron 20 ohm, 5 um fingers (60 um, 1 row)
      - smaller switch
+
+   * - tilco_biasnet_gate
+     - 20 kohm, w 0.69, 4 segments of 9.49 um
+     - gate bias of the cores of tilco_vco
+   * - tilco_biasnet_hold
+     - 100 kohm, w 0.35, 8 segments of 11.58 um
+     - one half of the drain-hold divider of the MIM bank
+   * - tilco_biasnet_small
+     - 3 kohm, w 0.35, 1 segment of 2.04 um
+     - smaller network
+   * - tilco_biasnet_large
+     - 500 kohm, w 0.35, 16 segments of 30.39 um
+     - larger network
 
 Sign-off results
 ----------------
@@ -163,3 +258,45 @@ and 10 mV across. It leaves out the wiring resistance (see finding L1 of the des
 
 The other cells have these areas: tilco_xpair_vco 249.8, tilco_xpair_small 129.9, tilco_xpair_large
 416.9, tilco_tailsw_vco 140.2, tilco_tailsw_small 101.6 and tilco_tailsw_large 250.7 um2.
+
+The bias networks were signed off by ``signoff run signoff/prims.toml`` at commit 5230b6f, which ended
+SIGNOFF PASS with every cell passing DRC, LVS, extraction and LEF. The testbench ``benches/res.tcl`` holds
+``c`` at 0.9 V and ``p`` and ``n`` at 0.89 V, and divides the 10 mV by the current of each side. The
+kit's model has no voltage coefficient, so the step does not change the figure. Each set has a tolerance
+of 20 %, so the larger side must stay below 1.2 times value (row ``res_SET``) and the smaller side above
+0.8 times value (row ``res_low_SET``) at every corner. Mismatch was not simulated, so both sides read the
+same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Target (ohm)
+     - tt 27 C (ohm)
+     - ss 125 C, res high (ohm)
+     - ff -40 C, res low (ohm)
+   * - tilco_biasnet_gate
+     - 250.9
+     - 20000
+     - 19981
+     - 23637 (+18.2 %)
+     - 16887 (-15.6 %)
+   * - tilco_biasnet_hold
+     - 343.7
+     - 100000
+     - 99878
+     - 116362 (+16.4 %)
+     - 85807 (-14.2 %)
+   * - tilco_biasnet_small
+     - 60.7
+     - 3000
+     - 2993.0
+     - 3449.3 (+15.0 %)
+     - 2592.4 (-13.6 %)
+   * - tilco_biasnet_large
+     - 1185
+     - 500000
+     - 499194
+     - 582769 (+16.6 %)
+     - 428204 (-14.4 %)
