@@ -3,7 +3,7 @@
 # MIM bank
 return {
     gate  {value 20000 w 0.69 segments 4 tolerance 20 axis x=0 ring ptap}
-    hold  {value 100000 w 0.35 segments 8 tolerance 20 axis x=0 ring ptap}
+    hold  {value 100000 w 0.35 segments 4 tolerance 20 axis x=0 ring ptap}
     small {value 3000 w 0.35 segments 1 tolerance 20 axis x=0 ring ptap}
     large {value 500000 w 0.35 segments 16 tolerance 20 axis x=0 ring ptap}
 }

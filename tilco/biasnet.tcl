@@ -175,9 +175,17 @@ proc tilco::biasnet_body {params x y} {
             dict lappend found b [list [expr {$xc - $pad}] $py0 [expr {$xc + $pad}] $py1]
         }
     }
-    set reach [expr {$pitch / 2 + $count * $pitch + $width / 2}]
+    set reach [biasnet_reach $params]
     dict set found extent [list [expr {$x - $reach}] $y [expr {$x + $reach}] [expr {$y + $height}]]
     return $found
+}
+
+# half the width of the drawn pair, dummies included, in internal units
+proc tilco::biasnet_reach {params} {
+    variable biasnet_rule
+    set width [iu [dict get $params w]]
+    set pitch [expr {$width + [iu [dict get $biasnet_rule space]]}]
+    return [expr {$pitch / 2 + [dict get $params segments] * $pitch + $width / 2}]
 }
 
 proc tilco::biasnet_draw {params} {

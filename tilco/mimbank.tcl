@@ -5,9 +5,11 @@
 # and not about 1.8 V, where the tank swing would take it past the rating.
 
 namespace eval tilco {
-    # switch row clearances in um
+    # switch and divider rows in um; the implant of a res_high_po head
+    # reaches 0.29 beyond its segment, which the divider gap covers
     variable mim_bank [dict create axis_gap 1.5 strip_gap 1.2 bus_clear 1.0 tap_clear 0.6 tap 0.6 \
-        connector 0.4 channel_clear 0.3 via 0.6]
+        connector 0.4 channel_clear 0.3 via 0.6 divider_gap 1.2 divider_clear 1.0 pad 0.4 pad_drop 1.0 \
+        vl 0.6]
 }
 
 proc tilco::mimbank_defaults {} {
@@ -24,6 +26,13 @@ proc tilco::mimbank_check {params} {
     set width [check_number $name $params finger_width]
     finger_width $name $width 1 1
     set fingers [check_count $name $params unit_fingers 2 2]
+    if {[catch {resolve biasnet [dict get $params hold]} hold]} {
+        error "$name: parameter hold: $hold"
+    }
+    if {[dict get $hold segments] % 2} {
+        error "$name: parameter hold names a biasnet set of [dict get $hold segments] segments, but the divider ends must lie at the bottom, which needs an even count"
+    }
+    dict set params hold_params $hold
     check_choice $name $params ring {ptap}
     if {[check_axis $name $params] ne "x=0"} {
         error "$name: parameter axis is '[dict get $params axis]', but the bank is drawn about x=0"
@@ -45,28 +54,36 @@ proc tilco::mimbank_draw {params} {
     set length [iu [dict get $params l]]
     set width [iu [dict get $params finger_width]]
     set array [dict get $params array_params]
+    set hold [dict get $params hold_params]
     set groups [dict get $array groups]
     set unit_fingers [dict get $params unit_fingers]
 
     set body [mimarray_body $array 0]
     set buses [dict get $body buses]
 
-    # switch row under the buses, bit 0 next to the axis
+    # Switch row under the buses, bit 0 next to the axis. Switch k and
+    # divider k share a centre, so one met2 connector joins the bus, the
+    # drain track and the divider tap; a place is as wide as the wider.
     set lowest [tcl::mathfunc::min {*}[lmap {net box} $buses {lindex $box 1}]]
     set above [expr {[rule strap_gap] + [rule strap_height] + [rule bar_gap] \
         + [llength $groups] * ([rule bar_height] + [rule bar_space])}]
     set ybot [expr {$lowest - $bus_clear - $above - $width}]
     set pitch [expr {$length + [rule licon] + 2 * [rule licon_poly]}]
+    set reach [biasnet_reach $hold]
     set right [expr {-$axis_gap / 2}]
     set strips {}
     set drains {}
     set bars {}
+    set centres {}
     set index 0
     foreach count $groups {
         set fingers [expr {$count * $unit_fingers}]
         set span [expr {2 * [rule diff_licon] + [rule licon] + $fingers * $pitch}]
-        set x0 [expr {$right - $span}]
-        foreach half {p n} x [list $x0 [expr {-$right}]] {
+        set place [expr {max($span, 2 * $reach + $divider_gap)}]
+        set x0 [expr {$right - ($place + $span) / 2}]
+        set x0 [expr {$x0 - $x0 % 2}]
+        lappend centres [expr {$x0 + $span / 2}]
+        foreach half {p n} x [list $x0 [expr {-$x0 - $span}]] {
             set cols {b}
             set gates {}
             for {set finger 0} {$finger < $fingers} {incr finger} {
@@ -77,21 +94,32 @@ proc tilco::mimbank_draw {params} {
         }
         lappend drains d_p$index d_n$index
         lappend bars c$index
-        set right [expr {$x0 - $strip_gap}]
+        set right [expr {$right - $place - $strip_gap}]
         incr index
     }
     set points [row_wiring $strips [list $drains] $bars]
 
-    # drain connectors up to the buses, clear of the array's channel tracks
+    # dividers under the tap that takes the switch sources
+    set tap_top [expr {$ybot - [rule poly_endcap] - $tap_clear}]
+    set tap_bottom [expr {$tap_top - $tap}]
+    set divider_top [expr {$tap_bottom - $divider_clear}]
+    set dividers {}
+    foreach centre $centres {
+        lappend dividers [biasnet_pair $hold $centre $divider_top]
+    }
+    lassign [dict get [lindex $dividers 0] extent] dummy divider_bottom
+
+    # connectors: a drain column clear of the array's channel tracks up to
+    # the bus, and a drop from the drain track to the divider tap
     set half_connector [expr {$connector / 2}]
     set index 0
-    foreach {strip_p strip_n} $strips {
-        set track [lsearch -inline -index 0 $points d_p$index]
-        lassign $track net layer tx0 tx1 ty0 ty1
+    foreach {strip_p strip_n} $strips centre $centres divider $dividers {
+        lassign [lsearch -inline -index 0 $points d_p$index] net layer tx0 tx1 ty0 ty1
         set choice {}
-        set middle [expr {([dict get $strip_p x0] + [dict get $strip_p x1]) / 2}]
-        foreach column [lsort -real -command [list tilco::nearer $middle] \
-            [lmap column [dict get $strip_p columns] {expr {[lindex $column 0] eq "d_p$index" ? [lindex $column 1] : [continue]}}]] {
+        set columns [lmap column [dict get $strip_p columns] {
+            expr {[lindex $column 0] eq "d_p$index" ? [lindex $column 1] : [continue]}
+        }]
+        foreach column [lsort -command [list tilco::nearer $centre] $columns] {
             set clear 1
             foreach channel [dict get $body channels] {
                 lassign $channel cx0 cx1
@@ -108,6 +136,7 @@ proc tilco::mimbank_draw {params} {
             error "mimbank: every drain column of bit $index lies under a channel of the array"
         }
         lassign [dict get $buses bot_p$index] bx0 by0 bx1 by1
+        lassign [lindex [dict get $divider c] 0] px0 py0 px1 py1
         set cx0 [expr {$choice - $half_connector}]
         set cx1 [expr {$choice + $half_connector}]
         foreach side {1 -1} {
@@ -116,8 +145,40 @@ proc tilco::mimbank_draw {params} {
             if {$cx0 < $bx0} {
                 mirrored_rect $side metal3 $cx0 $by0 $bx0 $by1
             }
+            mirrored_rect $side metal2 [expr {min($cx0, $centre - $half_connector)}] $py0 \
+                [expr {max($cx1, $centre + $half_connector)}] $ty1
+            mirrored_rect $side via1 [expr {$centre - $half_connector}] $py0 [expr {$centre + $half_connector}] $py1
         }
         incr index
+    }
+
+    # divider ends: vl through a via to its bus below, b on met1 to a tap
+    set vl_top [expr {$divider_bottom - $pad_drop}]
+    set vl_bottom [expr {$vl_top - $vl}]
+    set lower_top [expr {$vl_bottom - $pad_drop}]
+    set lower_bottom [expr {$lower_top - $tap}]
+    set middle_y [expr {($divider_top + $divider_bottom) / 2}]
+    set half_pad [expr {$pad / 2}]
+    foreach divider $dividers {
+        lassign [lindex [dict get $divider p] 0] px0 py0 px1 py1
+        set middle [expr {($px0 + $px1) / 2}]
+        set via_top [expr {$py0 - [iu 0.3]}]
+        foreach side {1 -1} {
+            mirrored_rect $side metal1 [expr {$middle - $half_pad}] $vl_top [expr {$middle + $half_pad}] $py1
+            mirrored_rect $side via1 [expr {$middle - $half_pad}] [expr {$vl_top + [iu 0.1]}] \
+                [expr {$middle + $half_pad}] $via_top
+            mirrored_rect $side metal2 [expr {$middle - $half_pad}] $vl_bottom [expr {$middle + $half_pad}] $via_top
+        }
+        foreach pad [concat [dict get $divider n] [dict get $divider b]] {
+            lassign $pad px0 py0 px1 py1
+            foreach side {1 -1} {
+                if {$py1 < $middle_y} {
+                    mirrored_rect $side metal1 $px0 $lower_top $px1 $py0
+                } else {
+                    mirrored_rect $side metal1 $px0 $py1 $px1 $tap_bottom
+                }
+            }
+        }
     }
 
     # gate labels on the axis
@@ -128,14 +189,15 @@ proc tilco::mimbank_draw {params} {
         }
     }
 
-    # ring, then a p-tap strip under the switches that takes their sources
+    # ring, the two taps, which reach it at both ends, and the vl bus
     lassign [extent] ex0 ey0 ex1 ey1
-    set tap_top [expr {$ybot - [rule poly_endcap] - $tap_clear}]
-    set tap_bottom [expr {$tap_top - $tap}]
-    set ring [ring_around ptap $ex0 [expr {min($ey0, $tap_bottom)}] $ex1 $ey1 b]
+    set ring [ring_around ptap $ex0 [expr {min($ey0, $lower_bottom)}] $ex1 $ey1 b]
     lassign $ring rx0 ry0 rx1 ry1
     set inner_left [expr {$rx0 + [rule ring_width]}]
     tap_strip $inner_left $tap_bottom [expr {-$inner_left}] $tap_top
+    tap_strip $inner_left $lower_bottom [expr {-$inner_left}] $lower_top
+    rect metal2 $inner_left $vl_bottom [expr {-$inner_left}] $vl_top
+    port_label vl metal2 [expr {-$half_connector}] $vl_bottom $half_connector $vl_top
     foreach strip $strips {
         foreach column [dict get $strip columns] {
             lassign $column net xc
@@ -154,11 +216,19 @@ proc tilco::mimbank_draw {params} {
         mirrored_rect $side via1 $rx0 $gy0 $inner_left $gy1
     }
 
-    foreach {net shape} [dict get $body ports] {
-        if {$net ne "b"} {
-            port_label $net {*}$shape
-        }
+    foreach net {top_p top_n} {
+        port_label $net {*}[dict get [dict get $body ports] $net]
     }
+}
+
+# the divider pair of half p centred on x with its top at y, and its mirror
+# image in half n; returns the body of half p
+proc tilco::biasnet_pair {params x y} {
+    variable biasnet_rule
+    set height [expr {[iu [dict get $params l]] + 2 * [iu [dict get $biasnet_rule head]]}]
+    set body [biasnet_body $params $x [expr {$y - $height}]]
+    biasnet_body $params [expr {-$x}] [expr {$y - $height}]
+    return $body
 }
 
 proc tilco::nearer {middle a b} {
@@ -175,4 +245,16 @@ proc tilco::tap_strip {x0 y0 x1 y1} {
     foreach layer {psc mcon} {
         rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
     }
+}
+
+proc tilco::mimbank_symbol {params} {
+    set array [dict get $params array_params]
+    set hold [dict get $params hold_params]
+    set values [list W [dict get $array unit] L [dict get $array unit]]
+    foreach count [dict get $array groups] width [dict get $params switch_widths] index {0 1 2 3} {
+        lappend values M$index $count
+        lappend values SW$index $width
+    }
+    lappend values SL [dict get $params l] RW [dict get $hold w] RL [dict get $hold length]
+    return $values
 }

@@ -203,9 +203,9 @@ C {devices/lab_pin.sym} 2190 10 0 0 {name=l74 lab=vl}
 C {devices/lab_pin.sym} 2230 -50 0 0 {name=l75 lab=b}
 C {devices/iopin.sym} -500 -460 0 0 {name=p1 lab=top_p}
 C {devices/iopin.sym} -500 -430 0 0 {name=p2 lab=top_n}
-C {devices/iopin.sym} -500 -400 0 0 {name=p3 lab=c0}
-C {devices/iopin.sym} -500 -370 0 0 {name=p4 lab=c1}
-C {devices/iopin.sym} -500 -340 0 0 {name=p5 lab=c2}
-C {devices/iopin.sym} -500 -310 0 0 {name=p6 lab=c3}
+C {devices/ipin.sym} -500 -400 0 0 {name=p3 lab=c0}
+C {devices/ipin.sym} -500 -370 0 0 {name=p4 lab=c1}
+C {devices/ipin.sym} -500 -340 0 0 {name=p5 lab=c2}
+C {devices/ipin.sym} -500 -310 0 0 {name=p6 lab=c3}
 C {devices/iopin.sym} -500 -280 0 0 {name=p7 lab=vl}
 C {devices/iopin.sym} -500 -250 0 0 {name=p8 lab=b}
