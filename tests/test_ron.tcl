@@ -30,36 +30,6 @@ rejects ron_rejects_missing_netlist {
     exec tclsh [file join $root benches ron.tcl] tilco_modesw_sxy
 } "*netlist*missing.spice does not exist*"
 
-# The kit's combined library is written out section by section with whole
-# paths, as signoff does, because ngspice takes seconds to read it through .lib.
-proc kit_section {path name} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line -indices "^\\.lib $name\\s*\$" $text start]} {
-        error "no section $name in $path"
-    }
-    set lines {}
-    foreach line [split [string range $text [lindex $start 1]+1 end] \n] {
-        set words [regexp -all -inline {\S+} [string map {\" "" ' ""} $line]]
-        switch -glob -- [lindex $words 0] {
-            .endl {
-                return $lines
-            }
-            .lib {
-                lappend lines {*}[kit_section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
-            }
-            .include {
-                lappend lines ".include [file join [file dirname $path] [lindex $words 1]]"
-            }
-            .* {
-                lappend lines $line
-            }
-        }
-    }
-    error "section $name in $path has no .endl"
-}
-
 # The bench's figure for sxy at tt against 1/gds of one schematic device from
 # .op. The kit's nfet_01v8 subcircuit puts rsh * 0.14 / w of diffusion in
 # series at the drain and at the source, outside the BSIM4 core that gds
