@@ -4,7 +4,7 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require tilco
 
 # The capacitance is the imaginary part of each current at one frequency,
-# 1 MHz. The MIM model is a plain capacitor, so the figure does not depend on it.
+# 1 MHz. The MIM model is a plain capacitor, so the frequency does not change the figure.
 namespace eval cap {
     variable frequency 1e6
     variable ports {top_p top_n bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 b}
