@@ -14,13 +14,13 @@ namespace eval tilco {
 
     # array clearances in um; capm_metal3 is rule capm.11, the space from a
     # capm to met3 of another net
-    variable mim_array [dict create row_gap 1.6 track 0.4 track_space 0.4 track_margin 0.4 \
-        capm_metal3 1.34 stub 0.6 axis_gap 1.0 bar_clear 0.25 bus 0.8 bus_space 0.6 bus_clear 1.5 \
-        label 0.4]
+    variable mim_array [dict create row_gap 1.8 track 0.4 track_space 0.4 track_margin 0.4 \
+        capm_metal3 1.34 stub 0.6 axis_gap 1.0 bar_near 0.3 bar_far 0.8 bar_clear 0.25 spine 1.0 \
+        bus 0.8 bus_space 0.6 bus_clear 1.5 label 0.4]
 }
 
 proc tilco::mimarray_defaults {} {
-    return {unit 5 rows 4 columns 4 groups {1 2 4 8} unit_ff 53.05 tolerance 20 axis x=0 ring none}
+    return {unit 6 rows 4 columns 4 groups {1 2 4 8} unit_ff 75.645 tolerance 30 axis x=0 ring none}
 }
 
 proc tilco::mimarray_check {params} {
@@ -143,8 +143,8 @@ proc tilco::mimarray_draw {params} {
 }
 
 # Draws the array with its bottom dummy row at y. Returns its extent, the
-# shapes to label, the buses, the met2 track span of each channel and the row
-# gaps of half p, and the x span of its dummy column.
+# shapes to label, the buses, the met2 track span of each channel, the end
+# bars of the top mesh, and the x span of the dummy column of half p.
 proc tilco::mimarray_body {params y} {
     variable mim_unit
     variable mim_array
@@ -244,24 +244,26 @@ proc tilco::mimarray_body {params y} {
             [expr {$centre_y($rows) + $half_height}]
     }
 
-    # top mesh: a bar in every row gap of the active rows, a strip on every
-    # active column
+    # Top mesh: a spine down every active column and a bar at each end. The
+    # bars lie next to the dummy rows, because met4 that runs beside an
+    # active plate adds to the capacitance of its group.
     set inner [expr {-$axis_gap / 2 - $bar_clear}]
-    set bars {}
-    for {set gap 0} {$gap <= $rows} {incr gap} {
-        set by0 [expr {$centre_y([expr {$gap - 1}]) + $half_height + $bar_clear}]
-        set by1 [expr {$centre_y($gap) - $half_height - $bar_clear}]
-        lappend bars [list $by0 $by1]
+    set bars [list \
+        [list [expr {$centre_y(-1) + $half_height + $bar_near}] [expr {$centre_y(0) - $half_height - $bar_far}]] \
+        [list [expr {$centre_y([expr {$rows - 1}]) + $half_height + $bar_far}] \
+            [expr {$centre_y($rows) - $half_height - $bar_near}]]]
+    foreach bar $bars {
+        lassign $bar by0 by1
         foreach side {1 -1} {
             mirrored_rect $side metal4 [expr {$centre_x(0) + $top_left}] $by0 $inner $by1
         }
     }
-    set strip_bottom [lindex $bars 0 0]
-    set strip_top [lindex $bars end 1]
+    set half_spine [expr {$spine / 2}]
+    set spine_middle [expr {($top_left + $top_right) / 2}]
     for {set column 0} {$column < $columns} {incr column} {
         foreach side {1 -1} {
-            mirrored_rect $side metal4 [expr {$centre_x($column) + $top_left}] $strip_bottom \
-                [expr {$centre_x($column) + $top_right}] $strip_top
+            mirrored_rect $side metal4 [expr {$centre_x($column) + $spine_middle - $half_spine}] [lindex $bars 0 0] \
+                [expr {$centre_x($column) + $spine_middle + $half_spine}] [lindex $bars 1 1]
         }
     }
 
@@ -327,7 +329,7 @@ proc tilco::mimarray_body {params y} {
 
     set extent [list $full [lindex $bus_y([expr {$groups - 1}]) 0] [expr {-$full}] \
         [expr {$centre_y($rows) + $half_height}]]
-    return [dict create extent $extent ports $ports buses $buses channels $channels gaps $bars \
+    return [dict create extent $extent ports $ports buses $buses channels $channels bars $bars \
         dummy [list $full [expr {$centre_x(-1) + $half_plate}]] inner $inner]
 }
 

@@ -13,7 +13,7 @@ namespace eval tilco {
 }
 
 proc tilco::mimbank_defaults {} {
-    return {array vco l 0.15 finger_width 5.5 unit_fingers 4 hold hold axis x=0 ring ptap}
+    return {array vco l 0.15 finger_width 6.5 unit_fingers 4 hold hold axis x=0 ring ptap}
 }
 
 proc tilco::mimbank_check {params} {
@@ -207,9 +207,9 @@ proc tilco::mimbank_draw {params} {
         }
     }
 
-    # array dummies to the ring through a row gap of the dummy columns
+    # array dummies to the ring beside the lower bar of the top mesh
     lassign [dict get $body dummy] dx0 dx1
-    lassign [lindex [dict get $body gaps] 0] gy0 gy1
+    lassign [lindex [dict get $body bars] 0] gy0 gy1
     foreach side {1 -1} {
         mirrored_rect $side via2 [expr {$dx0 + $via / 2}] $gy0 [expr {$dx0 + $via / 2 + $via}] $gy1
         mirrored_rect $side metal2 $rx0 $gy0 [expr {$dx0 + $via / 2 + $via}] $gy1
