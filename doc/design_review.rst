@@ -8,10 +8,11 @@ Rows S1 to S3 come from a second review of the plan, filed as an issue and done 
 figures were recomputed from the stated values and were not simulated. Rows L1 and up are found while
 building the library.
 
-Only the core primitives (xpair, tailsw, modesw) exist so far. Their library sign-off covers DRC, LVS,
-extraction and LEF, and a mirror-symmetry check runs on them. None of the tests or runs named in the
-table has been built, so every row is still open and names the row of the pending list that keeps it
-open.
+The library holds the core primitives (xpair, tailsw, modesw), the guard rings, the bias networks, the
+MIM array and the MIM bank. Their sign-off covers DRC, LVS, extraction and LEF, the mirror-symmetry check
+runs on every cell with an axis and the guard-ring check on every cell with a ring. R5 and R9 are
+covered at the library level, as their rows say. Every other row waits for a part that is not built yet
+and names the row of the pending list that keeps it open.
 
 S1 and S2 are rated major because a core that stays dead at a listed code or at a corner crossing fails
 the block while every binding row passes. S3 is rated major because the missing inductance moves the
@@ -75,8 +76,10 @@ simulation can show it.
      - major
      - Off drains are held between 0.6 V and 1.1 V. stress_v is the largest voltage between any two
        terminals of a 1.8 V device, varactor gate to well included.
-     - Planned: stress_MODE rows in vco.toml from tune_MODE.stress_v. Not covered yet. Pending rows
-       ``tilco:primitive:mimbank`` and ``vco:*``.
+     - In the library: the rows ``hold_low_SET`` and ``hold_high_SET`` of every tilco_mimbank set in
+       signoff/prims.toml hold the off drains between 0.6 and 1.1 V at tt, ss and ff (testbench
+       ``benches/bank.tcl``). In the block: stress_MODE rows from tune_MODE.stress_v, planned, pending
+       row ``vco:*``.
    * - R6
      - At the starting point the mid tank resistance is about 150 ohm at the highest code with an ideal
        S_Z. An amplitude of 1.05 V then costs about 4.05 mW, above the 4 mW limit.
@@ -109,9 +112,12 @@ simulation can show it.
      - minor
      - Layout faults are planted in the draw procedures, after the check procedure, and the MSB is
        mis-sized by a whole unit (7 or 9 units). make test confirms that every patched copy builds.
-     - Planned: the six [[fault]] entries. Not covered yet. Pending rows ``tilco:fault:xpair_shrunk``,
-       ``tilco:fault:modesw_narrow``, ``tilco:fault:msb_missized``, ``tilco:fault:bank_unit_short``,
-       ``tilco:fault:cap_spacing`` and ``tilco:fault:ring_deleted``.
+     - The library faults are [[fault]] entries of signoff/prims.toml, each planted by a patch in
+       tests/faults/ in a draw procedure after the check: ``cap_spacing`` (a unit 0.8 um from the next,
+       caught by DRC of tilco_mimarray_vco), ``bank_unit_short`` (LVS of tilco_mimbank_vco) and
+       ``ring_deleted`` (the guard-ring check). tests/test_faults.tcl builds every patched copy. The
+       block faults are planned, pending rows ``tilco:fault:xpair_shrunk``, ``tilco:fault:modesw_narrow``
+       and ``tilco:fault:msb_missized``.
    * - R10
      - The phase-noise check compared the static linearisation with itself, which cannot catch a factor
        of 2 in Q, and a static point gives neither the amplitude nor the oscillating DC power.
@@ -167,6 +173,20 @@ simulation can show it.
        diffusion resistance of the PDK model. The S_Z path must be judged in tilco_vco, where the tank
        routes set the current path, and ronsweep must size S_Z with the wiring included.
      - Not covered yet. Pending rows ``tilco:design:ronsweep`` and ``vco:*``.
+
+   * - L2
+     - Magic extracts met4 over the met3 plate of a MIM unit, through the capm, as coupling between the
+       plates. A lone unit from the kit's generator carries 4.9 % (6 um unit) to 5.5 % (2 um) of its
+       model capacitance in this way, and the first array, with met4 bars in every row gap 0.25 um from
+       the plates, added 1 to 7 % more.
+     - minor
+     - The top mesh is a spine down each column and one bar beside each dummy row, which leaves less
+       than 1.5 % of wiring coupling on 6 and 8 um units and about 4.5 % on 2 um units. The coupling
+       lies between the plates of one group, so it scales each bit and leaves the ratios alone. The
+       extracted netlist keeps it, so the tank simulations see it.
+     - The rows ``cmatch_SET`` (drawn units against the PDK device), ``ccouple_SET`` (coupling of a
+       unit, at most 12 %) and ``cspread_SET`` (units of every group within 1 %) of the tilco_mimarray
+       sets in signoff/prims.toml.
 
 Figures of the second review
 ----------------------------

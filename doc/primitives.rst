@@ -13,6 +13,38 @@ The parameter file ``params/NAME.tcl`` returns a dictionary of named sets, and e
 missing or unknown key, a value that is not a positive number, a value off the grid and a value below
 the limits in the tables, and names the parameter in its message.
 
+ring
+----
+
+Guard rings, drawn around a box by ``tilco::ring_around KIND x0 y0 x1 y1 NET``, which every primitive
+with a guard ring calls. A ``ptap`` ring is a closed band of p-tap, li and met1, 0.6 um wide and 1 um
+clear of the box, with licon and mcon along its whole length. An ``nwell`` ring is a deep n-well 2 um
+beyond the box, an n-well band over its edge from 1.6 um inside to 0.5 um outside (rules nwell.5a and
+nwell.7 ask for 1.03 and 0.4 um), and a closed n-tap ring on li and met1 inside the band, 1.2 um in from
+the deep n-well edge. The net is labelled on met1 at the lower left corner of the tap ring.
+
+The cell ``tilco_ring_SET`` is a ring around an empty box centred on the origin. Its port is ``b`` for a
+``ptap`` ring and ``w`` for an ``nwell`` ring. A ring alone holds no device, and signoff's LVS refuses a
+cell whose schematic has none, so the ring cells are listed under a ``tool:`` row of the pending list.
+Their ring is proved closed and contacted by ``checks/guardring.py``, and they pass DRC, extraction and
+LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - ring
+     - kind of ring, which is also the guard ring that the check expects
+     - ptap or nwell
+   * - width, height
+     - clear box inside the ring
+     - at least 1 um (ptap) or 3 um (nwell), an even number of grid steps
+   * - axis
+     - mirror axis
+     - ``x=0``
+
 xpair
 -----
 
@@ -93,8 +125,9 @@ biasnet
 
 Bias network: a res_high_po resistor from ``c`` to ``p`` left of the axis and its mirror image from
 ``c`` to ``n``. The p-tap ring ``b`` is the substrate and the body terminal of both resistors. One pair
-biases the core gates (``c`` on vbias, ``p`` and ``n`` on the gates). Two pairs stacked, one with ``c``
-on vdd_logic and one with ``c`` on vss, form the drain-hold divider of the MIM bank.
+biases the core gates (``c`` on vbias, ``p`` and ``n`` on the gates). In the MIM bank each switch drain
+has a pair of its own, with ``c`` on the drain and the two ends on vdd_logic and vss, which forms the
+drain-hold divider.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +199,132 @@ labels.
    * - tolerance
      - percentage by which the sign-off figures may stray from value at any corner
      - above 0 and below 100
+   * - axis, ring
+     - mirror axis (``x=0``) and guard ring (``ptap``)
+     -
+
+mimarray
+--------
+
+Differential array of cap_mim_m3_1 units in common centroid. Half p lies left of the axis and half n is
+its mirror image. Each half holds ``rows`` by ``columns`` positions for four groups of units, the bits of
+a bank, and a ring of dummy units runs around both halves. The units are drawn by the kit's generator
+(``sky130::sky130_fd_pr__cap_mim_m3_1_draw``). It always draws at the origin and puts the bottom-plate
+contact on the right, so one unit is drawn in a scratch cell and placed as an instance, flipped for half
+n, and every instance is flattened.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - top_p, top_n
+     - top plates of half p and half n, joined on met4
+   * - bot_p0 to bot_p3, bot_n0 to bot_n3
+     - bottom plates of group k of each half, on a met3 bus below the array
+   * - b
+     - dummy units, plates shorted, on the met3 ring of the dummies
+
+The positions of a half pair up through its centre, and the pairs are taken nearest the centre first.
+The smallest group takes the innermost positions. A group of even count takes whole pairs, so its
+centroid is the centre of the half. An odd group takes the middle position when the half has one, and
+otherwise one half of a pair, whose other half goes to the next odd group or becomes a spare. Spares
+have their plates shorted on met4 and stay on the top plate net. For the vco set (4 by 4, groups 1, 2, 4
+and 8) the bit-0 unit is half a pitch from the centre in each direction and the other groups are exactly
+centred.
+
+A met2 channel right of every column carries one track for each group that the column holds. Each unit
+reaches its track with a met3 stub and a via2, and each track runs down to the bus of its group. The
+channel keeps the stubs 1.34 um from the capm of the next column (rule capm.11). The top plates join on
+a met4 spine down every column, 1 um wide, and two met4 bars, one in the gap next to each dummy row and
+0.3 um from it. A bar beside an active plate couples the top plate to the bottom plate of that group, so
+the bars are kept 0.8 um from the active rows and no bar runs between them.
+
+Magic extracts the met4 over the met3 plate through the capm as coupling between the plates. A lone unit
+from the kit's generator carries 4.9 % (6 um), 5.5 % (2 um) and 4.7 % (8 um) of its model capacitance in
+this way, and the array's wiring adds less than 1.5 % to the 6 um and 8 um units and about 4.5 % to the
+2 um unit. The coupling lies between the plates of one group and grows with its units, so it adds to
+each bit and leaves the ratios alone. The sign-off netlist holds it, so every simulation of the tank does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - unit
+     - side of one square unit
+     - 2 to 30 um, on a 10 nm grid so that a unit centres on the 5 nm grid
+   * - rows, columns
+     - positions of one half
+     - at least 1
+   * - groups
+     - units of each of the four groups in one half, bit 0 first
+     - four positive counts whose sum fits the positions
+   * - unit_ff
+     - capacitance of one unit at tt from the PDK model, 2 fF/um2 over (unit + 0.15 um) squared
+     - positive
+   * - tolerance
+     - percentage by which the extracted unit may stray from unit_ff at any corner
+     - positive
+   * - axis, ring
+     - mirror axis (``x=0``) and guard ring (``none``)
+     -
+
+mimbank
+-------
+
+Differential 4-bit bank of the tank. Group k of a mimarray set sits in series with an nfet_01v8 switch
+from its bottom plate to ``b``, and code bit ``ck`` turns both halves of the bit on. When a bit is off,
+a res_high_po divider from ``vl`` to ``b`` holds its switch drain at half of ``vl``, 0.9 V with vdd_logic
+at 1.8 V. The drain then swings about 0.9 V with the tank and stays inside 0.6 to 1.1 V at rest, where
+a drain held at 1.8 V would reach about 2.4 V (design review R5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - top_p, top_n
+     - tank nodes on the top plates, met4
+   * - c0 to c3
+     - code bits, the switch gates of both halves, met1 on the axis
+   * - vl
+     - vdd_logic, the top of the drain dividers, met2 on the axis
+   * - b
+     - ground, the p-tap ring and the switch sources
+
+The array sits at the top, with its buses below it. Under the buses is one row of switches, bit 0 next
+to the axis. Each switch has ``unit_fingers`` fingers of ``finger_width`` for every unit of its group,
+and the fingers alternate drain and source with a source at each end. The switch drains join on a met2
+track inside the finger width, and the gates on met1 bars above the row that cross the axis to the
+mirror switch. The sources run down on met1 to a p-tap strip below the row. Under that strip lies one
+biasnet pair for every drain, centred on its switch, with ``c`` on the drain, one end on ``vl`` and
+the other on ``b``. A switch place is as wide as the wider of the switch and the pair, so one met2
+connector joins the bus, the drain track and the divider tap. Below the dividers run the ``vl`` bus on
+met2 and a second p-tap strip, which takes the divider ends on ``b``. Both strips reach the p-tap ring
+at its sides, and the dummies of the array reach the ring through a met2 bridge beside the lower bar.
+The connector of each bit leaves from the drain column nearest the switch centre that is clear of the
+array's channel tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - array
+     - mimarray set of the capacitors
+     - a set of params/mimarray.tcl
+   * - l, finger_width
+     - gate length and finger width of the switches
+     - l at least 0.15, fingers wide enough for one met2 track
+   * - unit_fingers
+     - switch fingers for each unit of a group
+     - even, at least 2
+   * - hold
+     - biasnet set of the drain dividers
+     - a set of params/biasnet.tcl with an even number of segments, so that both ends lie at the bottom
    * - axis, ring
      - mirror axis (``x=0``) and guard ring (``ptap``)
      -

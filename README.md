@@ -2,15 +2,18 @@
 
 Tilco is a Tcl library of SKY130 layout primitives for switched LC tanks, drawn by Magic generators, and
 its first block, tilco_vco, a four-core triple-mode class-D VCO with bands at 1.6, 2.6 and 3.9 GHz. The
-library so far holds the active devices of the cores, the mode switches and the res_high_po bias
-networks.
+library so far holds the guard rings, the active devices of the cores, the mode switches, the res_high_po
+bias networks and the MIM capacitor bank.
 
 | Primitive | Cell | Ports |
 |---|---|---|
+| ring | p-tap ring, or n-well band over a deep n-well with an n-tap ring, around a box | b (ptap) or w (nwell) |
 | xpair | cross-coupled nfet_01v8 pair, ABBA fingers between dummies, p-tap ring | d_p, d_n, s, b, and g_p, g_n with ac coupling |
 | tailsw | nfet_01v8 tail switch, p-tap ring | d, g, s, b |
 | modesw | nfet_01v8 pair sized to a target on-resistance, p-tap ring | d_p, s_p, d_n, s_n, g, b |
 | biasnet | mirrored pair of res_high_po strings sized to a target resistance, p-tap ring | c, p, n, b |
+| mimarray | differential cap_mim_m3_1 array, four groups in common centroid, dummy ring | top_p, top_n, bot_p0 to bot_p3, bot_n0 to bot_n3, b |
+| mimbank | 4-bit differential bank: a mimarray with an nfet_01v8 switch and a res_high_po drain divider per bit, p-tap ring | top_p, top_n, c0 to c3, vl, b |
 
 Each primitive has a generator in tilco/ (NAME_defaults, NAME_check, NAME_draw) and a parameter file in
 params/ whose named sets each become a cell tilco_NAME_SET. Parameters are described in
@@ -23,9 +26,11 @@ On a fresh machine these two commands do all set-up and work:
     make          # every view: GDS, Magic views and LEF in build/, LVS netlists from xschem
     make test     # the tests, and the symmetry and guard ring checks of every cell
 
-`make signoff` runs `signoff run signoff/prims.toml`, the library sign-off (DRC, LVS, extraction, LEF and
-the on-resistance rows of the mode switches and the resistance rows of the bias networks at tt, ss and
-ff). Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
+`make signoff` runs `signoff run signoff/prims.toml`, the library sign-off: DRC, LVS, extraction and LEF
+of every cell, the characterisation rows at tt, ss and ff (on-resistance of the mode switches, resistance
+of the bias networks, unit capacitance of the MIM arrays, LSB, bit ratios, DNL and drain hold voltage of
+the banks), and the planted faults of tests/faults/. Only a run whose last line is SIGNOFF PASS is signed
+off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
 
 ## Guard ring check
 
@@ -47,7 +52,7 @@ its hole in two. For the nwell kind, n-well away from the deep n-well edge is th
 |---|---|
 | 0 | every cell passes |
 | 1 | a cell fails |
-| 2 | the check cannot run: a missing or unreadable GDS, a missing cell, a cell without device shapes, an unknown kind or wrong arguments |
+| 2 | the check cannot run: a missing or unreadable GDS, a missing cell, a cell with neither device nor ring shapes, an unknown kind or wrong arguments |
 
 ## Tools
 
