@@ -9,6 +9,7 @@ namespace eval cap {
     variable frequency 1e6
     variable ports {top_p top_n bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 b}
     variable groups {p0 p1 p2 p3 n0 n1 n2 n3}
+    variable device sky130_fd_pr__cap_mim_m3_1
     variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 }
 
@@ -41,6 +42,76 @@ proc cap::subckt_ports {text cell} {
     error "cap: the netlist has no .subckt $cell"
 }
 
+proc cap::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The netlist without its cap_mim_m3_1 instances, so that a second run sees
+# only what the extraction adds between the plates. Each instance goes with
+# its continuation lines. ngspice joins a continuation across comment lines,
+# so those do not end a statement here either.
+proc cap::without_devices {text} {
+    variable device
+    set lines [split $text \n]
+
+    # statements and the lines of each
+    set statements {}
+    set start -1
+    set index 0
+    foreach line $lines {
+        if {[regexp {^\s*\+} $line]} {
+            if {$start < 0} {
+                error "cap: line [expr {$index + 1}] of the netlist continues no statement\
+                    ('[string trim $line]'), so it would be left dangling"
+            }
+            dict lappend statements $start $index
+        } elseif {![regexp {^\s*(?:\*|$)} $line]} {
+            set start $index
+            dict set statements $start [list $index]
+        }
+        incr index
+    }
+
+    # instances whose subcircuit is the device
+    set dropped {}
+    dict for {start members} $statements {
+        set words {}
+        foreach member $members {
+            lappend words {*}[regexp -all -inline {\S+} [regsub {^\s*\+} [lindex $lines $member] ""]]
+        }
+        if {![string match -nocase x* [lindex $words 0]]} continue
+        set names {}
+        foreach word [lrange $words 1 end] {
+            if {[string match *=* $word]} break
+            lappend names $word
+        }
+        if {[string equal -nocase [lindex $names end] $device]} {
+            foreach member $members {
+                dict set dropped $member 1
+            }
+        }
+    }
+    if {[dict size $dropped] == 0} {
+        error "cap: the netlist holds no $device instance"
+    }
+
+    set kept {}
+    set index 0
+    foreach line $lines {
+        if {![dict exists $dropped $index]} {
+            if {![regexp {^\s*\*} $line] && [string match -nocase *$device* $line]} {
+                error "cap: line [expr {$index + 1}] of the netlist names $device but is not an instance\
+                    that could be removed: '[string trim $line]'"
+            }
+            lappend kept $line
+        }
+        incr index
+    }
+    return [join $kept \n]
+}
+
 proc cap::params {cell} {
     if {![regexp {^tilco_mimarray_(\w+)$} $cell -> set]} {
         error "cap: $cell is not a tilco_mimarray cell"
@@ -54,6 +125,7 @@ proc cap::params {cell} {
 proc cap::deck {cell unit header netlist} {
     variable frequency
     variable ports
+    variable device
     set order [subckt_ports [read_text $netlist netlist] $cell]
     foreach port $ports {
         if {$port ni $order} {
@@ -67,7 +139,8 @@ proc cap::deck {cell unit header netlist} {
         error "cap: the header $header does not exist"
     }
 
-    set lines [list "* mim unit capacitance of $cell" ".include \"$header\"" ".include \"$netlist\""]
+    set lines [list "* mim unit capacitance of $cell in [file tail $netlist]" ".include \"$header\"" \
+        ".include \"$netlist\""]
     foreach half {p n} {
         set nets {}
         foreach port $order {
@@ -80,13 +153,13 @@ proc cap::deck {cell unit header netlist} {
         }
     }
     lappend lines \
-        "xref ref_top ref_bot sky130_fd_pr__cap_mim_m3_1 w=$unit l=$unit" \
+        "xref ref_top ref_bot $device w=$unit l=$unit" \
         "vref_top ref_top 0 dc 0 ac 1" \
         "vref_bot ref_bot 0 0"
 
     set scale "/ (2 * pi * $frequency) * 1e15"
     set names {}
-    lappend lines .control "set num_threads=1" "ac lin 1 $frequency $frequency"
+    lappend lines .control "set num_threads=1" "set numdgt=10" "ac lin 1 $frequency $frequency"
     foreach half {p n} {
         foreach index {0 1 2 3} {
             lappend lines "let c_$half${index}_ff = imag(i(v${half}_bot_$half$index)) $scale"
@@ -109,13 +182,11 @@ proc cap::errors {text} {
     return $found
 }
 
-proc cap::simulate {deck folder} {
+proc cap::simulate {deck folder name} {
     file mkdir $folder
-    set path [file join $folder cap.sp]
-    set log [file join $folder cap.log]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
+    set path [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    write_text $path $deck
 
     set failed [catch {exec ngspice -b $path >& $log} message]
     set text [read_text $log log]
@@ -147,35 +218,57 @@ proc cap::value {text name} {
     return [expr {double($value)}]
 }
 
-# the printed capacitances, and the extremes of capacitance per unit over the
-# groups; counts lists the units of groups 0 to 3 of each half
-proc cap::figures {text counts} {
+# Figures of the two runs: total is the log of the whole netlist, coupling
+# that of the copy without MIM devices. counts lists the units of groups 0
+# to 3 of each half.
+proc cap::figures {total coupling counts} {
     variable groups
     set figures {}
     foreach group $groups {
-        dict set figures c_${group}_ff [value $text c_${group}_ff]
+        dict set figures c_${group}_ff [value $total c_${group}_ff]
     }
-    set ref [value $text ref_ff]
+    set ref [value $total ref_ff]
 
     set per_unit {}
+    set couple 0.0
     set match 0.0
     foreach group $groups {
         set count [lindex $counts [string index $group 1]]
-        set unit_ff [expr {[dict get $figures c_${group}_ff] / $count}]
-        lappend per_unit $unit_ff
-        set match [expr {max($match, abs($unit_ff / $ref - 1) * 100)}]
+        set all [dict get $figures c_${group}_ff]
+        if {[catch {value $coupling c_${group}_ff} extra]} {
+            error "$extra, in the run without MIM devices"
+        }
+        if {$extra >= $all} {
+            error "cap: c_${group}_ff without MIM devices is $extra fF, not below its total of $all fF"
+        }
+        lappend per_unit [expr {$all / $count}]
+        set couple [expr {max($couple, $extra / $count / $ref * 100)}]
+        set match [expr {max($match, abs(($all - $extra) / $count / $ref - 1) * 100)}]
     }
-    dict set figures unit_high_ff [tcl::mathfunc::max {*}$per_unit]
-    dict set figures unit_low_ff [tcl::mathfunc::min {*}$per_unit]
+    set high [tcl::mathfunc::max {*}$per_unit]
+    set low [tcl::mathfunc::min {*}$per_unit]
+    dict set figures unit_high_ff $high
+    dict set figures unit_low_ff $low
     dict set figures ref_ff $ref
+    dict set figures coupling_pct $couple
     dict set figures match_pct $match
+    dict set figures spread_pct [expr {($high - $low) / $low * 100}]
     return $figures
 }
 
+# logs of the run on the netlist and of the run on its copy without MIM devices
+proc cap::runs {cell header netlist folder} {
+    set unit [dict get [params $cell] unit]
+    file mkdir $folder
+    set bare [file join $folder without_mim.spice]
+    write_text $bare [without_devices [read_text $netlist netlist]]
+    set total [simulate [deck $cell $unit $header $netlist] $folder cap]
+    set coupling [simulate [deck $cell $unit $header $bare] $folder coupling]
+    return [list $total $coupling]
+}
+
 proc cap::measure {cell header netlist folder} {
-    set params [params $cell]
-    set deck [deck $cell [dict get $params unit] $header $netlist]
-    figures [simulate $deck $folder] [dict get $params groups]
+    figures {*}[runs $cell $header $netlist $folder] [dict get [params $cell] groups]
 }
 
 proc cap::main {arguments} {

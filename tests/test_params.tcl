@@ -101,3 +101,26 @@ foreach params [tilco::cells] {
         expr {abs($limit - $value * (1 - $tolerance / 100.0)) < 1e-6}
     } 1
 }
+
+# every mimarray set has its bench and both unit rows at unit_ff +- tolerance
+foreach params [tilco::cells] {
+    if {[dict get $params primitive] ne "mimarray"} continue
+    set set [dict get $params set]
+    set value [dict get $params unit_ff]
+    set tolerance [dict get $params tolerance]
+    case "signoff_bench_cap_$set" {
+        regexp "command = \"tclsh benches/cap.tcl tilco_mimarray_$set\"" $config
+    } 1
+    case "signoff_max_cunit_$set" {
+        if {![regexp "name = \"cunit_high_$set\"\nfigure = \"cap_$set.unit_high_ff\"\nmax = (\\S+)\n" $config -> limit]} {
+            error "no row cunit_high_$set with a max"
+        }
+        expr {abs($limit - $value * (1 + $tolerance / 100.0)) < 1e-6}
+    } 1
+    case "signoff_min_cunit_$set" {
+        if {![regexp "name = \"cunit_low_$set\"\nfigure = \"cap_$set.unit_low_ff\"\nmin = (\\S+)\n" $config -> limit]} {
+            error "no row cunit_low_$set with a min"
+        }
+        expr {abs($limit - $value * (1 - $tolerance / 100.0)) < 1e-6}
+    } 1
+}
