@@ -56,8 +56,9 @@ proc past_rows {figures name row} {
     return $result
 }
 
-set uniform {11 22 44 88 11 22 44 88}
-set per_unit {1 2 4 8 1 2 4 8}
+# 11 fF a unit, 1 fF of it coupling
+set totals {11 22 44 88 11 22 44 88}
+set couplings {1 2 4 8 1 2 4 8}
 
 # largest and smallest per unit, and the larger departure of the devices
 # from the lone unit
@@ -81,21 +82,21 @@ case cap_spread_low_p0_high_n3 {
 
 # largest coupling per unit, which need not be the largest coupling
 case cap_couple_largest_p0 {
-    pick [measured $uniform {1.2 2 4 8 1 2 4 8} 10] coupling_pct
+    pick [measured $totals {1.2 2 4 8 1 2 4 8} 10] coupling_pct
 } 12
 case cap_couple_largest_n3 {
-    pick [measured $uniform {1 2 4 8 1 2 4 9.6} 10] coupling_pct
+    pick [measured $totals {1 2 4 8 1 2 4 9.6} 10] coupling_pct
 } 12
 
 # departure of the devices, with the coupling left out
 case cap_match_coupling_left_out {
-    pick [measured $uniform $per_unit 10] match_pct coupling_pct
+    pick [measured $totals $couplings 10] match_pct coupling_pct
 } "0 10"
 case cap_match_low_p0 {
-    pick [measured {10.7 22 44 88 11 22 44 89.6} $per_unit 10] match_pct
+    pick [measured {10.7 22 44 88 11 22 44 89.6} $couplings 10] match_pct
 } 3
 case cap_match_high_n3 {
-    pick [measured {10.8 22 44 88 11 22 44 90.4} $per_unit 10] match_pct
+    pick [measured {10.8 22 44 88 11 22 44 90.4} $couplings 10] match_pct
 } 3
 case cap_match_lost_unit {
     pick [measured {11 22 44 77 11 22 44 88} {1 2 4 7 1 2 4 8} 10] match_pct
@@ -103,7 +104,7 @@ case cap_match_lost_unit {
 
 # just past the rows
 case cap_match_past_limit {
-    past_rows [measured {11 22 44.404 88 11 22 44 88} $per_unit 10] match_pct cmatch
+    past_rows [measured {11 22 44.404 88 11 22 44 88} $couplings 10] match_pct cmatch
 } "1.01 vco small large"
 case cap_couple_past_limit {
     past_rows [measured {11 23.202 44 88 11 22 44 88} {1 2.402 4 8 1 2 4 8} 10] coupling_pct ccouple
@@ -115,28 +116,28 @@ case cap_spread_past_limit {
 # unreadable runs
 rejects cap_rejects_garbled_line {
     cap::figures [string map {"c_p2_ff = 4.000000e+01" "c_p2_ff = 4.0e+0x"} \
-        [printed {10 20 40 80 10 20 40 80} 10]] [printed $per_unit 10] {1 2 4 8}
+        [printed {10 20 40 80 10 20 40 80} 10]] [printed $couplings 10] {1 2 4 8}
 } "*c_p2_ff is '4.0e+0x', not a positive capacitance*"
 rejects cap_rejects_zero {
-    cap::figures [printed {10 20 40 80 10 0 40 80} 10] [printed $per_unit 10] {1 2 4 8}
+    cap::figures [printed {10 20 40 80 10 0 40 80} 10] [printed $couplings 10] {1 2 4 8}
 } "*c_n1_ff is '0.000000e+00', not a positive capacitance*"
 rejects cap_rejects_missing_line {
     cap::figures [string map {"ref_ff = 1.000000e+01\n" ""} [printed {10 20 40 80 10 20 40 80} 10]] \
-        [printed $per_unit 10] {1 2 4 8}
+        [printed $couplings 10] {1 2 4 8}
 } "*ref_ff was printed 0 times*"
 rejects cap_rejects_garbled_coupling {
-    cap::figures [printed $uniform 10] [string map {"c_p1_ff = 2.000000e+00" "c_p1_ff = 2.0e+0x"} \
-        [printed $per_unit 10]] {1 2 4 8}
+    cap::figures [printed $totals 10] [string map {"c_p1_ff = 2.000000e+00" "c_p1_ff = 2.0e+0x"} \
+        [printed $couplings 10]] {1 2 4 8}
 } "*c_p1_ff is '2.0e+0x', not a positive capacitance, in the run without MIM devices"
 rejects cap_rejects_missing_coupling {
-    cap::figures [printed $uniform 10] [string map {"c_n2_ff = 4.000000e+00\n" ""} \
-        [printed $per_unit 10]] {1 2 4 8}
+    cap::figures [printed $totals 10] [string map {"c_n2_ff = 4.000000e+00\n" ""} \
+        [printed $couplings 10]] {1 2 4 8}
 } "*c_n2_ff was printed 0 times, not once, in the run without MIM devices"
 rejects cap_rejects_zero_coupling {
-    cap::figures [printed $uniform 10] [printed {1 2 4 8 0 2 4 8} 10] {1 2 4 8}
+    cap::figures [printed $totals 10] [printed {1 2 4 8 0 2 4 8} 10] {1 2 4 8}
 } "*c_n0_ff is '0.000000e+00', not a positive capacitance, in the run without MIM devices"
 rejects cap_rejects_coupling_of_total {
-    cap::figures [printed $uniform 10] [printed {1 2 4 88 1 2 4 8} 10] {1 2 4 8}
+    cap::figures [printed $totals 10] [printed {1 2 4 88 1 2 4 8} 10] {1 2 4 8}
 } "cap: c_p3_ff without MIM devices is 88.0 fF, not below its total of 88.0 fF"
 rejects cap_rejects_missing_netlist {
     set env(SIGNOFF_HEADER) [file join $folder header.spice]
