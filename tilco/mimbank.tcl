@@ -13,12 +13,12 @@ namespace eval tilco {
 }
 
 proc tilco::mimbank_defaults {} {
-    return {array vco l 0.15 finger_width 6.5 unit_fingers 4 hold hold axis x=0 ring ptap}
+    return {array vco l 0.15 finger_width 6.5 unit_fingers 4 hold hold lsb_ff 30 tolerance 25 axis x=0 ring ptap}
 }
 
 proc tilco::mimbank_check {params} {
     set name mimbank
-    require $name $params {array l finger_width unit_fingers hold axis ring}
+    require $name $params {array l finger_width unit_fingers hold lsb_ff tolerance axis ring}
     if {[catch {resolve mimarray [dict get $params array]} array]} {
         error "$name: parameter array: $array"
     }
@@ -33,6 +33,14 @@ proc tilco::mimbank_check {params} {
         error "$name: parameter hold names a biasnet set of [dict get $hold segments] segments, but the divider ends must lie at the bottom, which needs an even count"
     }
     dict set params hold_params $hold
+    set lsb [dict get $params lsb_ff]
+    if {![string is double -strict $lsb] || $lsb <= 0} {
+        error "$name: parameter lsb_ff must be a positive capacitance in fF, not '$lsb'"
+    }
+    set tolerance [dict get $params tolerance]
+    if {![string is double -strict $tolerance] || $tolerance <= 0 || $tolerance >= 100} {
+        error "$name: parameter tolerance must be a percentage between 0 and 100, not '$tolerance'"
+    }
     check_choice $name $params ring {ptap}
     if {[check_axis $name $params] ne "x=0"} {
         error "$name: parameter axis is '[dict get $params axis]', but the bank is drawn about x=0"
