@@ -192,9 +192,9 @@ proc bank::value {text name} {
     return [expr {double($value)}]
 }
 
-# Figures from the printed lines; groups lists the units of bits 0 to 3.
-# Capacitance rises with the code, so a step that does not rise is off by
-# at least one LSB.
+# Figures from the printed lines, with groups holding the units of bits 0 to
+# 3. Capacitance must rise with the code, and a step that does not rise counts
+# as at least one LSB off.
 proc bank::figures {text groups} {
     for {set code 0} {$code < 16} {incr code} {
         set cap($code) [value $text cap_$code]

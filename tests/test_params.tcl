@@ -68,6 +68,23 @@ rejects biasnet_ring {checked biasnet ring nwell} "biasnet: parameter ring is 'n
 rejects biasnet_missing_key {tilco::biasnet_check {value 20000 w 0.69 segments 4 tolerance 20 axis x=0}} "biasnet: parameter ring is missing"
 rejects biasnet_unknown_key {checked biasnet l 10} "biasnet: parameter l is not known"
 
+# mimbank targets
+case mimbank_lsb_ff_tiny {dict get [checked mimbank lsb_ff 0.001] lsb_ff} 0.001
+rejects mimbank_lsb_ff_zero {checked mimbank lsb_ff 0} "mimbank: parameter lsb_ff must be a positive capacitance in fF, not '0'"
+rejects mimbank_lsb_ff_negative {checked mimbank lsb_ff -30} "mimbank: parameter lsb_ff must be a positive capacitance*"
+rejects mimbank_lsb_ff_text {checked mimbank lsb_ff 30fF} "mimbank: parameter lsb_ff must be a positive capacitance*"
+case mimbank_tolerance_low {dict get [checked mimbank tolerance 0.01] tolerance} 0.01
+case mimbank_tolerance_high {dict get [checked mimbank tolerance 99.99] tolerance} 99.99
+rejects mimbank_tolerance_zero {checked mimbank tolerance 0} "mimbank: parameter tolerance must be a percentage between 0 and 100, not '0'"
+rejects mimbank_tolerance_full {checked mimbank tolerance 100} "mimbank: parameter tolerance must be a percentage*"
+rejects mimbank_tolerance_text {checked mimbank tolerance high} "mimbank: parameter tolerance must be a percentage*"
+rejects mimbank_missing_lsb_ff {
+    tilco::mimbank_check {array vco l 0.15 finger_width 6.5 unit_fingers 4 hold hold tolerance 25 axis x=0 ring ptap}
+} "mimbank: parameter lsb_ff is missing"
+rejects mimbank_missing_tolerance {
+    tilco::mimbank_check {array vco l 0.15 finger_width 6.5 unit_fingers 4 hold hold lsb_ff 30 axis x=0 ring ptap}
+} "mimbank: parameter tolerance is missing"
+
 # parameter files
 rejects unknown_set {tilco::resolve xpair nokit} "xpair: no parameter set named nokit"
 rejects unknown_primitive {tilco::sets nothing} "nothing: no parameter file*"
@@ -100,4 +117,34 @@ foreach params [tilco::cells] {
         }
         expr {abs($limit - $value * (1 - $tolerance / 100.0)) < 1e-6}
     } 1
+}
+
+# every mimbank set has its bench, both LSB rows at lsb_ff +- tolerance and
+# the ratio, dnl and hold rows
+foreach params [tilco::cells] {
+    if {[dict get $params primitive] ne "mimbank"} continue
+    set set [dict get $params set]
+    set lsb [dict get $params lsb_ff]
+    set tolerance [dict get $params tolerance]
+    case "signoff_bench_bank_$set" {
+        regexp "command = \"tclsh benches/bank.tcl tilco_mimbank_$set\"" $config
+    } 1
+    case "signoff_max_lsb_$set" {
+        if {![regexp "name = \"lsb_high_$set\"\nfigure = \"bank_$set.lsb_ff\"\nmax = (\\S+)\n" $config -> limit]} {
+            error "no row lsb_high_$set with a max"
+        }
+        expr {abs($limit - $lsb * (1 + $tolerance / 100.0)) < 1e-6}
+    } 1
+    case "signoff_min_lsb_$set" {
+        if {![regexp "name = \"lsb_low_$set\"\nfigure = \"bank_$set.lsb_ff\"\nmin = (\\S+)\n" $config -> limit]} {
+            error "no row lsb_low_$set with a min"
+        }
+        expr {abs($limit - $lsb * (1 - $tolerance / 100.0)) < 1e-6}
+    } 1
+    foreach {row figure bound limit} {ratio ratio_err_pct max 2.0 dnl dnl_lsb max 0.5 hold_low hold_low_v min 0.6
+            hold_high hold_high_v max 1.1} {
+        case "signoff_${row}_$set" {
+            regexp "name = \"${row}_$set\"\nfigure = \"bank_$set.$figure\"\n$bound = $limit\n" $config
+        } 1
+    }
 }

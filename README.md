@@ -24,8 +24,8 @@ On a fresh machine these two commands do all set-up and work:
     make test     # the tests, and the symmetry and guard ring checks of every cell
 
 `make signoff` runs `signoff run signoff/prims.toml`, the library sign-off (DRC, LVS, extraction, LEF and
-the on-resistance rows of the mode switches and the resistance rows of the bias networks at tt, ss and
-ff). Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
+the on-resistance rows of the mode switches, the resistance rows of the bias networks and the LSB,
+ratio, DNL and hold rows of the MIM banks at tt, ss and ff). Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
 
 ## Guard ring check
 
