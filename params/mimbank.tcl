@@ -1,22 +1,23 @@
-# array names a mimarray set, and each of its units gets unit_fingers switch
-# fingers of finger_width; hold names the biasnet set of the drain dividers.
-# lsb_ff is the differential LSB at tt, (C(15) - C(0)) / 15 at 2.6 GHz as
-# benches/bank.tcl measures it, and tolerance the percent it may stray at any
-# corner.
+# array names a mimarray set and hold the biasnet set of the drain dividers.
+# fingers gives the switch fingers of finger_width of each bit, bit 0 first.
+# Every drain carries about 9 to 18 fF of fixed wiring, bus and divider, so
+# bit 0 takes fewer fingers than its units would give and the others are
+# trimmed until each bit steps within 2 % of its units of bit 0 at every
+# corner. lsb_ff is the differential LSB at tt, (C(15) - C(0)) / 15 at
+# 2.6 GHz as benches/bank.tcl measures it, and tolerance the percent it may
+# stray at any corner.
 # vco takes 30 fF, 2.4 % of the 1.24 pF differential capacitance of port A of
 # the VCO, which steps the frequency by 1.2 %.
-# small and large are worked by hand. A unit steps its half by Cm^2 / (Cm +
-# Coff) and the differential by half that. Cm is the model's unit, 2 fF/um2
-# over (unit + 0.15 um) squared, plus the 12 % of plate coupling given in
-# params/mimarray.tcl. Coff is the unit's switch fingers from a 2.6 GHz AC of
-# the tt model with the drain at 0.9 V and gate, source and body at 0 V.
-# small, 2 fingers of 2 um: Cm = 1.12 x 9.245 = 10.354 fF, Coff = 2.116 fF,
-# so a unit gives 10.354^2 / 12.470 / 2 = 4.299 fF. Its four bits hold one
-# unit each, so C(15) - C(0) is 4 units and lsb_ff = 4 x 4.299 / 15 = 1.146 fF.
-# large, 6 fingers of 6 um: Cm = 1.12 x 132.845 = 148.786 fF, Coff = 18.914 fF,
-# so lsb_ff = 148.786^2 / 167.700 / 2 = 66.00 fF.
+# small and large take the hand sum over the bits of half p: bit k steps the
+# differential by Cm^2 / (Cm + Coff) / 2, with Cm its units of 2 fF/um2 over
+# (unit + 0.15 um) squared plus the extracted coupling from top_p to its
+# drain, and Coff its fingers (1.58 fF for a 3 um finger, 3.15 fF for a 6 um
+# finger, from a 2.6 GHz AC of the tt model with the drain at 0.9 V) plus the
+# extracted capacitance from its drain to b, vl and the gates. The sum gave
+# 13.46 fF for small and 56.47 fF for large, and 30.60 fF for vco, on the
+# extraction of the sets below.
 return {
-    vco   {array vco l 0.15 finger_width 6.5 unit_fingers 4 hold hold lsb_ff 30 tolerance 25 axis x=0 ring ptap}
-    small {array small l 0.15 finger_width 2 unit_fingers 2 hold gate lsb_ff 1.146 tolerance 25 axis x=0 ring ptap}
-    large {array large l 0.15 finger_width 6 unit_fingers 6 hold hold lsb_ff 66.00 tolerance 25 axis x=0 ring ptap}
+    vco   {array vco l 0.15 finger_width 6.5 fingers {3 9 16 32} hold hold lsb_ff 30 tolerance 25 axis x=0 ring ptap}
+    small {array small l 0.15 finger_width 3 fingers {2 10 17 34} hold hold lsb_ff 13.5 tolerance 25 axis x=0 ring ptap}
+    large {array large l 0.15 finger_width 6 fingers {5 12 26 48} hold hold lsb_ff 56.5 tolerance 25 axis x=0 ring ptap}
 }

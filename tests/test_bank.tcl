@@ -120,19 +120,20 @@ rejects bank_rejects_other_cell {
 # a hand sum over the bits of half p. Bit k steps its half by Cm^2 / (Cm +
 # Coff) and the differential by half that, with Cm its units of the model's
 # 2 fF/um2 x 6.15 um x 6.15 um plus the extracted coupling from top_p to its
-# drain, and Coff its units of switch fingers from switch_coff_vco.sp plus the
-# extracted capacitance from its drain to b, vl and the gates. The sum leaves
-# out the dividers, the coupling between the drains of two bits and the
-# on-resistance at code 15; they took 1.1 % off the bench's figure (30.32
-# against 30.66 fF) when this case was written.
+# drain, and Coff its switch fingers at a quarter of the four fingers of
+# switch_coff_vco.sp each plus the extracted capacitance from its drain to b,
+# vl and the gates. The sum leaves out the dividers, the coupling between the
+# drains of two bits and the on-resistance at code 15; they took 1.3 % off
+# the bench's figure (30.21 against 30.60 fF) when the fingers of each bit
+# were last changed.
 case bank_matches_hand_vco {
     set params [tilco::resolve mimbank vco]
     set array [dict get $params array_params]
     set drawn [list [dict get $array unit] [dict get $array groups] [dict get $params finger_width] \
-        [dict get $params unit_fingers]]
-    if {$drawn ne {6 {1 2 4 8} 6.5 4}} {
-        error "the netlist in tests/cases is drawn for 6 um units, groups 1 2 4 8 and four 6.5 um fingers a unit,\
-            vco now resolves to $drawn"
+        [dict get $params fingers]]
+    if {$drawn ne {6 {1 2 4 8} 6.5 {3 9 16 32}}} {
+        error "the netlist in tests/cases is drawn for 6 um units, groups 1 2 4 8 and 3, 9, 16 and 32 fingers\
+            of 6.5 um, vco now resolves to $drawn"
     }
     set header [file join $folder header.spice]
     set models [kit_section [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt]
@@ -153,7 +154,7 @@ case bank_matches_hand_vco {
 
     set text [bank::read_text $netlist netlist]
     set total 0.0
-    foreach bit {0 1 2 3} count {1 2 4 8} {
+    foreach bit {0 1 2 3} count {1 2 4 8} fingers {3 9 16 32} {
         set coupling 0.0
         set wiring 0.0
         foreach line [split $text \n] {
@@ -175,7 +176,7 @@ case bank_matches_hand_vco {
             error "the committed netlist has no coupling or wiring at x1_d_p$bit"
         }
         set mim [expr {$count * 2.0 * 6.15 * 6.15 + $coupling}]
-        set off [expr {$count * $unit_off + $wiring}]
+        set off [expr {$fingers * $unit_off / 4 + $wiring}]
         set total [expr {$total + $mim * $mim / ($mim + $off) / 2}]
     }
     set hand [expr {$total / 15}]

@@ -184,7 +184,7 @@ case cap_strip_fixture {
     list [llength [regexp -all -inline -line {^X} $text]] \
         [expr {[llength [split $text \n]] - [llength [split $bare \n]]}] \
         [regexp -nocase sky130_fd_pr__cap_mim_m3_1 $bare]
-} "24 24 0"
+} "60 60 0"
 rejects cap_strip_rejects_no_device {
     cap::without_devices ".subckt cell a b\nCw0 a b 1e-15\n.ends cell"
 } "cap: the netlist holds no sky130_fd_pr__cap_mim_m3_1 instance"
@@ -196,12 +196,12 @@ rejects cap_strip_rejects_spaced_parameter {
 } "cap: line 1 of the netlist names sky130_fd_pr__cap_mim_m3_1 but is not an instance that could be removed*"
 
 # a tt header for the committed extraction of the small set, which holds one
-# 2 um unit in group 0
+# 4 um unit in group 0
 proc small_header {} {
     global env folder
     set params [tilco::resolve mimarray small]
-    if {[dict get $params unit] != 2 || [lindex [dict get $params groups] 0] != 1} {
-        error "the netlist in tests/cases holds one 2 um unit in group 0, small now resolves to\
+    if {[dict get $params unit] != 4 || [lindex [dict get $params groups] 0] != 1} {
+        error "the netlist in tests/cases holds one 4 um unit in group 0, small now resolves to\
             unit [dict get $params unit], groups [dict get $params groups]"
     }
     set header [file join $folder header.spice]
@@ -214,13 +214,13 @@ proc small_header {} {
 
 # The bench's c_p0_ff at tt on the committed extraction of the small set,
 # against the model's 2 fF/um2 over (w + 0.15 um)(l + 0.15 um) for its one unit.
-# Hand calculation for w = l = 2 um: 2 fF/um2 x 4 um2 = 8 fF of area,
-# 0.15 fF/um x 8 um = 1.2 fF of perimeter and 2 fF/um2 x 0.0225 um2 = 0.045 fF
-# at the corners, 9.245 fF in all.
+# Hand calculation for w = l = 4 um: 2 fF/um2 x 16 um2 = 32 fF of area,
+# 0.15 fF/um x 16 um = 2.4 fF of perimeter and 2 fF/um2 x 0.0225 um2 = 0.045 fF
+# at the corners, 34.445 fF in all.
 case cap_matches_hand_small {
     set figures [cap::measure tilco_mimarray_small [small_header] [file join $cases tilco_mimarray_small.spice] \
         $folder]
-    set hand [expr {2.0 * 2 * 2 + 0.15 * 4 * 2 + 2.0 * 0.15 ** 2}]
+    set hand [expr {2.0 * 4 * 4 + 0.15 * 4 * 4 + 2.0 * 0.15 ** 2}]
     set value [dict get $figures c_p0_ff]
     if {abs($value - $hand) > 0.05 * $hand} {
         format "c_p0_ff %.4g fF, hand figure %.4g fF (%+.1f %%)" $value $hand [expr {($value / $hand - 1) * 100}]
@@ -230,11 +230,11 @@ case cap_matches_hand_small {
 } ok
 
 # The device part of the same c_p0_ff, the run on the netlist less the run
-# without MIM devices, against the same 9.245 fF.
+# without MIM devices, against the same 34.445 fF.
 case cap_device_matches_hand_small {
     lassign [cap::runs tilco_mimarray_small [small_header] [file join $cases tilco_mimarray_small.spice] \
         [file join $folder device]] total coupling
-    set hand [expr {2.0 * 2 * 2 + 0.15 * 4 * 2 + 2.0 * 0.15 ** 2}]
+    set hand [expr {2.0 * 4 * 4 + 0.15 * 4 * 4 + 2.0 * 0.15 ** 2}]
     set value [expr {[cap::value $total c_p0_ff] - [cap::value $coupling c_p0_ff]}]
     if {abs($value - $hand) > 0.01 * $hand} {
         format "device c_p0 %.4g fF, hand figure %.4g fF (%+.2f %%)" $value $hand [expr {($value / $hand - 1) * 100}]

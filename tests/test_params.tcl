@@ -79,11 +79,61 @@ rejects mimbank_tolerance_zero {checked mimbank tolerance 0} "mimbank: parameter
 rejects mimbank_tolerance_full {checked mimbank tolerance 100} "mimbank: parameter tolerance must be a percentage*"
 rejects mimbank_tolerance_text {checked mimbank tolerance high} "mimbank: parameter tolerance must be a percentage*"
 rejects mimbank_missing_lsb_ff {
-    tilco::mimbank_check {array vco l 0.15 finger_width 6.5 unit_fingers 4 hold hold tolerance 25 axis x=0 ring ptap}
+    tilco::mimbank_check {array vco l 0.15 finger_width 6.5 fingers {3 9 16 32} hold hold tolerance 25 axis x=0 ring ptap}
 } "mimbank: parameter lsb_ff is missing"
 rejects mimbank_missing_tolerance {
-    tilco::mimbank_check {array vco l 0.15 finger_width 6.5 unit_fingers 4 hold hold lsb_ff 30 axis x=0 ring ptap}
+    tilco::mimbank_check {array vco l 0.15 finger_width 6.5 fingers {3 9 16 32} hold hold lsb_ff 30 axis x=0 ring ptap}
 } "mimbank: parameter tolerance is missing"
+
+# mimbank sizes
+case mimbank_fingers_at_minimum {dict get [checked mimbank fingers {2 2 2 2}] switch_widths} "13.0 13.0 13.0 13.0"
+rejects mimbank_fingers_below_minimum {checked mimbank fingers {1 9 16 32}} "mimbank: parameter fingers holds '1', not a whole number of at least 2"
+rejects mimbank_fingers_three_bits {checked mimbank fingers {3 9 16}} "mimbank: parameter fingers must list the switch fingers of 4 bits, not '3 9 16'"
+rejects mimbank_fingers_text {checked mimbank fingers {3 9 16 many}} "mimbank: parameter fingers holds 'many'*"
+rejects mimbank_unknown_array {checked mimbank array nokit} "mimbank: parameter array: mimarray: no parameter set named nokit"
+rejects mimbank_unknown_hold {checked mimbank hold nokit} "mimbank: parameter hold: biasnet: no parameter set named nokit"
+rejects mimbank_hold_odd_segments {checked mimbank hold small} "mimbank: parameter hold names a biasnet set of 1 segments*"
+rejects mimbank_axis_off_centre {checked mimbank axis x=1} "mimbank: parameter axis is 'x=1', but the bank is drawn about x=0"
+
+# mimarray sizes and placement
+case mimarray_unit_at_minimum {dict get [checked mimarray unit 4] unit} 4
+rejects mimarray_unit_below_minimum {checked mimarray unit 3.99} "mimarray: parameter unit is 3.99, below the minimum of 4.0"
+rejects mimarray_unit_above_maximum {checked mimarray unit 30.01} "mimarray: parameter unit is 30.01, above the generator's largest unit of 30"
+rejects mimarray_unit_odd_grid {checked mimarray unit 6.005} "mimarray: parameter unit is 6.005 um, not a multiple of 10 nm*"
+rejects mimarray_too_many_units {checked mimarray rows 3 columns 4} "mimarray: parameter groups needs 15 units, more than the 3 x 4 positions of a half"
+rejects mimarray_three_groups {checked mimarray groups {1 2 4}} "mimarray: parameter groups must list 4 unit counts, not '1 2 4'"
+rejects mimarray_group_zero {checked mimarray groups {0 2 4 8}} "mimarray: parameter groups holds '0', not a positive whole number"
+rejects mimarray_ring {checked mimarray ring ptap} "mimarray: parameter ring is 'ptap', not one of none"
+
+# even groups sit about the centre of the half, odd ones as near as they can
+proc centroid {placement group} {
+    set rows {}
+    set columns {}
+    dict for {position value} $placement {
+        if {$value ne $group} continue
+        lassign [split $position ,] row column
+        lappend rows $row
+        lappend columns $column
+    }
+    list [expr {[tcl::mathop::+ {*}$rows] / double([llength $rows])}] \
+        [expr {[tcl::mathop::+ {*}$columns] / double([llength $columns])}]
+}
+set placement [tilco::mimarray_place 4 4 {1 2 4 8}]
+case place_group_1_centred {centroid $placement 1} "1.5 1.5"
+case place_group_2_centred {centroid $placement 2} "1.5 1.5"
+case place_group_3_centred {centroid $placement 3} "1.5 1.5"
+case place_group_0_next_to_centre {centroid $placement 0} "1.0 1.0"
+case place_one_spare {llength [lsearch -all [dict values $placement] spare]} 1
+case place_odd_centre_taken {dict get [tilco::mimarray_place 3 3 {1 2 2 4}] 1,1} 0
+set placement [tilco::mimarray_place 2 2 {1 1 1 1}]
+case place_singles_fill {lsort [dict values $placement]} "0 1 2 3"
+
+# ring sizes
+case ring_nwell_at_minimum {dict get [checked ring ring nwell width 3 height 3] width} 3
+rejects ring_nwell_below_minimum {checked ring ring nwell width 2.99 height 3} "ring: parameter width is 2.99, below the minimum of 3.0"
+rejects ring_ptap_below_minimum {checked ring width 0.99} "ring: parameter width is 0.99, below the minimum of 1.0"
+rejects ring_odd_grid {checked ring width 20.005} "ring: parameter width is 20.005 um, which does not centre on the 5 nm grid"
+rejects ring_kind {checked ring ring nokit} "ring: parameter ring is 'nokit', not one of ptap, nwell"
 
 # parameter files
 rejects unknown_set {tilco::resolve xpair nokit} "xpair: no parameter set named nokit"

@@ -15,7 +15,7 @@ namespace eval tilco {
     # array clearances in um; capm_metal3 is rule capm.11, the space from a
     # capm to met3 of another net
     variable mim_array [dict create row_gap 1.8 track 0.4 track_space 0.4 track_margin 0.4 \
-        capm_metal3 1.34 stub 0.6 axis_gap 1.0 bar_near 0.3 bar_far 0.8 bar_clear 0.25 spine 1.0 \
+        capm_metal3 1.34 stub 0.6 axis_gap 1.0 bar_near 0.3 bar 0.8 bar_far 1.5 bar_clear 0.25 spine 1.0 \
         bus 0.8 bus_space 0.6 bus_clear 1.5 label 0.4]
 }
 
@@ -26,7 +26,9 @@ proc tilco::mimarray_defaults {} {
 proc tilco::mimarray_check {params} {
     set name mimarray
     require $name $params {unit rows columns groups unit_ff tolerance axis ring}
-    set unit [check_number $name $params unit 2.0]
+    # Below 4 um the fixed coupling between neighbouring groups, about
+    # 0.2 fF, passes 1 % of a unit at the ff corner.
+    set unit [check_number $name $params unit 4.0]
     if {$unit > 30} {
         error "$name: parameter unit is $unit, above the generator's largest unit of 30"
     }
@@ -143,8 +145,8 @@ proc tilco::mimarray_draw {params} {
 }
 
 # Draws the array with its bottom dummy row at y. Returns its extent, the
-# shapes to label, the buses, the met2 track span of each channel, the end
-# bars of the top mesh, and the x span of the dummy column of half p.
+# shapes to label, the buses, the met2 track span of each channel, the row
+# gap above the lower dummy row, and the x span of the dummy column of half p.
 proc tilco::mimarray_body {params y} {
     variable mim_unit
     variable mim_array
@@ -192,6 +194,7 @@ proc tilco::mimarray_body {params y} {
     for {set row -1} {$row <= $rows} {incr row} {
         set centre_y($row) [expr {$y + ($row + 1) * $site_height + $plate_height / 2}]
     }
+    incr centre_y($rows) [expr {$bar_near + $bar + $bar_far - $row_gap}]
 
     # units
     for {set row -1} {$row <= $rows} {incr row} {
@@ -244,28 +247,28 @@ proc tilco::mimarray_body {params y} {
             [expr {$centre_y($rows) + $half_height}]
     }
 
-    # Top mesh: a spine down every active column and a bar at each end. The
-    # bars lie next to the dummy rows, because met4 that runs beside an
-    # active plate adds to the capacitance of its group.
+    # Top mesh: a spine down every active column and one bar above the
+    # active rows, next to the dummy row. Met4 of the top plate that runs
+    # beside an active plate or over a track adds to the capacitance of that
+    # group alone, so the bar keeps 1.5 um from the active rows, the tracks,
+    # which run down, never pass under it, and every spine runs on past the
+    # lowest active plate so that each unit sees two edge crossings.
     set inner [expr {-$axis_gap / 2 - $bar_clear}]
-    set bars [list \
-        [list [expr {$centre_y(-1) + $half_height + $bar_near}] [expr {$centre_y(0) - $half_height - $bar_far}]] \
-        [list [expr {$centre_y([expr {$rows - 1}]) + $half_height + $bar_far}] \
-            [expr {$centre_y($rows) - $half_height - $bar_near}]]]
-    foreach bar $bars {
-        lassign $bar by0 by1
-        foreach side {1 -1} {
-            mirrored_rect $side metal4 [expr {$centre_x(0) + $top_left}] $by0 $inner $by1
-        }
+    set bar_top [expr {$centre_y($rows) - $half_height - $bar_near}]
+    set bar_bottom [expr {$bar_top - $bar}]
+    foreach side {1 -1} {
+        mirrored_rect $side metal4 [expr {$centre_x(0) + $top_left}] $bar_bottom $inner $bar_top
     }
     set half_spine [expr {$spine / 2}]
     set spine_middle [expr {($top_left + $top_right) / 2}]
+    set spine_bottom [expr {$centre_y(0) - $half_height - $row_gap / 2}]
     for {set column 0} {$column < $columns} {incr column} {
         foreach side {1 -1} {
-            mirrored_rect $side metal4 [expr {$centre_x($column) + $spine_middle - $half_spine}] [lindex $bars 0 0] \
-                [expr {$centre_x($column) + $spine_middle + $half_spine}] [lindex $bars 1 1]
+            mirrored_rect $side metal4 [expr {$centre_x($column) + $spine_middle - $half_spine}] $spine_bottom \
+                [expr {$centre_x($column) + $spine_middle + $half_spine}] $bar_top
         }
     }
+    set gap [list [expr {$centre_y(-1) + $half_height + $bar_near}] [expr {$centre_y(0) - $half_height - $bar_near}]]
 
     # buses below the array, group 0 on top
     set array_bottom [expr {$centre_y(-1) - $half_height}]
@@ -320,16 +323,15 @@ proc tilco::mimarray_body {params y} {
         }
     }
 
-    lassign [lindex $bars 0] by0 by1
     foreach side {1 -1} half {p n} {
-        lappend ports top_$half [list metal4 {*}[mirrored_box $side [list [expr {$inner - $label}] $by0 $inner $by1]]]
+        lappend ports top_$half [list metal4 {*}[mirrored_box $side [list [expr {$inner - $label}] $bar_bottom $inner $bar_top]]]
     }
     lappend ports b [list metal3 [expr {-$label / 2}] [expr {$centre_y(-1) - $label / 2}] [expr {$label / 2}] \
         [expr {$centre_y(-1) + $label / 2}]]
 
     set extent [list $full [lindex $bus_y([expr {$groups - 1}]) 0] [expr {-$full}] \
         [expr {$centre_y($rows) + $half_height}]]
-    return [dict create extent $extent ports $ports buses $buses channels $channels bars $bars \
+    return [dict create extent $extent ports $ports buses $buses channels $channels gap $gap \
         dummy [list $full [expr {$centre_x(-1) + $half_plate}]] inner $inner]
 }
 

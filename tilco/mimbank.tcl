@@ -13,19 +13,27 @@ namespace eval tilco {
 }
 
 proc tilco::mimbank_defaults {} {
-    return {array vco l 0.15 finger_width 6.5 unit_fingers 4 hold hold lsb_ff 30 tolerance 25 axis x=0 ring ptap}
+    return {array vco l 0.15 finger_width 6.5 fingers {3 9 16 32} hold hold lsb_ff 30 tolerance 25 axis x=0 ring ptap}
 }
 
 proc tilco::mimbank_check {params} {
     set name mimbank
-    require $name $params {array l finger_width unit_fingers hold lsb_ff tolerance axis ring}
+    require $name $params {array l finger_width fingers hold lsb_ff tolerance axis ring}
     if {[catch {resolve mimarray [dict get $params array]} array]} {
         error "$name: parameter array: $array"
     }
     check_number $name $params l 0.15
     set width [check_number $name $params finger_width]
     finger_width $name $width 1 1
-    set fingers [check_count $name $params unit_fingers 2 2]
+    set fingers [dict get $params fingers]
+    if {[llength $fingers] != 4} {
+        error "$name: parameter fingers must list the switch fingers of 4 bits, not '$fingers'"
+    }
+    foreach count $fingers {
+        if {![string is integer -strict $count] || $count < 2} {
+            error "$name: parameter fingers holds '$count', not a whole number of at least 2"
+        }
+    }
     if {[catch {resolve biasnet [dict get $params hold]} hold]} {
         error "$name: parameter hold: $hold"
     }
@@ -46,11 +54,7 @@ proc tilco::mimbank_check {params} {
         error "$name: parameter axis is '[dict get $params axis]', but the bank is drawn about x=0"
     }
     dict set params array_params $array
-    set widths {}
-    foreach count [dict get $array groups] {
-        lappend widths [expr {$count * $fingers * $width}]
-    }
-    dict set params switch_widths $widths
+    dict set params switch_widths [lmap count $fingers {expr {$count * $width}}]
     return $params
 }
 
@@ -64,7 +68,6 @@ proc tilco::mimbank_draw {params} {
     set array [dict get $params array_params]
     set hold [dict get $params hold_params]
     set groups [dict get $array groups]
-    set unit_fingers [dict get $params unit_fingers]
 
     set body [mimarray_body $array 0]
     set buses [dict get $body buses]
@@ -84,8 +87,7 @@ proc tilco::mimbank_draw {params} {
     set bars {}
     set centres {}
     set index 0
-    foreach count $groups {
-        set fingers [expr {$count * $unit_fingers}]
+    foreach fingers [dict get $params fingers] {
         set span [expr {2 * [rule diff_licon] + [rule licon] + $fingers * $pitch}]
         set place [expr {max($span, 2 * $reach + $divider_gap)}]
         set x0 [expr {$right - ($place + $span) / 2}]
@@ -97,6 +99,11 @@ proc tilco::mimbank_draw {params} {
             for {set finger 0} {$finger < $fingers} {incr finger} {
                 lappend gates c$index
                 lappend cols [expr {$finger % 2 ? "b" : "d_$half$index"}]
+            }
+
+            # an odd count ends on a drain, so half n runs the other way
+            if {$half eq "n"} {
+                set cols [lreverse $cols]
             }
             lappend strips [strip $x $ybot $width $length $cols $gates]
         }
@@ -215,9 +222,9 @@ proc tilco::mimbank_draw {params} {
         }
     }
 
-    # array dummies to the ring beside the lower bar of the top mesh
+    # array dummies to the ring through the gap above the lower dummy row
     lassign [dict get $body dummy] dx0 dx1
-    lassign [lindex [dict get $body bars] 0] gy0 gy1
+    lassign [dict get $body gap] gy0 gy1
     foreach side {1 -1} {
         mirrored_rect $side via2 [expr {$dx0 + $via / 2}] $gy0 [expr {$dx0 + $via / 2 + $via}] $gy1
         mirrored_rect $side metal2 $rx0 $gy0 [expr {$dx0 + $via / 2 + $via}] $gy1
