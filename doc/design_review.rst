@@ -180,13 +180,24 @@ simulation can show it.
        model capacitance in this way, and the first array, with met4 bars in every row gap 0.25 um from
        the plates, added 1 to 7 % more.
      - minor
-     - The top mesh is a spine down each column and one bar beside each dummy row, which leaves less
-       than 1.5 % of wiring coupling on 6 and 8 um units and about 4.5 % on 2 um units. The coupling
-       lies between the plates of one group, so it scales each bit and leaves the ratios alone. The
-       extracted netlist keeps it, so the tank simulations see it.
+     - The top mesh is a spine down each column and one bar above the active rows, 1.5 um from them,
+       with no top-plate metal over a track, which leaves about 1 % of wiring coupling. The coupling
+       lies between the plates of one group, so it scales each bit. About 0.2 fF differs between
+       neighbouring groups, 1 % of a unit at ff below 4 um, so the array refuses smaller units. The
+       extracted netlist keeps the coupling, so the tank simulations see it.
      - The rows ``cmatch_SET`` (drawn units against the PDK device), ``ccouple_SET`` (coupling of a
        unit, at most 12 %) and ``cspread_SET`` (units of every group within 1 %) of the tilco_mimarray
        sets in signoff/prims.toml.
+
+   * - L3
+     - With the bank switches scaled by the units of their bit, bit 0 of tilco_mimbank_vco stepped 5 %
+       short of its share (ratio error 5.3 % at tt), because every drain carries 9 to 18 fF of fixed
+       capacitance in its divider, bus and connector, a larger share of the off capacitance of bit 0.
+       DNL stayed at 0.15 LSB.
+     - minor
+     - The switch fingers are set bit by bit (3, 9, 16 and 32 in the vco bank), which holds every bit
+       within 2 % of its units of bit 0 at tt, ss and ff.
+     - The rows ``ratio_SET`` and ``dnl_SET`` of the tilco_mimbank sets in signoff/prims.toml.
 
 Figures of the second review
 ----------------------------

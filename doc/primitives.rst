@@ -236,15 +236,18 @@ centred.
 A met2 channel right of every column carries one track for each group that the column holds. Each unit
 reaches its track with a met3 stub and a via2, and each track runs down to the bus of its group. The
 channel keeps the stubs 1.34 um from the capm of the next column (rule capm.11). The top plates join on
-a met4 spine down every column, 1 um wide, and two met4 bars, one in the gap next to each dummy row and
-0.3 um from it. A bar beside an active plate couples the top plate to the bottom plate of that group, so
-the bars are kept 0.8 um from the active rows and no bar runs between them.
+a met4 spine down every column, 1 um wide, and one met4 bar above the active rows, 0.3 um from the upper
+dummy row and 1.5 um from the active units. Top-plate metal beside an active plate or over a track adds
+to the capacitance of that one group, so the bar keeps clear of the active rows, the tracks, which run
+down, never pass under it, and every spine runs half a row gap past the lowest active plate, so that each
+unit sees the spine cross both of its edges.
 
 Magic extracts the met4 over the met3 plate through the capm as coupling between the plates. A lone unit
 from the kit's generator carries 4.9 % (6 um), 5.5 % (2 um) and 4.7 % (8 um) of its model capacitance in
-this way, and the array's wiring adds less than 1.5 % to the 6 um and 8 um units and about 4.5 % to the
-2 um unit. The coupling lies between the plates of one group and grows with its units, so it adds to
-each bit and leaves the ratios alone. The sign-off netlist holds it, so every simulation of the tank does.
+this way, and the array's wiring adds about 1 % more. The coupling lies between the plates of one group
+and grows with its units, so it adds to each bit and barely moves the ratios. The sign-off netlist holds
+it, so every simulation of the tank does. A fixed coupling of about 0.2 fF between neighbouring groups
+remains, which is 1 % of a unit at ff below 4 um, so units must be at least 4 um.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +257,7 @@ each bit and leaves the ratios alone. The sign-off netlist holds it, so every si
      - Limit
    * - unit
      - side of one square unit
-     - 2 to 30 um, on a 10 nm grid so that a unit centres on the 5 nm grid
+     - 4 to 30 um, on a 10 nm grid so that a unit centres on the 5 nm grid
    * - rows, columns
      - positions of one half
      - at least 1
@@ -295,8 +298,8 @@ a drain held at 1.8 V would reach about 2.4 V (design review R5).
      - ground, the p-tap ring and the switch sources
 
 The array sits at the top, with its buses below it. Under the buses is one row of switches, bit 0 next
-to the axis. Each switch has ``unit_fingers`` fingers of ``finger_width`` for every unit of its group,
-and the fingers alternate drain and source with a source at each end. The switch drains join on a met2
+to the axis. Switch k has the k-th count of ``fingers`` of ``finger_width``, with drain and source
+alternating from a source at the outer end, and half n runs in the mirror order. The switch drains join on a met2
 track inside the finger width, and the gates on met1 bars above the row that cross the axis to the
 mirror switch. The sources run down on met1 to a p-tap strip below the row. Under that strip lies one
 biasnet pair for every drain, centred on its switch, with ``c`` on the drain, one end on ``vl`` and
@@ -306,6 +309,12 @@ met2 and a second p-tap strip, which takes the divider ends on ``b``. Both strip
 at its sides, and the dummies of the array reach the ring through a met2 bridge beside the lower bar.
 The connector of each bit leaves from the drain column nearest the switch centre that is clear of the
 array's channel tracks.
+
+Every drain carries 9 to 18 fF of fixed capacitance to ground in the divider, the bus and the connector.
+That is a larger share of the off capacitance of bit 0 than of the other bits, and with the switches
+scaled by their units bit 0 stepped 5 % short of its share. The fingers of each bit are therefore set
+one by one, bit 0 below its share and the others a little above, until every bit steps within 2 % of
+its units of bit 0 at tt, ss and ff (rows ``ratio_SET``).
 
 .. list-table::
    :header-rows: 1
@@ -319,9 +328,15 @@ array's channel tracks.
    * - l, finger_width
      - gate length and finger width of the switches
      - l at least 0.15, fingers wide enough for one met2 track
-   * - unit_fingers
-     - switch fingers for each unit of a group
-     - even, at least 2
+   * - fingers
+     - switch fingers of bits 0 to 3
+     - four whole numbers of at least 2
+   * - lsb_ff
+     - differential LSB at tt, (C(15) - C(0)) / 15 at 2.6 GHz, in fF
+     - positive
+   * - tolerance
+     - percentage by which the LSB may stray from lsb_ff at any corner
+     - above 0 and below 100
    * - hold
      - biasnet set of the drain dividers
      - a set of params/biasnet.tcl with an even number of segments, so that both ends lie at the bottom
@@ -338,6 +353,18 @@ Parameter sets
    * - Cell
      - Set
      - Use
+   * - tilco_ring_ptap
+     - ptap, 20 by 20 um
+     - p-tap ring of the size of a small cell
+   * - tilco_ring_nwell
+     - nwell, 20 by 20 um
+     - n-well over deep n-well, the ring of the varactors
+   * - tilco_ring_small
+     - ptap, 4 by 2 um
+     - smaller ring
+   * - tilco_ring_large
+     - nwell, 100 by 60 um
+     - larger ring
    * - tilco_xpair_vco
      - w 32, l 0.15, 16 fingers, 1 row, ac
      - cores of tilco_vco
@@ -370,92 +397,181 @@ Parameter sets
      - 20 kohm, w 0.69, 4 segments of 9.49 um
      - gate bias of the cores of tilco_vco
    * - tilco_biasnet_hold
-     - 100 kohm, w 0.35, 8 segments of 11.58 um
-     - one half of the drain-hold divider of the MIM bank
+     - 100 kohm, w 0.35, 4 segments of 24.12 um
+     - the drain-hold divider of each bank drain
    * - tilco_biasnet_small
      - 3 kohm, w 0.35, 1 segment of 2.04 um
      - smaller network
    * - tilco_biasnet_large
      - 500 kohm, w 0.35, 16 segments of 30.39 um
      - larger network
+   * - tilco_mimarray_vco
+     - 6 um units, 4 by 4, groups 1, 2, 4 and 8
+     - capacitors of the bank of port A
+   * - tilco_mimarray_small
+     - 4 um units, 4 by 4, groups 1, 2, 4 and 8
+     - smaller array
+   * - tilco_mimarray_large
+     - 8 um units, 4 by 5, groups 1, 2, 4 and 8
+     - larger array
+   * - tilco_mimbank_vco
+     - array vco, fingers 3, 9, 16 and 32 of 6.5 um, hold divider, LSB 30 fF
+     - bank of port A of tilco_vco
+   * - tilco_mimbank_small
+     - array small, fingers 2, 10, 17 and 34 of 3 um, hold divider, LSB 13.5 fF
+     - smaller bank
+   * - tilco_mimbank_large
+     - array large, fingers 5, 12, 26 and 48 of 6 um, hold divider, LSB 56.5 fF
+     - larger bank
 
 Sign-off results
 ----------------
 
-The figures below come from ``signoff run signoff/prims.toml`` at commit 3981065, which ended SIGNOFF
-PASS. Every cell passed DRC (KLayout deck and Magic's full rules), LVS, extraction and LEF. The
-on-resistance is that of the worse device, from the capacitance-only extraction, with the gate at 1.8 V
-and 10 mV across. It leaves out the wiring resistance (see finding L1 of the design review).
+The figures below come from ``signoff run signoff/prims.toml`` at commit 1bb1a73, which ended SIGNOFF
+OPEN. Every cell passed DRC (KLayout deck and Magic's full rules), extraction and LEF, every cell with a
+device passed LVS, all 45 characterisation rows passed at tt, ss and ff, and the three library faults
+were caught. The one open item is the LVS of the four ring cells, which signoff refuses because their
+schematic holds no device (the ``tool:`` row of signoff/pending). make test ran the guard-ring check on
+every cell with a ring and the symmetry check on every cell with an axis, and all passed. Mismatch was
+not simulated.
+
+The on-resistance is that of the worse device, from the capacitance-only extraction, with the gate at
+1.8 V and 10 mV across. It leaves out the wiring resistance (see finding L1 of the design review).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Area (um2)
      - Target (ohm)
      - tt 27 C (ohm)
      - ss 125 C (ohm)
      - ff -40 C (ohm)
    * - tilco_modesw_sz
-     - 2457
      - 1
      - 0.670
-     - 0.926
+     - 0.927
      - 0.459
    * - tilco_modesw_sxy
-     - 764.8
      - 4
      - 2.728
      - 3.772
      - 1.869
    * - tilco_modesw_small
-     - 304.0
      - 20
      - 12.73
      - 17.60
      - 8.720
 
-The other cells have these areas: tilco_xpair_vco 249.8, tilco_xpair_small 129.9, tilco_xpair_large
-416.9, tilco_tailsw_vco 140.2, tilco_tailsw_small 101.6 and tilco_tailsw_large 250.7 um2.
-
-The bias networks were signed off by ``signoff run signoff/prims.toml`` at commit 5230b6f, which ended
-SIGNOFF PASS with every cell passing DRC, LVS, extraction and LEF. The testbench ``benches/res.tcl`` holds
-``c`` at 0.9 V and ``p`` and ``n`` at 0.89 V, and divides the 10 mV by the current of each side. The
-kit's model has no voltage coefficient, so the step does not change the figure. Each set has a tolerance
-of 20 %, so the larger side must stay below 1.2 times value (row ``res_SET``) and the smaller side above
-0.8 times value (row ``res_low_SET``) at every corner. Mismatch was not simulated, so both sides read the
-same.
+The testbench ``benches/res.tcl`` holds ``c`` at 0.9 V and ``p`` and ``n`` at 0.89 V and divides the
+10 mV by the current of each side. The kit's model has no voltage coefficient, so the step does not
+change the figure. With 20 % tolerance the larger side must stay below 1.2 times value (row
+``res_SET``) and the smaller side above 0.8 times value (row ``res_low_SET``).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Area (um2)
      - Target (ohm)
      - tt 27 C (ohm)
      - ss 125 C, res high (ohm)
      - ff -40 C, res low (ohm)
    * - tilco_biasnet_gate
-     - 250.9
      - 20000
      - 19981
-     - 23637 (+18.2 %)
-     - 16887 (-15.6 %)
+     - 23637 (+18.3 %)
+     - 16887 (-15.5 %)
    * - tilco_biasnet_hold
-     - 343.7
      - 100000
-     - 99878
-     - 116362 (+16.4 %)
-     - 85807 (-14.2 %)
+     - 99845
+     - 116522 (+16.5 %)
+     - 85669 (-14.3 %)
    * - tilco_biasnet_small
-     - 60.7
      - 3000
      - 2993.0
      - 3449.3 (+15.0 %)
      - 2592.4 (-13.6 %)
    * - tilco_biasnet_large
-     - 1185
      - 500000
      - 499194
      - 582769 (+16.6 %)
      - 428204 (-14.4 %)
+
+The testbench ``benches/cap.tcl`` drives each top plate in AC with every other port at AC ground and
+takes each group's capacitance from the current in its bottom plate. It runs the same measurement on the
+netlist with the MIM devices removed, which gives the extracted coupling between the plates, and a lone
+PDK unit in the same deck gives the reference at the corner. The unit is the capacitance of a group over
+its units, the largest of the eight groups in the table. Coupling is the largest over the groups, in
+percent of the lone unit. Match is the drawn MIM against the lone unit, and spread the largest over the
+smallest unit of the eight groups. The rows hold the unit within unit_ff and its tolerance (30 %),
+match within 1 %, coupling within 12 % and spread within 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Unit (fF)
+     - Coupling (%)
+     - Match (%)
+     - Spread (%)
+   * - tilco_mimarray_vco
+     - tt / ss / ff
+     - 79.88 / 91.21 / 69.50
+     - 5.60 / 4.87 / 6.49
+     - 0 / 0 / 0
+     - 0.34 / 0.29 / 0.39
+   * - tilco_mimarray_small
+     - tt / ss / ff
+     - 36.67 / 42.40 / 31.49
+     - 6.45 / 5.52 / 7.59
+     - 0 / 0 / 0
+     - 0.54 / 0.47 / 0.63
+   * - tilco_mimarray_large
+     - tt / ss / ff
+     - 139.87 / 158.62 / 122.52
+     - 5.29 / 4.63 / 6.08
+     - 0 / 0 / 0
+     - 0.21 / 0.18 / 0.24
+
+The testbench ``benches/bank.tcl`` holds the top plates at 0.3 V, drives them differentially at 2.6 GHz,
+the highest band in which the bank of port A is used, and steps the code from 0 to 15 with ``vl`` at
+1.8 V. The LSB is (C(15) - C(0)) / 15 of the differential capacitance. The ratio is the largest error
+of bits 1 to 3 against bit 0 scaled by their units, and DNL the largest error of the 15 steps against
+the LSB. Hold is the lowest and highest DC voltage of the eight switch drains at code 0. The rows hold
+the LSB within lsb_ff and 25 %, the ratio within 2 %, DNL within 0.5 LSB and hold between 0.6 and 1.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - LSB (fF)
+     - Ratio (%)
+     - DNL (LSB)
+     - Hold (V)
+   * - tilco_mimbank_vco
+     - tt / ss / ff
+     - 30.21 / 35.10 / 25.72
+     - 1.37 / 1.67 / 1.23
+     - 0.169 / 0.162 / 0.177
+     - 0.900 / 0.900 / 0.900
+   * - tilco_mimbank_small
+     - tt / ss / ff
+     - 13.19 / 15.62 / 10.98
+     - 1.10 / 1.36 / 1.72
+     - 0.220 / 0.220 / 0.231
+     - 0.900 / 0.900 / 0.900
+   * - tilco_mimbank_large
+     - tt / ss / ff
+     - 55.95 / 64.13 / 48.29
+     - 1.04 / 1.23 / 0.98
+     - 0.132 / 0.123 / 0.143
+     - 0.900 / 0.900 / 0.900
+
+The cells have these areas in um2: tilco_ring_ptap 549.9, tilco_ring_nwell 625.0, tilco_ring_small
+40.6, tilco_ring_large 6825, tilco_xpair_vco 249.8, tilco_xpair_small 129.9, tilco_xpair_large 416.9,
+tilco_tailsw_vco 140.2, tilco_tailsw_small 101.6, tilco_tailsw_large 250.7, tilco_modesw_sz 2457,
+tilco_modesw_sxy 764.8, tilco_modesw_small 304.0, tilco_biasnet_gate 250.9, tilco_biasnet_hold 357.6,
+tilco_biasnet_small 60.7, tilco_biasnet_large 1185, tilco_mimarray_vco 6345, tilco_mimarray_small 4099,
+tilco_mimarray_large 10872, tilco_mimbank_vco 12266, tilco_mimbank_small 8671 and tilco_mimbank_large
+19007.
