@@ -7,10 +7,10 @@
 # column. Dummies have their plates shorted and tied to b.
 
 namespace eval tilco {
-    # generator geometry of one unit: met3 beyond the capm on the left, top
-    # and bottom, and on the right where the bottom-plate contact sits
-    variable mim_unit [dict create surround 0.2 contact 1.66 top_inset 0.195 strip 0.5 strip_end 0.02 \
-        strip_over 0.14]
+    # generator geometry of one unit: met3 beyond the capm at the left, top
+    # and bottom, and at the right where the bottom-plate contact sits; top
+    # met4 inside the capm; end of the contact strip inside the met3
+    variable mim_unit [dict create surround 0.2 contact 1.66 top_inset 0.195 strip_end 0.02]
 
     # array clearances in um; capm_metal3 is rule capm.11, the space from a
     # capm to met3 of another net
@@ -219,8 +219,6 @@ proc tilco::mimarray_body {params y} {
     set capm_left [expr {-$half_plate + $unit_surround}]
     set top_left [expr {$capm_left + $unit_top_inset}]
     set top_right [expr {$capm_left + $unit - $unit_top_inset}]
-    set strip_left [expr {$half_plate - $unit_strip}]
-    set strip_half [expr {$unit / 2 + $unit_strip_over}]
 
     # dummies and spares: plates shorted on met4
     set spare_short [list $top_right [expr {-$unit / 2 + $unit_top_inset}] [expr {$half_plate - $unit_strip_end}] \
