@@ -1,5 +1,7 @@
 # usage: tclsh benches/bank.tcl CELL, from signoff
 
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require tilco
 
@@ -14,35 +16,6 @@ namespace eval bank {
     variable ports {top_p top_n c0 c1 c2 c3 vl b}
     variable drains {d_p0 d_p1 d_p2 d_p3 d_n0 d_n1 d_n2 d_n3}
     variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
-}
-
-proc bank::read_text {path what} {
-    if {![file isfile $path]} {
-        error "bank: the $what $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# ports of the cell's .subckt line, continuation lines joined
-proc bank::subckt_ports {text cell} {
-    set text [regsub -all {\n\+} $text " "]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-            set found {}
-            foreach word [lrange $words 2 end] {
-                if {[string match *=* $word]} {
-                    break
-                }
-                lappend found [string tolower $word]
-            }
-            return $found
-        }
-    }
-    error "bank: the netlist has no .subckt $cell"
 }
 
 # The switch drains of the extracted netlist, named x1_d_p0 and so on after
@@ -88,8 +61,8 @@ proc bank::deck {cell header netlist} {
     variable frequency
     variable ports
     variable drains
-    set text [read_text $netlist netlist]
-    set order [subckt_ports $text $cell]
+    set text [bench::read_text bank $netlist netlist]
+    set order [bench::subckt_ports bank $text $cell]
     foreach port $ports {
         if {$port ni $order} {
             error "bank: the .subckt $cell has no port $port (it has: $order)"
@@ -140,38 +113,6 @@ proc bank::deck {cell header netlist} {
     }
     lappend lines .endc .end
     return [join $lines \n]\n
-}
-
-# log lines that void a run
-proc bank::errors {text} {
-    set pattern {(?:Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|could not find|cannot open|Too (?:few|many) parameters|singular matrix}
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp $pattern $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
-}
-
-proc bank::simulate {deck folder} {
-    file mkdir $folder
-    set path [file join $folder bank.sp]
-    set log [file join $folder bank.log]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
-
-    set failed [catch {exec ngspice -b $path >& $log} message]
-    set text [read_text $log log]
-    set found [errors $text]
-    if {$found ne {}} {
-        error "bank: ngspice reported '[lindex $found 0]'; see $log"
-    }
-    if {$failed} {
-        error "bank: ngspice failed ($message); see $log"
-    }
-    return $text
 }
 
 proc bank::value {text name} {
@@ -246,27 +187,11 @@ proc bank::figures {text groups} {
 proc bank::measure {cell header netlist folder} {
     set params [params $cell]
     set deck [deck $cell $header $netlist]
-    figures [simulate $deck $folder] [dict get $params array_params groups]
-}
-
-proc bank::main {arguments} {
-    global env
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh benches/bank.tcl CELL"
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "bank: $name is not set; signoff runs this bench"
-        }
-    }
-    set figures [measure [lindex $arguments 0] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)]
-    dict for {name value} $figures {
-        puts "$name = $value"
-    }
+    figures [bench::simulate bank $deck $folder bank {singular matrix}] [dict get $params array_params groups]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {bank::main $argv} message]} {
+    if {[catch {bench::main bank $argv} message]} {
         puts stderr $message
         exit 1
     }

@@ -1,5 +1,7 @@
 # usage: tclsh benches/cap.tcl CELL, from signoff
 
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require tilco
 
@@ -11,41 +13,6 @@ namespace eval cap {
     variable groups {p0 p1 p2 p3 n0 n1 n2 n3}
     variable device sky130_fd_pr__cap_mim_m3_1
     variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
-}
-
-proc cap::read_text {path what} {
-    if {![file isfile $path]} {
-        error "cap: the $what $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# ports of the cell's .subckt line, continuation lines joined
-proc cap::subckt_ports {text cell} {
-    set text [regsub -all {\n\+} $text " "]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-            set found {}
-            foreach word [lrange $words 2 end] {
-                if {[string match *=* $word]} {
-                    break
-                }
-                lappend found [string tolower $word]
-            }
-            return $found
-        }
-    }
-    error "cap: the netlist has no .subckt $cell"
-}
-
-proc cap::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # The netlist without its cap_mim_m3_1 instances, so that a second run sees
@@ -126,7 +93,7 @@ proc cap::deck {cell unit header netlist} {
     variable frequency
     variable ports
     variable device
-    set order [subckt_ports [read_text $netlist netlist] $cell]
+    set order [bench::subckt_ports cap [bench::read_text cap $netlist netlist] $cell]
     foreach port $ports {
         if {$port ni $order} {
             error "cap: the .subckt $cell has no port $port (it has: $order)"
@@ -168,36 +135,6 @@ proc cap::deck {cell unit header netlist} {
     }
     lappend lines "let ref_ff = imag(i(vref_bot)) $scale" "print $names ref_ff" .endc .end
     return [join $lines \n]\n
-}
-
-# log lines that void a run
-proc cap::errors {text} {
-    set pattern {(?:Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|could not find|cannot open|Too (?:few|many) parameters|singular matrix}
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp $pattern $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
-}
-
-proc cap::simulate {deck folder name} {
-    file mkdir $folder
-    set path [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-    write_text $path $deck
-
-    set failed [catch {exec ngspice -b $path >& $log} message]
-    set text [read_text $log log]
-    set found [errors $text]
-    if {$found ne {}} {
-        error "cap: ngspice reported '[lindex $found 0]'; see $log"
-    }
-    if {$failed} {
-        error "cap: ngspice failed ($message); see $log"
-    }
-    return $text
 }
 
 proc cap::value {text name} {
@@ -261,9 +198,9 @@ proc cap::runs {cell header netlist folder} {
     set unit [dict get [params $cell] unit]
     file mkdir $folder
     set bare [file join $folder without_mim.spice]
-    write_text $bare [without_devices [read_text $netlist netlist]]
-    set total [simulate [deck $cell $unit $header $netlist] $folder cap]
-    set coupling [simulate [deck $cell $unit $header $bare] $folder coupling]
+    bench::write_text $bare [without_devices [bench::read_text cap $netlist netlist]]
+    set total [bench::simulate cap [deck $cell $unit $header $netlist] $folder cap {singular matrix}]
+    set coupling [bench::simulate cap [deck $cell $unit $header $bare] $folder coupling {singular matrix}]
     return [list $total $coupling]
 }
 
@@ -271,24 +208,8 @@ proc cap::measure {cell header netlist folder} {
     figures {*}[runs $cell $header $netlist $folder] [dict get [params $cell] groups]
 }
 
-proc cap::main {arguments} {
-    global env
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh benches/cap.tcl CELL"
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "cap: $name is not set; signoff runs this bench"
-        }
-    }
-    set figures [measure [lindex $arguments 0] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)]
-    dict for {name value} $figures {
-        puts "$name = $value"
-    }
-}
-
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {cap::main $argv} message]} {
+    if {[catch {bench::main cap $argv} message]} {
         puts stderr $message
         exit 1
     }

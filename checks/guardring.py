@@ -1,4 +1,3 @@
-import os
 import sys
 
 try:
@@ -6,6 +5,9 @@ try:
 except ImportError as error:
     print(f"guardring: error: {error}", file=sys.stderr)
     sys.exit(2)
+
+import gds_check
+from gds_check import CannotRun, load
 
 GRID_UM = 0.005
 KINDS = ("ptap", "nwell")
@@ -32,23 +34,6 @@ DEVICES = [
     ("rpm", RPM),
     ("urpm", URPM),
 ]
-
-
-class CannotRun(Exception):
-    pass
-
-
-def load(path):
-    if not os.path.isfile(path):
-        raise CannotRun(f"no such GDS file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise CannotRun(f"cannot read {path}: {error}")
-    if layout.dbu <= 0:
-        raise CannotRun(f"{path} has database unit {layout.dbu}")
-    return layout
 
 
 class Layers:
@@ -173,45 +158,11 @@ def check_cell(layout, name, kind):
     return check_nwell(layers)
 
 
-def main(arguments):
-    if len(arguments) < 3:
-        usage = "guardring.py GDS CELL [CELL ...] ptap|nwell"
-        print(f"guardring: error: usage: {usage}", file=sys.stderr)
-        return 2
-    path, names, kind = arguments[0], arguments[1:-1], arguments[-1]
-    status = 0
-
-    try:
-        if kind not in KINDS:
-            raise CannotRun(f"unknown kind '{kind}', expected ptap or nwell")
-        layout = load(path)
-    except CannotRun as error:
-        print(f"guardring: error: {error}", file=sys.stderr)
-        for name in names:
-            print(f"guardring {name} {kind}: fail (cannot run)")
-        return 2
-
-    for name in names:
-        try:
-            reasons = check_cell(layout, name, kind)
-        except CannotRun as error:
-            print(f"guardring: error: {error}", file=sys.stderr)
-            print(f"guardring {name} {kind}: fail (cannot run)")
-            status = 2
-            continue
-        if reasons:
-            print(f"guardring {name} {kind}: fail ({', '.join(reasons)})")
-            status = max(status, 1)
-        else:
-            print(f"guardring {name} {kind}: pass")
-    return status
+def kind_of(text):
+    if text not in KINDS:
+        raise CannotRun(f"unknown kind '{text}', expected ptap or nwell")
+    return text
 
 
 if __name__ == "__main__":
-    try:
-        code = main(sys.argv[1:])
-    except BaseException as error:
-        # any unexpected path counts as a check that could not run
-        print(f"guardring: error: {type(error).__name__}: {error}", file=sys.stderr)
-        code = 2
-    sys.exit(code)
+    gds_check.run("guardring", "guardring.py GDS CELL [CELL ...] ptap|nwell", kind_of, check_cell)

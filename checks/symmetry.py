@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import sys
 
@@ -8,6 +7,9 @@ try:
 except ImportError as error:
     print(f"symmetry: error: {error}", file=sys.stderr)
     sys.exit(2)
+
+import gds_check
+from gds_check import CannotRun, load
 
 GRID_UM = 0.005
 
@@ -41,10 +43,6 @@ LAYERS = [
 ]
 
 
-class CannotRun(Exception):
-    pass
-
-
 def parse_axis(text):
     match = re.fullmatch(r"([xy])=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", text)
     if not match:
@@ -53,19 +51,6 @@ def parse_axis(text):
     if not math.isfinite(value):
         raise CannotRun(f"garbled axis '{text}'")
     return match.group(1), value
-
-
-def load(path):
-    if not os.path.isfile(path):
-        raise CannotRun(f"no such GDS file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise CannotRun(f"cannot read {path}: {error}")
-    if layout.dbu <= 0:
-        raise CannotRun(f"{path} has database unit {layout.dbu}")
-    return layout
 
 
 def mirror_of(layout, direction, value):
@@ -120,44 +105,6 @@ def check_cell(layout, name, direction, value):
     return failures
 
 
-def main(arguments):
-    if len(arguments) < 3:
-        usage = "symmetry.py GDS CELL [CELL ...] x=VALUE|y=VALUE"
-        print(f"symmetry: error: usage: {usage}", file=sys.stderr)
-        return 2
-    path, names, axis = arguments[0], arguments[1:-1], arguments[-1]
-    status = 0
-
-    try:
-        direction, value = parse_axis(axis)
-        layout = load(path)
-    except CannotRun as error:
-        print(f"symmetry: error: {error}", file=sys.stderr)
-        for name in names:
-            print(f"symmetry {name} {axis}: fail (cannot run)")
-        return 2
-
-    for name in names:
-        try:
-            failures = check_cell(layout, name, direction, value)
-        except CannotRun as error:
-            print(f"symmetry: error: {error}", file=sys.stderr)
-            print(f"symmetry {name} {axis}: fail (cannot run)")
-            status = 2
-            continue
-        if failures:
-            print(f"symmetry {name} {axis}: fail ({', '.join(failures)})")
-            status = max(status, 1)
-        else:
-            print(f"symmetry {name} {axis}: pass")
-    return status
-
-
 if __name__ == "__main__":
-    try:
-        code = main(sys.argv[1:])
-    except BaseException as error:
-        # any unexpected path counts as a check that could not run
-        print(f"symmetry: error: {type(error).__name__}: {error}", file=sys.stderr)
-        code = 2
-    sys.exit(code)
+    gds_check.run("symmetry", "symmetry.py GDS CELL [CELL ...] x=VALUE|y=VALUE", parse_axis,
+                  lambda layout, name, axis: check_cell(layout, name, *axis))

@@ -109,7 +109,7 @@ rejects bank_rejects_missing_netlist {
     exec tclsh [file join $root benches bank.tcl] tilco_mimbank_vco
 } "*netlist*missing.spice does not exist*"
 rejects bank_rejects_missing_drain {
-    set text [bank::read_text [file join $cases tilco_mimbank_vco.spice] netlist]
+    set text [bench::read_text bank [file join $cases tilco_mimbank_vco.spice] netlist]
     bank::drain_nets [string map {x1_d_n2 net_n2} $text] tilco_mimbank_vco
 } "*has no net x1_d_n2*"
 rejects bank_rejects_other_cell {
@@ -145,14 +145,14 @@ case bank_matches_hand_vco {
     set netlist [file join $cases tilco_mimbank_vco.spice]
     set figures [bank::measure tilco_mimbank_vco $header $netlist $folder]
     set text [exec ngspice -b [file join $folder switch_coff_vco.sp] 2>@1]
-    if {[set found [bank::errors $text]] ne {}} {
+    if {[set found [bench::errors $text {singular matrix}]] ne {}} {
         error "the switch deck reported '[lindex $found 0]'"
     }
     if {![regexp -line {^\s*coff_ff\s*=\s*(\S+)\s*$} $text -> unit_off]} {
         error "the switch deck printed no coff_ff"
     }
 
-    set text [bank::read_text $netlist netlist]
+    set text [bench::read_text bank $netlist netlist]
     set total 0.0
     foreach bit {0 1 2 3} count {1 2 4 8} fingers {3 9 16 32} {
         set coupling 0.0

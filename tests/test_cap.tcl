@@ -37,7 +37,7 @@ proc extremes {values ref} {
 
 # the max of a row in signoff/prims.toml
 proc row_max {name} {
-    set text [cap::read_text [file join $::root signoff prims.toml] configuration]
+    set text [bench::read_text cap [file join $::root signoff prims.toml] configuration]
     if {![regexp "name = \"$name\"\nfigure = \"\[^\"\]+\"\nmax = (\\S+)\n" $text -> limit]} {
         error "no row $name with a max in signoff/prims.toml"
     }
@@ -179,7 +179,7 @@ case cap_strip_name_on_continuation {
     } \n]
 } "* plates\nCw0 a c 1e-15"
 case cap_strip_fixture {
-    set text [cap::read_text [file join $cases tilco_mimarray_small.spice] netlist]
+    set text [bench::read_text cap [file join $cases tilco_mimarray_small.spice] netlist]
     set bare [cap::without_devices $text]
     list [llength [regexp -all -inline -line {^X} $text]] \
         [expr {[llength [split $text \n]] - [llength [split $bare \n]]}] \

@@ -50,11 +50,11 @@ case res_matches_model_gate {
         error "the netlist in tests/cases is drawn for w 0.69, l 9.49 and 4 segments, gate now resolves to $drawn"
     }
     set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
-    set text [res::read_text [file join $combined continuous parameters_res_nom.spice] "model file"]
+    set text [bench::read_text res [file join $combined continuous parameters_res_nom.spice] "model file"]
     if {![regexp {sw_sky130_fd_pr__res_high_po_rs = \{([0-9.]+)\+} $text -> sheet]} {
         error "no res_high_po sheet resistance in parameters_res_nom.spice"
     }
-    set text [res::read_text [file join $combined continuous models_resistors.spice] "model file"]
+    set text [bench::read_text res [file join $combined continuous models_resistors.spice] "model file"]
     if {![regexp {rhead_ps = ([0-9.]+)} $text -> head]} {
         error "no rhead_ps in models_resistors.spice"
     }

@@ -49,7 +49,7 @@ case ron_matches_gds_sxy {
 
     set figures [ron::measure tilco_modesw_sxy $header [file join $cases tilco_modesw_sxy.spice] $folder]
     set text [exec ngspice -b [file join $folder nfet_gds.sp] 2>@1]
-    if {[set found [ron::errors $text]] ne {}} {
+    if {[set found [bench::errors $text]] ne {}} {
         error "the gds deck reported '[lindex $found 0]'"
     }
     if {![regexp {\[gds\]\s*=\s*(\S+)} $text -> gds] || ![regexp -line {^\s*rsh\s+(\S+)\s*$} $text -> rsh]} {

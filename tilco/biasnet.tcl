@@ -119,7 +119,7 @@ proc tilco::biasnet_body {params x y} {
     set count [dict get $params segments]
     set pitch [expr {$width + $space}]
     set half [expr {$length / 2}]
-    set height [expr {$length + 2 * $head}]
+    set height [biasnet_height $params]
     set yc [expr {$y + $height / 2}]
 
     # segments and dummies
@@ -178,6 +178,12 @@ proc tilco::biasnet_body {params x y} {
     set reach [biasnet_reach $params]
     dict set found extent [list [expr {$x - $reach}] $y [expr {$x + $reach}] [expr {$y + $height}]]
     return $found
+}
+
+# height of the drawn pair, heads included, in internal units
+proc tilco::biasnet_height {params} {
+    variable biasnet_rule
+    return [expr {[iu [dict get $params l]] + 2 * [iu [dict get $biasnet_rule head]]}]
 }
 
 # half the width of the drawn pair, dummies included, in internal units

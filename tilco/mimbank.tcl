@@ -239,8 +239,7 @@ proc tilco::mimbank_draw {params} {
 # the divider pair of half p centred on x with its top at y, and its mirror
 # image in half n; returns the body of half p
 proc tilco::biasnet_pair {params x y} {
-    variable biasnet_rule
-    set height [expr {[iu [dict get $params l]] + 2 * [iu [dict get $biasnet_rule head]]}]
+    set height [biasnet_height $params]
     set body [biasnet_body $params $x [expr {$y - $height}]]
     biasnet_body $params [expr {-$x}] [expr {$y - $height}]
     return $body

@@ -1,0 +1,92 @@
+# shared by the command benches; name is the bench's own, which leads every
+# message
+
+namespace eval bench {
+    variable failures {(?:Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|could not find|cannot open|Too (?:few|many) parameters}
+}
+
+proc bench::read_text {name path what} {
+    if {![file isfile $path]} {
+        error "$name: the $what $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ports of the cell's .subckt line, continuation lines joined
+proc bench::subckt_ports {name text cell} {
+    set text [regsub -all {\n\+} $text " "]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            set found {}
+            foreach word [lrange $words 2 end] {
+                if {[string match *=* $word]} {
+                    break
+                }
+                lappend found [string tolower $word]
+            }
+            return $found
+        }
+    }
+    error "$name: the netlist has no .subckt $cell"
+}
+
+# log lines that void a run; more adds alternatives to the pattern
+proc bench::errors {text {more {}}} {
+    variable failures
+    set pattern [expr {$more eq "" ? $failures : "$failures|$more"}]
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# runs the deck as FOLDER/FILE.sp and returns its log
+proc bench::simulate {name deck folder file {more {}}} {
+    file mkdir $folder
+    set path [file join $folder $file.sp]
+    set log [file join $folder $file.log]
+    write_text $path $deck
+
+    set failed [catch {exec ngspice -b $path >& $log} message]
+    set text [read_text $name $log log]
+    set found [errors $text $more]
+    if {$found ne {}} {
+        error "$name: ngspice reported '[lindex $found 0]'; see $log"
+    }
+    if {$failed} {
+        error "$name: ngspice failed ($message); see $log"
+    }
+    return $text
+}
+
+# the command line of a bench: NAME::measure on signoff's files, each figure
+# printed as "name = value"
+proc bench::main {name arguments} {
+    global env
+    if {[llength $arguments] != 1} {
+        error "usage: tclsh benches/$name.tcl CELL"
+    }
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($variable)] || $env($variable) eq ""} {
+            error "$name: $variable is not set; signoff runs this bench"
+        }
+    }
+    set figures [${name}::measure [lindex $arguments 0] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+        $env(SIGNOFF_DIR)]
+    dict for {figure value} $figures {
+        puts "$figure = $value"
+    }
+}
