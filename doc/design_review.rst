@@ -199,6 +199,19 @@ simulation can show it.
        within 2 % of its units of bit 0 at tt, ss and ff.
      - The rows ``ratio_SET`` and ``dnl_SET`` of the tilco_mimbank sets in signoff/prims.toml.
 
+   * - L4
+     - The wiring resistance of the bank is not in its rows, which use the capacitance-only extraction.
+       A probe with parasitics "rc" on the three bank cells, run outside sign-off on the layout of commit
+       ec72d19, kept every row of tilco_mimbank_vco but failed ratio_small at ss (3.96 %) and ratio_large
+       at every corner (5.3 to 9.5 %). The bank's own Q at code 15 and 2.6 GHz fell to 4.8 (vco) and
+       2.9 (large) at ss, where the tank needs well above 10.
+     - major
+     - None yet. The bottom plates reach the switches through single via2 cuts, 0.4 um met2 tracks and
+       0.8 um met3 buses, and the top plates through a 1 um met4 spine. Part of the added resistance may
+       be the diffusion path that Magic counts and the PDK model already holds, as in L1, and the split
+       was not measured. The routing must be widened and the bank rows signed off with "rc".
+     - Not covered. The bank rows of signoff/prims.toml remain on the capacitance-only extraction.
+
 Figures of the second review
 ----------------------------
 

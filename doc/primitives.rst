@@ -539,6 +539,9 @@ the highest band in which the bank of port A is used, and steps the code from 0 
 of bits 1 to 3 against bit 0 scaled by their units, and DNL the largest error of the 15 steps against
 the LSB. Hold is the lowest and highest DC voltage of the eight switch drains at code 0. The rows hold
 the LSB within lsb_ff and 25 %, the ratio within 2 %, DNL within 0.5 LSB and hold between 0.6 and 1.1 V.
+The figures come from the capacitance-only extraction and leave out the wiring resistance. With it, the
+small and large banks miss their ratio rows and the bank's Q falls well below the tank's (finding L4 of
+the design review).
 
 .. list-table::
    :header-rows: 1
