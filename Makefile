@@ -8,8 +8,9 @@ SOURCES := $(wildcard tilco/*.tcl params/*.tcl)
 CELLS := $(shell tclsh scripts/cells.tcl | cut -d' ' -f1)
 SYMMETRIC := $(shell tclsh scripts/cells.tcl axis | awk '$$2 ~ /^[xy]=/ {print $$1 ":" $$2}')
 RINGED := $(shell tclsh scripts/cells.tcl ring | awk '$$2 == "ptap" || $$2 == "nwell" {print $$1 ":" $$2}')
+VARACTORS := $(filter tilco_varactor_%,$(CELLS))
 
-.PHONY: all layout netlists test symmetry guardring signoff clean
+.PHONY: all layout netlists test symmetry guardring tapcontact signoff clean
 
 all: layout netlists
 
@@ -43,7 +44,15 @@ guardring: layout
 		$(PYTHON_EXE) checks/guardring.py $(BUILD)/gds/$$cell.gds $$cell $$kind || status=1; \
 	done; exit $$status
 
-test: all symmetry guardring
+# Magic's full rules flag the gate of every cap_var_lvt under licon.16, so
+# the kit's rule is also checked on the GDS of the varactor cells
+tapcontact: layout
+	@test -n "$(VARACTORS)" || { echo "tapcontact: no varactor cell"; exit 1; }
+	@status=0; for cell in $(VARACTORS); do \
+		$(PYTHON_EXE) checks/tapcontact.py $(BUILD)/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
+test: all symmetry guardring tapcontact
 	bash tests/run.sh
 
 signoff: all

@@ -115,6 +115,18 @@ def check_ptap(layers):
     return reasons
 
 
+def substrate_ring(layers, well):
+    conductor = (layers(TAP) & layers(PSDM) & layers(LI1)).merged()
+    rings = db.Region()
+    for polygon in conductor.each():
+        if polygon.holes() == 0:
+            continue
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        if (well - hull).is_empty() and not (layers(LICON) & db.Region(polygon)).is_empty():
+            rings.insert(polygon)
+    return rings
+
+
 def check_nwell(layers):
     found = devices(layers)
     dnwell = layers(DNWELL)
@@ -141,9 +153,10 @@ def check_nwell(layers):
         reasons.append("no contact on ring")
 
     # n-well away from the edge is a device's own well, and tap off the band
-    # is checked like a device
+    # is checked like a device, unless it is a closed p-tap ring around the
+    # whole well, which ties the substrate
     found.append(("nwell", nwell.not_interacting(edge)))
-    found.append(("tap", tap.not_interacting(band)))
+    found.append(("tap", tap.not_interacting(band).not_interacting(substrate_ring(layers, nwell + dnwell))))
     reasons += outside(layers, found, dnwell, "dnwell")
     return reasons
 

@@ -74,6 +74,13 @@ case("coarse_dbu_nwell_cut_fails",
      lambda: fails("nwell_cut", "nwell", "ring open at (-3.", coarse))
 case("device_outside_dnwell_fails",
      lambda: fails("nwell_device_outside", "nwell", "device outside dnwell at (5.500, 1.000))"))
+case("nwell_with_substrate_ring_passes", lambda: passes("nwell_substrate_ring", "nwell"))
+case("nwell_with_open_substrate_ring_fails",
+     lambda: fails("nwell_substrate_open", "nwell", "device outside dnwell at ("))
+case("nwell_with_uncontacted_substrate_ring_fails",
+     lambda: fails("nwell_substrate_no_licon", "nwell", "device outside dnwell at ("))
+case("substrate_ring_beside_well_fails",
+     lambda: fails("nwell_substrate_beside", "nwell", "device outside dnwell at ("))
 case("nwell_ring_without_ntap_fails", lambda: fails("nwell_no_ntap", "nwell", "no n-tap on ring)"))
 case("ntap_without_licon_fails", lambda: fails("nwell_no_licon", "nwell", "no contact on ring)"))
 

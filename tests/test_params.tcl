@@ -221,3 +221,55 @@ foreach params [tilco::cells] {
         } 1
     }
 }
+
+# varactor limits
+case varactor_w_at_minimum {dict get [checked varactor w 1.0] w} 1.0
+rejects varactor_w_below_minimum {checked varactor w 0.99} "varactor: parameter w is 0.99, below the minimum of 1.0"
+case varactor_w_at_maximum {dict get [checked varactor w 20] w} 20
+rejects varactor_w_above_maximum {checked varactor w 20.01} "varactor: parameter w is 20.01, above the 20 um*"
+case varactor_l_at_minimum {dict get [checked varactor l 0.18] l} 0.18
+rejects varactor_l_below_minimum {checked varactor l 0.17} "varactor: parameter l is 0.17, below the minimum of 0.18"
+case varactor_l_at_maximum {dict get [checked varactor l 2] l} 2
+rejects varactor_l_above_maximum {checked varactor l 2.01} "varactor: parameter l is 2.01, above the 2 um*"
+rejects varactor_l_off_centre {checked varactor l 0.185} "varactor: parameter l is 0.185 um, not a multiple of 10 nm*"
+rejects varactor_w_off_grid {checked varactor w 2.002} "varactor: parameter w is 2.002 um, off the 5 nm grid"
+case varactor_columns {dict get [checked varactor fingers 192 rows 8] columns} 24
+rejects varactor_rows_uneven {checked varactor fingers 190 rows 8} "varactor: parameter fingers is 190, which does not fill 8 rows evenly"
+rejects varactor_fingers_zero {checked varactor fingers 0} "varactor: parameter fingers is 0, below the minimum of 1"
+case varactor_vg_at_zero {dict get [checked varactor vg 0] vg} 0
+case varactor_vg_at_top {dict get [checked varactor vg 1.8] vg} 1.8
+rejects varactor_vg_above_top {checked varactor vg 1.81} "varactor: parameter vg must be a gate voltage from 0 to 1.8 V, not '1.81'"
+rejects varactor_vg_below_zero {checked varactor vg -0.01} "varactor: parameter vg must be a gate voltage*"
+rejects varactor_targets_two {checked varactor c_ff {300 200}} "varactor: parameter c_ff must list 3 values*"
+rejects varactor_targets_zero {checked varactor c_ff {300 200 0}} "varactor: parameter c_ff holds '0', not a positive number"
+rejects varactor_tolerance_text {checked varactor tolerance {40 10 wide}} "varactor: parameter tolerance holds 'wide'*"
+rejects varactor_ratio_zero {checked varactor ratio 0} "varactor: parameter ratio must be a positive number, not '0'"
+rejects varactor_span_text {checked varactor span_ff many} "varactor: parameter span_ff must be a positive number*"
+rejects varactor_ring {checked varactor ring ptap} "varactor: parameter ring is 'ptap', not one of nwell"
+rejects varactor_axis {checked varactor axis x=1} "varactor: parameter axis is 'x=1', but the pair is drawn about x=0"
+rejects varactor_unknown_key {checked varactor nf 4} "varactor: parameter nf is not known"
+
+# every varactor set has its bench, both rows of each point at c_ff +-
+# tolerance, and the ratio and span rows
+foreach params [tilco::cells] {
+    if {[dict get $params primitive] ne "varactor"} continue
+    set set [dict get $params set]
+    case "signoff_bench_var_$set" {
+        regexp "command = \"tclsh benches/var.tcl tilco_varactor_$set\"" $config
+    } 1
+    foreach point {0v 0v9 1v8} target [dict get $params c_ff] tolerance [dict get $params tolerance] {
+        foreach {side bound sign} {high max 1 low min -1} {
+            case "signoff_${side}_var_${point}_$set" {
+                if {![regexp "name = \"var_${point}_${side}_$set\"\nfigure = \"var_$set.c_${point}_ff\"\n$bound = (\\S+)\n" $config -> limit]} {
+                    error "no row var_${point}_${side}_$set with a $bound"
+                }
+                expr {abs($limit - $target * (1 + $sign * $tolerance / 100.0)) < 1e-6}
+            } 1
+        }
+    }
+    foreach {row figure key} {ratio ratio ratio span span_ff span_ff} {
+        case "signoff_var_${row}_$set" {
+            regexp "name = \"var_${row}_$set\"\nfigure = \"var_$set.$figure\"\nmin = [dict get $params $key]\n" $config
+        } 1
+    }
+}

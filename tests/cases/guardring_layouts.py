@@ -18,6 +18,7 @@ DIFF_LABEL = (65, 6)
 RING = (-4.0, -2.0, 4.0, 4.5)
 RING_WIDTH = 0.5
 DEEP = (-3.0, -1.5, 3.0, 3.5)
+SUBSTRATE = (-4.9, -3.4, 4.9, 5.4)
 STEP = 0.005
 
 
@@ -154,6 +155,28 @@ def write_all(folder):
 
     deep_outside = builder.nwell_ring("nwell_device_outside")
     builder.box(deep_outside, DIFF, 5.0, 0.5, 6.0, 1.5)
+
+    # a closed p-tap ring around the band ties the substrate; open, it is a
+    # stray tap
+    for name, missing, licon in (("nwell_substrate_ring", None, True), ("nwell_substrate_open", "right", True),
+                                 ("nwell_substrate_no_licon", None, False)):
+        ringed = builder.nwell_ring(name)
+        for layer, grow in ((TAP, 0), (LI1, 0), (PSDM, 0.125)):
+            boxes = sides(SUBSTRATE[0] - grow, SUBSTRATE[1] - grow, SUBSTRATE[2] + grow, SUBSTRATE[3] + grow,
+                          RING_WIDTH + 2 * grow)
+            boxes.pop(missing, None)
+            for box in boxes.values():
+                builder.box(ringed, layer, *box)
+        if licon:
+            for step in range(17):
+                builder.square(ringed, LICON, -4.0 + step * 0.5, SUBSTRATE[1] + RING_WIDTH / 2)
+
+    # a closed p-tap ring beside the well guards none of it
+    beside = builder.nwell_ring("nwell_substrate_beside")
+    for layer, grow in ((TAP, 0), (LI1, 0), (PSDM, 0.125)):
+        for box in sides(5.0 - grow, -1.0 - grow, 7.0 + grow, 1.0 + grow, RING_WIDTH + 2 * grow).values():
+            builder.box(beside, layer, *box)
+    builder.square(beside, LICON, 6.0, -1.0 + RING_WIDTH / 2)
 
     own_well = builder.nwell_ring("nwell_device_well")
     builder.box(own_well, NWELL, -1.5, -0.3, 1.5, 0.3)
