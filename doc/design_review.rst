@@ -212,6 +212,21 @@ simulation can show it.
        was not measured. The routing must be widened and the bank rows signed off with "rc".
      - Not covered. The bank rows of signoff/prims.toml remain on the capacitance-only extraction.
 
+   * - L5
+     - With the varactor gates on the tank nodes at 0.3 V and the wells on vtune, the small-signal span
+       of tilco_varactor_vco lies wholly between vtune 0 and 0.9 V (197.5 fF at 0.9 V and 197.4 fF at
+       1.8 V at tt). The ss corner moves the turn of the kit's curve 0.112 V higher and leaves 48.9 fF
+       of the 131 fF tt span. The least Q, 13.6 at tt and 2.6 GHz, falls at vtune 0 V, on that turn.
+       Run: signoff/prims.toml on the sources of commit 21c0d84.
+     - minor
+     - The vco set is sized for a span of 1.5 LSB of the bank at ss (row ``var_span_vco``, 45 fF). The
+       tank's swing averages the curve, so the large-signal span and the tuning gain are open until
+       the tune testbenches run. The design code must choose between gates on the tank nodes and gates
+       biased apart from them through coupling capacitors, which would centre the turn in the vtune
+       range.
+     - The rows ``var_*_vco`` of signoff/prims.toml for the small-signal figures. The large-signal span
+       is not covered yet. Pending rows ``tilco:design:resonance`` and ``vco:*``.
+
 Figures of the second review
 ----------------------------
 

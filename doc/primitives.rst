@@ -344,6 +344,72 @@ its units of bit 0 at tt, ss and ff (rows ``ratio_SET``).
      - mirror axis (``x=0``) and guard ring (``ptap``)
      -
 
+varactor
+--------
+
+Varactor pair of the tank: cap_var_lvt fingers with the gates of half p on ``p`` left of the axis and
+half n its mirror image on ``n``. The wells of both halves are one n-well on ``vtune``, so the well is an
+AC ground of the differential tank and its junction to the substrate loads only ``vtune``. Each finger is
+drawn by the kit's generator (``sky130::sky130_fd_pr__cap_var_lvt_draw``, nf 1, no guard ring) in a
+scratch cell, placed as an instance and flattened. The generator's extent is checked against the
+expected well, so that a change of the generator cannot move a finger off the pitch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - p, n
+     - gates of half p and half n, the tank nodes, met2 straps on the outer sides
+   * - vtune
+     - wells of both halves, met2 strap on the axis, and the n-tap ring
+   * - b
+     - substrate, the p-tap ring around the n-well band
+
+A row holds ``fingers / rows`` fingers at a pitch of l + 0.68 um, so that neighbouring fingers share a
+diffusion contact column, and the rows are w + 0.55 um apart, so that neighbouring rows share a row of
+poly contacts. Gate contacts lie at both ends of every finger. A met1 bar 0.3 um high runs along each
+row of poly contacts and out to the gate strap, and the met1 sheet that the generator draws over each
+row's contacts runs in to the ``vtune`` strap. The n-well fills the whole deep n-well of an ``nwell``
+ring (tilco::ring_around), whose n-tap ring the ``vtune`` strap reaches with via1 at the bottom and the
+top. A p-tap ring 1 um outside the n-well band ties the substrate, which is also the body terminal of
+every finger in the extraction.
+
+Magic's full rules count the gate of every cap_var_lvt as a tap of its own and report it under licon.16
+(all taps must be contacted), for the kit generator's finger drawn alone as well. In the GDS the tap
+under the gate is one polygon with the contact columns on both sides, and the kit's KLayout deck reports
+nothing. The DRC items of the varactor cells therefore stand under a ``tool:`` row of the pending list,
+and ``make tapcontact`` runs ``checks/tapcontact.py``, which checks that every tap polygon of each
+varactor cell holds a licon, as rule licon.16 is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - w, l
+     - finger width and gate length
+     - w from 1 to 20, l from 0.18 to 2, both multiples of 10 nm
+   * - fingers, rows
+     - fingers of each half, and the rows they fill evenly
+     - at least 1, fingers a multiple of rows
+   * - vg
+     - gate voltage of the testbench, the tank's mean level
+     - 0 to 1.8 V
+   * - c_ff
+     - differential capacitance at 2.6 GHz with vtune at 0, 0.9 and 1.8 V, at tt, in fF
+     - three positive values
+   * - tolerance
+     - percentage by which each point may stray from c_ff at any corner
+     - three positive values
+   * - ratio, span_ff
+     - least ratio and least difference of the 0 V point to the 1.8 V point at any corner
+     - positive
+   * - axis, ring
+     - mirror axis (``x=0``) and guard ring (``nwell``)
+     -
+
 Parameter sets
 --------------
 
@@ -423,6 +489,15 @@ Parameter sets
    * - tilco_mimbank_large
      - array large, fingers 5, 12, 26 and 48 of 6 um, hold divider, LSB 56.5 fF
      - larger bank
+   * - tilco_varactor_vco
+     - w 2, l 0.18, 192 fingers in 8 rows, vg 0.3 V
+     - varactor of port A, span of 1.5 LSB of tilco_mimbank_vco at ss
+   * - tilco_varactor_small
+     - w 1, l 0.18, 160 fingers in 8 rows
+     - smaller fingers, span of 1.5 LSB of tilco_mimbank_small
+   * - tilco_varactor_large
+     - w 3, l 0.25, 160 fingers in 8 rows
+     - larger fingers, span of 1.5 LSB of tilco_mimbank_large
 
 Sign-off results
 ----------------
@@ -578,3 +653,84 @@ tilco_modesw_sxy 764.8, tilco_modesw_small 304.0, tilco_biasnet_gate 250.9, tilc
 tilco_biasnet_small 60.7, tilco_biasnet_large 1185, tilco_mimarray_vco 6345, tilco_mimarray_small 4099,
 tilco_mimarray_large 10872, tilco_mimbank_vco 12266, tilco_mimbank_small 8671 and tilco_mimbank_large
 19007.
+
+The varactor figures come from ``signoff run signoff/prims.toml`` on the sources of commit 21c0d84,
+which ended SIGNOFF OPEN with the ring cells' LVS and the varactor cells' DRC (licon.16 from Magic, see
+the varactor section) as the only open items. The other checks of the varactor cells passed: the KLayout
+deck, LVS, extraction and LEF, the 24 varactor rows at tt, ss and ff, and make guardring, make symmetry
+and make tapcontact on all three cells. The testbench ``benches/var.tcl`` holds both gates at vg (0.3 V)
+and the wells at vtune, drives the gates differentially at 2.6 GHz and takes the series capacitance of
+the two halves from the imaginary part of the differential current. Q is the least of the three points.
+Each row holds one point within c_ff and its tolerance (40 % at 0 V, 10 % at 0.9 and 1.8 V), and the
+ratio and span above their least values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - C at 0 / 0.9 / 1.8 V (fF)
+     - Ratio
+     - Span (fF)
+     - Least Q
+   * - tilco_varactor_vco
+     - tt
+     - 328.4 / 197.5 / 197.4
+     - 1.663
+     - 131.0
+     - 13.6
+   * -
+     - ss
+     - 233.1 / 184.2 / 184.2
+     - 1.265
+     - 48.9
+     - 14.5
+   * -
+     - ff
+     - 430.3 / 211.6 / 211.5
+     - 2.034
+     - 218.7
+     - 20.0
+   * - tilco_varactor_small
+     - tt
+     - 181.9 / 125.4 / 125.4
+     - 1.451
+     - 56.5
+     - 16.2
+   * -
+     - ss
+     - 138.7 / 117.7 / 117.7
+     - 1.178
+     - 21.0
+     - 16.4
+   * -
+     - ff
+     - 228.4 / 133.6 / 133.6
+     - 1.710
+     - 94.9
+     - 24.1
+   * - tilco_varactor_large
+     - tt
+     - 448.6 / 219.8 / 219.7
+     - 2.042
+     - 228.9
+     - 8.5
+   * -
+     - ss
+     - 292.6 / 204.1 / 204.1
+     - 1.433
+     - 88.5
+     - 9.6
+   * -
+     - ff
+     - 609.7 / 236.4 / 236.3
+     - 2.580
+     - 373.4
+     - 12.4
+
+With the gates at 0.3 V the whole small-signal span lies between vtune 0 and 0.9 V, where the gate is
+0.3 V to -0.6 V from the well and the curve of the kit's model turns from accumulation to depletion. The
+ss corner moves that turn 0.112 V higher in gate-to-well voltage and leaves 37 % of the tt span, and the least
+Q falls at the 0 V point, where the model puts a resistance peak of the n-well on the turn (finding L5
+of the design review). The varactor cells have these areas in um2: tilco_varactor_vco 1779,
+tilco_varactor_small 1152 and tilco_varactor_large 2101.

@@ -3,7 +3,7 @@
 Tilco is a Tcl library of SKY130 layout primitives for switched LC tanks, drawn by Magic generators, and
 its first block, tilco_vco, a four-core triple-mode class-D VCO with bands at 1.6, 2.6 and 3.9 GHz. The
 library so far holds the guard rings, the active devices of the cores, the mode switches, the res_high_po
-bias networks and the MIM capacitor bank.
+bias networks, the MIM capacitor bank and the varactor pair.
 
 | Primitive | Cell | Ports |
 |---|---|---|
@@ -14,6 +14,7 @@ bias networks and the MIM capacitor bank.
 | biasnet | mirrored pair of res_high_po strings sized to a target resistance, p-tap ring | c, p, n, b |
 | mimarray | differential cap_mim_m3_1 array, four groups in common centroid, dummy ring | top_p, top_n, bot_p0 to bot_p3, bot_n0 to bot_n3, b |
 | mimbank | 4-bit differential bank: a mimarray with an nfet_01v8 switch and a res_high_po drain divider per bit, p-tap ring | top_p, top_n, c0 to c3, vl, b |
+| varactor | cap_var_lvt pair, gates on the ports, wells on vtune, n-well over deep n-well and a p-tap ring | p, n, vtune, b |
 
 Each primitive has a generator in tilco/ (NAME_defaults, NAME_check, NAME_draw) and a parameter file in
 params/ whose named sets each become a cell tilco_NAME_SET. Parameters are described in
@@ -24,12 +25,12 @@ doc/primitives.rst.
 On a fresh machine these two commands do all set-up and work:
 
     make          # every view: GDS, Magic views and LEF in build/, LVS netlists from xschem
-    make test     # the tests, and the symmetry and guard ring checks of every cell
+    make test     # the tests, the symmetry and guard ring checks of every cell, and the tap contact check
 
 `make signoff` runs `signoff run signoff/prims.toml`, the library sign-off: DRC, LVS, extraction and LEF
 of every cell, the characterisation rows at tt, ss and ff (on-resistance of the mode switches, resistance
 of the bias networks, unit capacitance of the MIM arrays, LSB, bit ratios, DNL and drain hold voltage of
-the banks), and the planted faults of tests/faults/. Only a run whose last line is SIGNOFF PASS is signed
+the banks, capacitance, ratio and span of the varactors), and the planted faults of tests/faults/. Only a run whose last line is SIGNOFF PASS is signed
 off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
 
 ## Guard ring check
@@ -46,13 +47,24 @@ urpm, plus the n-well and tap that are not part of the ring.
 | nwell | n-well covers the deep n-well edge by at least one 5 nm grid step on both sides, carries a contacted n-tap, and every device shape lies inside the deep n-well |
 
 Tap that touches a p-tap ring belongs to the ring, so a tap strip on the axis that joins the ring splits
-its hole in two. For the nwell kind, n-well away from the deep n-well edge is the well of a device.
+its hole in two. For the nwell kind, n-well away from the deep n-well edge is the well of a device, and a
+closed and contacted p-tap ring whose hole holds the whole n-well and deep n-well ties the substrate and
+is not counted as a device.
 
 | Exit code | Meaning |
 |---|---|
 | 0 | every cell passes |
 | 1 | a cell fails |
 | 2 | the check cannot run: a missing or unreadable GDS, a missing cell, a cell with neither device nor ring shapes, an unknown kind or wrong arguments |
+
+## Tap contact check
+
+Magic's full rules report the gate of every cap_var_lvt as an uncontacted tap (licon.16), so the DRC of
+the varactor cells stands under a `tool:` row of signoff/pending. `make tapcontact` checks the rule as the
+kit states it on the GDS of every varactor cell: `checks/tapcontact.py GDS CELL [CELL ...]` prints
+`tapcontact CELL: pass`, or `tapcontact CELL: fail (tap without licon at (X, Y))` when a tap polygon holds
+no licon. It exits with 2 when it cannot run (a missing or unreadable GDS, a missing cell, a cell without
+tap or no cell named).
 
 ## Tools
 
