@@ -734,3 +734,12 @@ ss corner moves that turn 0.112 V higher in gate-to-well voltage and leaves 37 %
 Q falls at the 0 V point, where the model puts a resistance peak of the n-well on the turn (finding L5
 of the design review). The varactor cells have these areas in um2: tilco_varactor_vco 1779,
 tilco_varactor_small 1152 and tilco_varactor_large 2101.
+
+The figures come from the capacitance-only extraction. Magic's resistance extraction stops with a
+segmentation fault on the varactor cells (tried on tilco_varactor_small with parasitics "rc", exit -11),
+as signoff's own notes warn for varactors, so Q with the wiring was not measured. By hand, a gate bar of
+tilco_varactor_vco is 0.3 um of met1 over about 22 um, 9 ohm end to end and about 3 ohm in effect for
+the 48 finger ends it feeds, against the model's series resistance of about 60 ohm for those ends at
+the 0 V point (Q 13.6). The met2 gate strap, 1 um wide and about 21 um long, adds up to 2.6 ohm more.
+The wiring therefore lowers that Q by roughly 5 to 10 % and moves the capacitance by less than 0.1 %, so
+the capacitance rows stand on this extraction and the least Q is a figure only.
