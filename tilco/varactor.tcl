@@ -98,6 +98,7 @@ proc tilco::varactor_unit {w l} {
 proc tilco::varactor_draw {params} {
     variable varactor_unit
     variable varactor_wiring
+    variable ring_nwell
     foreach key [dict keys $varactor_wiring] {
         set $key [iu [dict get $varactor_wiring $key]]
     }
@@ -166,7 +167,6 @@ proc tilco::varactor_draw {params} {
     set well_y [expr {$row_pitch / 2 + [iu 0.5]}]
     set box [list [expr {-$well_x}] [expr {-$well_y}] $well_x [expr {$top + $well_y - $row_pitch / 2}]]
     set band [ring_around nwell {*}$box vtune]
-    variable ring_nwell
     set clear [iu [dict get $ring_nwell clear]]
     lassign $box x0 y0 x1 y1
     rect nwell [expr {$x0 - $clear}] [expr {$y0 - $clear}] [expr {$x1 + $clear}] [expr {$y1 + $clear}]
