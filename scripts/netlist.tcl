@@ -97,7 +97,7 @@ proc write_netlist {cell params} {
         error "no netlist $netlist (log in $log)"
     }
     # a guard ring is wiring only
-    if {[dict get $params primitive] ne "ring" && ![regexp -line {^X\S+ .* sky130_fd_pr__} [read_text $netlist]]} {
+    if {[dict get $params primitive] ne "ring" && ![regexp -line {^[XR]\S+ .* sky130_fd_pr__} [read_text $netlist]]} {
         error "no devices in $netlist (log in $log)"
     }
 }

@@ -1,6 +1,6 @@
 namespace eval tilco {
     variable home [file dirname [file normalize [info script]]]
-    variable primitives {ring biasnet xpair tailsw modesw mimarray mimbank}
+    variable primitives {ring biasnet xpair tailsw modesw mimarray mimbank route}
 }
 
 source [file join $tilco::home util.tcl]

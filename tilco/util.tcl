@@ -452,7 +452,11 @@ proc tilco::build {params folder} {
     select top cell
     file mkdir [file join $folder gds] [file join $folder mag] [file join $folder lef]
     gds write [file join $folder gds $cell.gds]
-    lef write [file join $folder lef $cell.lef]
+    set options {}
+    if {[info commands ::tilco::[dict get $params primitive]_lef] ne ""} {
+        set options [[dict get $params primitive]_lef $params]
+    }
+    lef write [file join $folder lef $cell.lef] {*}$options
     set here [pwd]
     cd [file join $folder mag]
     save $cell

@@ -1,0 +1,248 @@
+# usage: tclsh benches/route.tcl CELL, from signoff
+
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require tilco
+
+# The capacitance is the imaginary part of each current at 1 MHz, where the
+# line resistance of about an ohm does not matter.
+namespace eval route {
+    variable frequency 1e6
+    variable step 0.01
+    variable ports {a_p a_n b_p b_n s}
+    variable device sky130_fd_pr__res_generic_m4
+    variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+}
+
+proc route::params {cell} {
+    if {![regexp {^tilco_route_(\w+)$} $cell -> set]} {
+        error "route: $cell is not a tilco_route cell"
+    }
+    return [tilco::resolve route $set]
+}
+
+# The line of a resistor from its two terminals.
+proc route::side {terminals} {
+    foreach side {p n} {
+        if {[lsort $terminals] eq [list a_$side b_$side]} {
+            return $side
+        }
+    }
+    return {}
+}
+
+# Magic gives the met4 under the rm4 marker a node of its own, which carries
+# the body capacitance of the line and no device, and signoff ties it to
+# ground through 1e15 ohm (an Rfloat line). signoff names such a node after
+# its lower left corner in um, with n for a minus sign and the plane last
+# (net_n15_1_m4 at x = -15 um), so a body left of the axis is that of line p.
+# Each resistor is split into two halves that meet at its body, and the
+# Rfloat line of the body is dropped.
+proc route::with_bodies {text} {
+    variable device
+    variable number
+    set text [regsub -all {\n[ \t]*\+} $text " "]
+
+    set lines {}
+    set resistors {}
+    set bodies {}
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp {^\s*(?:\*|$)} $line]} {
+            lappend lines $line
+            continue
+        }
+        if {[string match -nocase *$device* $line]} {
+            if {![regexp -nocase "^(R\\S+) (\\S+) (\\S+) ${device}((?: \\S+=\\S+)*)\$" [join $words] -> name one two settings]} {
+                error "route: line $index of the netlist names $device but is not a resistor\
+                    'Rname node node $device w=W l=L': '[string trim $line]'"
+            }
+            set values {}
+            foreach setting [regexp -all -inline {\S+} $settings] {
+                lassign [split $setting =] key value
+                dict set values [string tolower $key] $value
+            }
+            foreach key {w l} {
+                if {![dict exists $values $key] || ![regexp "^$number\$" [dict get $values $key]] \
+                        || [dict get $values $key] <= 0} {
+                    error "route: line $index of the netlist gives $name no positive $key: '[string trim $line]'"
+                }
+            }
+            set side [side [list $two $one]]
+            if {$side eq ""} {
+                error "route: the resistor $name joins $one and $two, which are not the ends of one line"
+            }
+            if {[dict exists $resistors $side]} {
+                error "route: line $side has two resistors, [dict get $resistors $side name] and $name"
+            }
+            dict set resistors $side [dict create name $name one $one two $two values $values slot [llength $lines]]
+            lappend lines {}
+            continue
+        }
+        if {[string match -nocase rfloat* [lindex $words 0]]} {
+            if {[llength $words] != 4 || [lindex $words 2] ne "0"} {
+                error "route: line $index of the netlist is not a tie 'Rfloat node 0 value': '[string trim $line]'"
+            }
+            set node [lindex $words 1]
+            if {$node eq "untied_substrate"} {
+                lappend lines $line
+                continue
+            }
+            if {![regexp {^net_(n?)\d\w*_m4$} $node -> minus]} {
+                error "route: the floating net $node is not the met4 body of a line"
+            }
+            set side [expr {$minus eq "n" ? "p" : "n"}]
+            if {[dict exists $bodies $side]} {
+                error "route: line $side has two floating bodies, [dict get $bodies $side] and $node"
+            }
+            dict set bodies $side $node
+            continue
+        }
+        lappend lines $line
+    }
+
+    if {[dict size $resistors] == 0} {
+        error "route: the netlist holds no $device"
+    }
+    foreach side {p n} {
+        if {![dict exists $resistors $side]} {
+            error "route: line $side has no $device"
+        }
+        if {![dict exists $bodies $side]} {
+            error "route: line $side has no floating body net"
+        }
+    }
+
+    # the halves, in the slot of each resistor
+    foreach side {p n} {
+        set resistor [dict get $resistors $side]
+        set body [dict get $bodies $side]
+        set values [dict get $resistor values]
+        set half [format %.6g [expr {[dict get $values l] / 2.0}]]
+        dict set values l $half
+        set settings {}
+        dict for {key value} $values {
+            lappend settings $key=$value
+        }
+        set name [dict get $resistor name]
+        set halves [list \
+            "${name}a [dict get $resistor one] $body $device [join $settings]" \
+            "${name}b $body [dict get $resistor two] $device [join $settings]"]
+        lset lines [dict get $resistor slot] [join $halves \n]
+    }
+    return [join $lines \n]
+}
+
+# Copy r holds 10 mV along each line for the resistance. Copies p and n drive
+# one line at both ends in AC, with every other port on a 0 V source.
+proc route::deck {cell header netlist} {
+    variable frequency
+    variable step
+    variable ports
+    set order [bench::subckt_ports route [bench::read_text route $netlist netlist] $cell]
+    foreach port $ports {
+        if {$port ni $order} {
+            error "route: the .subckt $cell has no port $port (it has: $order)"
+        }
+    }
+    if {[llength $order] != [llength $ports]} {
+        error "route: the .subckt $cell has ports $order, not $ports"
+    }
+    if {![file isfile $header]} {
+        error "route: the header $header does not exist"
+    }
+
+    set lines [list "* line resistance and capacitance of $cell" ".include \"$header\"" ".include \"$netlist\""]
+    foreach copy {r p n} {
+        set nets {}
+        foreach port $order {
+            lappend nets ${copy}_$port
+        }
+        lappend lines "x$copy $nets $cell"
+        foreach port $order {
+            if {$copy eq "r"} {
+                set drive [expr {$port in {a_p a_n} ? $step : 0}]
+            } else {
+                set drive [expr {$port in [list a_$copy b_$copy] ? "dc 0 ac 1" : 0}]
+            }
+            lappend lines "v${copy}_$port ${copy}_$port 0 $drive"
+        }
+    }
+
+    set scale "/ (2 * pi * $frequency) * 1e15"
+    lappend lines .control "set num_threads=1" "set numdgt=10" op \
+        "let r_p = $step / i(vr_b_p)" \
+        "let r_n = $step / i(vr_b_n)" \
+        "print r_p r_n" \
+        "ac lin 1 $frequency $frequency" \
+        "let c_p_ff = -imag(i(vp_a_p) + i(vp_b_p)) $scale" \
+        "let c_n_ff = -imag(i(vn_a_n) + i(vn_b_n)) $scale" \
+        "let cc_p_ff = imag(i(vp_a_n) + i(vp_b_n)) $scale" \
+        "let cc_n_ff = imag(i(vn_a_p) + i(vn_b_p)) $scale" \
+        "print c_p_ff c_n_ff cc_p_ff cc_n_ff" .endc .end
+    return [join $lines \n]\n
+}
+
+# the one value printed under name; least is the smallest value accepted
+proc route::value {text name least} {
+    variable number
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$name\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        error "route: $name was printed [llength $values] times, not once"
+    }
+    set value [lindex $values 0]
+    if {![regexp "^$number\$" $value]} {
+        error "route: $name is '$value', not a number"
+    }
+    if {$value < $least} {
+        error "route: $name is $value, below $least"
+    }
+    return [expr {double($value)}]
+}
+
+# Figures of a run: the larger of the two lines, resistance per mm of the
+# marked length l, capacitance per um of the whole length.
+proc route::figures {text length l} {
+    set figures {}
+    foreach side {p n} {
+        dict set figures r_${side}_ohm [value $text r_$side 1e-9]
+        dict set figures c_${side}_ff [value $text c_${side}_ff 1e-9]
+    }
+
+    foreach side {p n} {
+        dict set figures cc_${side}_ff [value $text cc_${side}_ff 0]
+    }
+
+    set r [expr {max([dict get $figures r_p_ohm], [dict get $figures r_n_ohm])}]
+    set c [expr {max([dict get $figures c_p_ff], [dict get $figures c_n_ff])}]
+    set cc [expr {max([dict get $figures cc_p_ff], [dict get $figures cc_n_ff])}]
+    dict set figures r_ohm $r
+    dict set figures r_ohm_per_mm [expr {$r / $l * 1000}]
+    dict set figures c_af_per_um [expr {$c / $length * 1000}]
+    dict set figures cc_af_per_um [expr {$cc / $length * 1000}]
+    return $figures
+}
+
+proc route::measure {cell header netlist folder} {
+    set params [params $cell]
+    file mkdir $folder
+    set split [file join $folder split.spice]
+    bench::write_text $split [with_bodies [bench::read_text route $netlist netlist]]
+    set log [bench::simulate route [deck $cell $header $split] $folder route]
+    figures $log [dict get $params length] [dict get $params l]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {bench::main route $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
