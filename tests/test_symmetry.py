@@ -47,6 +47,7 @@ case("mirrored_pair_passes", lambda: passes("mirrored"))
 case("axis_off_origin_passes", lambda: passes("shifted", "x=1.5"))
 case("horizontal_axis_passes", lambda: passes("turned", "y=2"))
 case("label_one_side_passes", lambda: passes("label_one_side"))
+case("route_pair_passes", lambda: passes("route_pair"))
 
 # asymmetric layouts
 case("finger_moved_one_step_fails",
@@ -54,6 +55,7 @@ case("finger_moved_one_step_fails",
 case("extra_dummy_left_fails", lambda: fails("extra_dummy_left", ["poly"]))
 case("extra_dummy_right_fails", lambda: fails("extra_dummy_right", ["poly"]))
 case("via_one_side_fails", lambda: fails("via_one_side", ["via"]))
+case("marker_one_line_fails", lambda: fails("marker_one_line", ["rm4"]))
 case("shifted_pair_off_axis_fails",
      lambda: fails("shifted", ["diff", "tap", "poly", "licon", "li1", "mcon", "met1",
                                "via", "met2", "nsdm", "psdm"]))

@@ -13,6 +13,9 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
+MET3 = (70, 20)
+MET4 = (71, 20)
+RM4 = (71, 13)
 NSDM = (93, 44)
 PSDM = (94, 20)
 MET1_LABEL = (68, 5)
@@ -81,6 +84,15 @@ class Builder:
             self.square(cell, LICON, step * 0.35, 4.25, 0.17)
         return cell
 
+    def route(self, name, marker_starts=(1.0, 1.0)):
+        # met4 lines on a met3 shield, each under the rm4 marker but for a pad at each end
+        cell = self.layout.create_cell(name)
+        self.box(cell, MET3, -7.0, 0, 7.0, 20.0)
+        for (x1, x2), start in zip(((-5.0, -1.0), (1.0, 5.0)), marker_starts):
+            self.box(cell, MET4, x1, 0, x2, 20.0)
+            self.box(cell, RM4, x1, start, x2, 19.0)
+        return cell
+
     def write(self, path):
         self.layout.write(str(path))
 
@@ -112,6 +124,10 @@ def write_all(folder):
     # met1 and met2 already cover this spot on both sides
     via = builder.pair("via_one_side")
     builder.square(via, VIA, 1.0, 2.6, 0.15)
+
+    # the metal is mirrored, the marker of line n starts one grid step later
+    builder.route("route_pair")
+    builder.route("marker_one_line", marker_starts=(1.0, 1.005))
 
     bare = builder.layout.create_cell("labels_only")
     builder.text(bare, MET1, "out", 0, 0)
