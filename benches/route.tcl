@@ -22,7 +22,7 @@ proc route::params {cell} {
     return [tilco::resolve route $set]
 }
 
-# The line of a resistor from its two terminals.
+# line p or n, from the two ends that a resistor joins
 proc route::side {terminals} {
     foreach side {p n} {
         if {[lsort $terminals] eq [list a_$side b_$side]} {
@@ -186,7 +186,8 @@ proc route::deck {cell header netlist} {
     return [join $lines \n]\n
 }
 
-# the one value printed under name; least is the smallest value accepted
+# the one value printed under name; least, where given, is the smallest
+# value accepted
 proc route::value {text name least} {
     variable number
     set values {}
@@ -202,7 +203,7 @@ proc route::value {text name least} {
     if {![regexp "^$number\$" $value]} {
         error "route: $name is '$value', not a number"
     }
-    if {$value < $least} {
+    if {$least ne {} && $value < $least} {
         error "route: $name is $value, below $least"
     }
     return [expr {double($value)}]
@@ -212,13 +213,20 @@ proc route::value {text name least} {
 # marked length l, capacitance per um of the whole length.
 proc route::figures {text length l} {
     set figures {}
+    # Lines with no coupling capacitor still pass some 1e-19 of the line
+    # capacitance through the 1 mohm tie of the substrate, so a coupling below
+    # 1e-9 of it reads as none.
     foreach side {p n} {
         dict set figures r_${side}_ohm [value $text r_$side 1e-9]
-        dict set figures c_${side}_ff [value $text c_${side}_ff 1e-9]
-    }
-
-    foreach side {p n} {
-        dict set figures cc_${side}_ff [value $text cc_${side}_ff 0]
+        set line [value $text c_${side}_ff 1e-9]
+        set coupling [value $text cc_${side}_ff {}]
+        if {abs($coupling) < 1e-9 * $line} {
+            set coupling 0.0
+        } elseif {$coupling < 0} {
+            error "route: cc_${side}_ff is $coupling, a negative coupling"
+        }
+        dict set figures c_${side}_ff $line
+        dict set figures cc_${side}_ff $coupling
     }
 
     set r [expr {max([dict get $figures r_p_ohm], [dict get $figures r_n_ohm])}]

@@ -76,6 +76,8 @@ case route_picks_c_n {pick [printed 0.5 0.5 100 101 1 1] c_af_per_um} 1010
 case route_picks_cc_p {pick [printed 0.5 0.5 100 100 2 1] cc_af_per_um} 20
 case route_picks_cc_n {pick [printed 0.5 0.5 100 100 1 2] cc_af_per_um} 20
 case route_cc_zero {pick [printed 0.5 0.5 100 100 0 0] cc_af_per_um} 0
+case route_cc_residue_is_none {pick [printed 0.5 0.5 100 100 -9.9e-8 9.9e-8] cc_af_per_um} 0
+case route_cc_just_past_residue {pick [printed 0.5 0.5 100 100 1.01e-7 0] cc_af_per_um} 1.01e-06
 
 # unreadable runs
 rejects route_rejects_garbled_line {
@@ -94,8 +96,8 @@ rejects route_rejects_zero_capacitance {
     route::figures [printed 0.5 0.4 100 0 1 1] 100 98
 } "route: c_n_ff is 0.000000e+00, below 1e-9"
 rejects route_rejects_negative_coupling {
-    route::figures [printed 0.5 0.4 100 100 -1 1] 100 98
-} "route: cc_p_ff is -1.000000e+00, below 0"
+    route::figures [printed 0.5 0.4 100 100 1 -1.01e-7] 100 98
+} "route: cc_n_ff is -1.01e-7, a negative coupling"
 rejects route_rejects_missing_netlist {
     set env(SIGNOFF_HEADER) [file join $folder header.spice]
     set env(SIGNOFF_NETLIST) [file join $folder missing.spice]
