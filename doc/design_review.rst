@@ -9,10 +9,10 @@ figures were recomputed from the stated values and were not simulated. Rows L1 a
 building the library.
 
 The library holds the core primitives (xpair, tailsw, modesw), the guard rings, the bias networks, the
-MIM array and the MIM bank. Their sign-off covers DRC, LVS, extraction and LEF, the mirror-symmetry check
-runs on every cell with an axis and the guard-ring check on every cell with a ring. R5 and R9 are
-covered at the library level, as their rows say. Every other row waits for a part that is not built yet
-and names the row of the pending list that keeps it open.
+MIM array, the MIM bank and the shielded routes. Their sign-off covers DRC, LVS, extraction and LEF, the
+mirror-symmetry check runs on every cell with an axis and the guard-ring check on every cell with a ring.
+R5 and R9 are covered at the library level, as their rows say. Every other row waits for a part that is
+not built yet and names the row of the pending list that keeps it open.
 
 S1 and S2 are rated major because a core that stays dead at a listed code or at a corner crossing fails
 the block while every binding row passes. S3 is rated major because the missing inductance moves the
@@ -158,8 +158,10 @@ simulation can show it.
      - major
      - Every route that carries tank current, the S_Z links included, enters the partial-inductance
        sum, and the annotator adds its inductance and couplings.
-     - Planned: annotator and inductance tests with the routes included, and the tank_MODE rows. Not
-       built yet and not covered. Pending rows ``tilco:model:spiral`` and ``tilco:primitive:route``.
+     - Planned: annotator and inductance tests with the routes included, and the tank_MODE rows. The
+       route cells (tilco_route_SET) are built and extract each line as a res_generic_m4 beside which
+       the inductance is to go. The annotator is not built yet, so S3 is not covered. Pending row
+       ``tilco:model:spiral``.
 
    * - L1
      - The wiring of the mode switches is not in their on-resistance rows. With Magic's resistance
@@ -211,6 +213,27 @@ simulation can show it.
        be the diffusion path that Magic counts and the PDK model already holds, as in L1, and the split
        was not measured. The routing must be widened and the bank rows signed off with "rc".
      - Not covered. The bank rows of signoff/prims.toml remain on the capacitance-only extraction.
+
+   * - L5
+     - The kit's metal resistor models (res_generic_l1 and m1 to m5) refer tc1 and tc2 to tref = 30 C,
+       which ngspice 45 ignores on an r model ("unrecognized parameter (tref) - ignored", seen in the
+       route runs and in a deck of one resistor), so the coefficients are referred to tnom, 27 C. The
+       met4 resistance reads high against the kit's intent by 1.0 % at 27 C, 0.7 % at 125 C and 1.4 % at
+       -40 C, and the other metals by similar amounts.
+     - minor
+     - None in the design. The route budgets hold with the error included, and the rows use the kit's
+       models as signoff loads them.
+     - The test ``route_r_matches_sheet_small`` in tests/test_route.tcl, which compares the figure with
+       the sheet resistance worked by hand from tref and allows 2 %.
+
+   * - L6
+     - Magic extracts sidewall coupling only within its side halo of 8 um. The lines of tilco_route_vco
+       are 10 um apart and show no coupling, where the tech file's sidewall rule would give 8.9 aF/um
+       without the shield. Row ``route_cc_vco`` cannot fail.
+     - minor
+     - None yet. No field solver is used, so the coupling of the vco lines is known only as Magic's
+       zero.
+     - Not covered.
 
 Figures of the second review
 ----------------------------

@@ -344,6 +344,102 @@ its units of bit 0 at tt, ss and ff (rows ``ratio_SET``).
      - mirror axis (``x=0``) and guard ring (``ptap``)
      -
 
+route
+-----
+
+Shielded differential route. Line p runs along y left of the axis and line n is its mirror image, both on
+met4 over one met3 shield that spans the whole length and reaches 2 um beyond the outer edge of each
+line. Each line carries the rm4 marker over its length except a 1 um pad at each end, so Magic extracts
+it as a ``sky130_fd_pr__res_generic_m4`` device with w the line width and l the length less 2 um, and LVS
+compares both. The annotator of the spiral model is to add the inductance of each route beside that
+resistor (design review S3). The schematic holds one res_generic_m4 for each line and brings the shield
+out as a port with no device, which signoff's LVS accepts. Pads and shield stop at the ends of the cell,
+so routes can be abutted end to end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - a_p, a_n
+     - lower end of line p and line n (y = 0), met4 pad
+   * - b_p, b_n
+     - upper end of line p and line n, met4 pad
+   * - s
+     - shield, met3, tied to ground where the route is placed
+
+Magic writes no LEF shape for met4 under the marker, so the LEF of a route is written with
+``lef write -hide``. Everything outside the pins is then an obstruction, including the met4 between
+the lines.
+
+Magic gives the metal under the marker a node of its own, which holds the body capacitance of the line
+and no device. signoff ties such a floating node to ground through 1e15 ohm and names it after its lower
+left corner in um, with ``n`` for a minus sign (``net_n15_1_m4`` for line p of the vco set). The
+testbench ``benches/route.tcl`` takes a body left of the axis as that of line p and splits each resistor
+into two halves of l / 2 that meet at its body, a T section. It refuses a netlist without
+res_generic_m4, a floating net that is not a met4 body, a line with no body or two, and a resistor line
+it cannot read.
+
+The testbench holds 10 mV along each line for the resistance. It then drives one line at both ends in AC
+at 1 MHz with the other line, the shield and the substrate at AC ground, and takes the capacitance from
+the imaginary part of the currents. A coupling below 1e-9 of the line capacitance reads as zero, because
+lines with no coupling capacitor still pass about 1e-19 of it through the 1 mohm tie of the substrate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - r_ohm
+     - resistance from a to b of the higher line
+   * - r_ohm_per_mm
+     - r_ohm over the marked length l
+   * - c_af_per_um
+     - capacitance of the larger line over the whole length, coupling to the other line included
+   * - cc_af_per_um
+     - coupling between the lines over the whole length, the larger of the two directions
+
+The pads have no resistance in the capacitance-only extraction. That leaves out 0.2 squares at each end
+of a vco line, 2 % of its resistance.
+
+The targets are budgets that every figure must stay below at every corner (rows ``route_r_SET``,
+``route_c_SET`` and ``route_cc_SET``). r_max is the kit's met4 at ss and 125 C, 0.053 ohm per square
+over w - 0.09 um and 32 % above its value at 30 C, rounded up. c_max is Magic's met4 over met3 in the
+kit's tech file (84.03 aF/um2 over the width and 70.52 aF/um of fringe at each edge) plus the sidewall
+coupling to the other line, 94.0 aF/um over (spacing + 0.57 um), all plus 10 % for the fringe to the
+substrate beyond the shield. cc_max is the sidewall coupling plus 10 %. Magic extracts sidewall coupling
+only within its side halo of 8 um, so the lines of the vco set, 10 um apart, show none, and row
+``route_cc_vco`` cannot fail. The extracted capacitance is the same at every corner.
+
+The kit's metal resistor models refer tc1 and tc2 to tref = 30 C. ngspice 45 ignores tref on an r model
+and refers them to tnom, 27 C, so every simulated metal resistance reads high against the kit's intent,
+by 1.0 % at 27 C, 0.7 % at 125 C and 1.4 % at -40 C. The figures below include this error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - length
+     - length of each line, pads included
+     - at least 3 um
+   * - width
+     - width of each line
+     - at least 0.3 um (met4.1)
+   * - spacing
+     - gap between the lines
+     - at least 0.3 um, or 0.4 um for lines wider than 3 um (met4.2 and met4.5b), a multiple of 10 nm
+   * - r_max
+     - budget of r_ohm at every corner, in ohm
+     - positive
+   * - c_max, cc_max
+     - budgets of c_af_per_um and cc_af_per_um at every corner, in aF/um
+     - positive
+   * - axis, ring
+     - mirror axis (``x=0``) and guard ring (``none``)
+     -
+
 Parameter sets
 --------------
 
@@ -423,6 +519,15 @@ Parameter sets
    * - tilco_mimbank_large
      - array large, fingers 5, 12, 26 and 48 of 6 um, hold divider, LSB 56.5 fF
      - larger bank
+   * - tilco_route_vco
+     - length 100, width 10, spacing 10 (20 um pitch), budgets 0.75 ohm, 1090 and 10 aF/um
+     - 100 um tank link of design review S3
+   * - tilco_route_small
+     - length 20, width 2, spacing 2, budgets 0.7 ohm, 380 and 41 aF/um
+     - smaller route
+   * - tilco_route_large
+     - length 300, width 15, spacing 5, budgets 1.5 ohm, 1560 and 19 aF/um
+     - larger route
 
 Sign-off results
 ----------------
@@ -578,3 +683,37 @@ tilco_modesw_sxy 764.8, tilco_modesw_small 304.0, tilco_biasnet_gate 250.9, tilc
 tilco_biasnet_small 60.7, tilco_biasnet_large 1185, tilco_mimarray_vco 6345, tilco_mimarray_small 4099,
 tilco_mimarray_large 10872, tilco_mimbank_vco 12266, tilco_mimbank_small 8671 and tilco_mimbank_large
 19007.
+
+The route figures come from ``signoff run signoff/prims.toml`` at commit 3a8b1a2, which ended SIGNOFF OPEN
+with the LVS of the four ring cells as its only open item. The three route cells passed DRC, LVS,
+extraction and LEF, and the nine route rows passed at tt, ss and ff. make test ran the symmetry check on
+the route cells, and all passed. The capacitance is the same at every corner because one extraction
+serves them all. The route cells have areas of 3400 (vco), 200 (small) and 11700 um2 (large).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Resistance (ohm)
+     - Per length (ohm/mm)
+     - Capacitance (aF/um)
+     - Coupling (aF/um)
+   * - tilco_route_vco
+     - tt / ss / ff
+     - 0.4519 / 0.6961 / 0.2920
+     - 4.612 / 7.103 / 2.980
+     - 1016.4
+     - 0
+   * - tilco_route_small
+     - tt / ss / ff
+     - 0.4192 / 0.6634 / 0.2640
+     - 23.29 / 36.85 / 14.67
+     - 356.1
+     - 36.58
+   * - tilco_route_large
+     - tt / ss / ff
+     - 0.9154 / 1.4069 / 0.5928
+     - 3.072 / 4.721 / 1.989
+     - 1432.8
+     - 16.88

@@ -3,7 +3,7 @@
 Tilco is a Tcl library of SKY130 layout primitives for switched LC tanks, drawn by Magic generators, and
 its first block, tilco_vco, a four-core triple-mode class-D VCO with bands at 1.6, 2.6 and 3.9 GHz. The
 library so far holds the guard rings, the active devices of the cores, the mode switches, the res_high_po
-bias networks and the MIM capacitor bank.
+bias networks, the MIM capacitor bank and the shielded routes.
 
 | Primitive | Cell | Ports |
 |---|---|---|
@@ -14,6 +14,7 @@ bias networks and the MIM capacitor bank.
 | biasnet | mirrored pair of res_high_po strings sized to a target resistance, p-tap ring | c, p, n, b |
 | mimarray | differential cap_mim_m3_1 array, four groups in common centroid, dummy ring | top_p, top_n, bot_p0 to bot_p3, bot_n0 to bot_n3, b |
 | mimbank | 4-bit differential bank: a mimarray with an nfet_01v8 switch and a res_high_po drain divider per bit, p-tap ring | top_p, top_n, c0 to c3, vl, b |
+| route | differential pair of met4 lines, each a res_generic_m4 under the rm4 marker, over a met3 shield | a_p, a_n, b_p, b_n, s |
 
 Each primitive has a generator in tilco/ (NAME_defaults, NAME_check, NAME_draw) and a parameter file in
 params/ whose named sets each become a cell tilco_NAME_SET. Parameters are described in
@@ -29,8 +30,9 @@ On a fresh machine these two commands do all set-up and work:
 `make signoff` runs `signoff run signoff/prims.toml`, the library sign-off: DRC, LVS, extraction and LEF
 of every cell, the characterisation rows at tt, ss and ff (on-resistance of the mode switches, resistance
 of the bias networks, unit capacitance of the MIM arrays, LSB, bit ratios, DNL and drain hold voltage of
-the banks), and the planted faults of tests/faults/. Only a run whose last line is SIGNOFF PASS is signed
-off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
+the banks, resistance and capacitance of the routes), and the planted faults of tests/faults/. Only a run
+whose last line is SIGNOFF PASS is signed off. What is not met yet is listed in signoff/pending. .ci/run
+is the CI script.
 
 ## Guard ring check
 
