@@ -138,10 +138,14 @@ proc route::with_bodies {text} {
 
 # Copy r holds 10 mV along each line for the resistance. Copies p and n drive
 # one line at both ends in AC, with every other port on a 0 V source.
-proc route::deck {cell header netlist} {
+# The end pads carry no marker, so the capacitance-only extraction gives them
+# no resistance, and Magic's resistance extraction stops on these cells. Copy
+# r therefore reaches each end through a res_generic_m4 of the pad's size.
+proc route::deck {cell header netlist width pad} {
     variable frequency
     variable step
     variable ports
+    variable device
     set order [bench::subckt_ports route [bench::read_text route $netlist netlist] $cell]
     foreach port $ports {
         if {$port ni $order} {
@@ -163,12 +167,17 @@ proc route::deck {cell header netlist} {
         }
         lappend lines "x$copy $nets $cell"
         foreach port $order {
+            set node ${copy}_$port
             if {$copy eq "r"} {
                 set drive [expr {$port in {a_p a_n} ? $step : 0}]
+                if {$port ne "s"} {
+                    lappend lines "rpad_$port ${node}_end $node $device w=$width l=$pad"
+                    set node ${node}_end
+                }
             } else {
                 set drive [expr {$port in [list a_$copy b_$copy] ? "dc 0 ac 1" : 0}]
             }
-            lappend lines "v${copy}_$port ${copy}_$port 0 $drive"
+            lappend lines "v${copy}_$port $node 0 $drive"
         }
     }
 
@@ -209,9 +218,9 @@ proc route::value {text name least} {
     return [expr {double($value)}]
 }
 
-# Figures of a run: the larger of the two lines, resistance per mm of the
-# marked length l, capacitance per um of the whole length.
-proc route::figures {text length l} {
+# Figures of a run: the larger of the two lines, resistance per mm and
+# capacitance per um of the whole length.
+proc route::figures {text length} {
     set figures {}
     # Lines with no coupling capacitor still pass some 1e-19 of the line
     # capacitance through the 1 mohm tie of the substrate, so a coupling below
@@ -233,7 +242,7 @@ proc route::figures {text length l} {
     set c [expr {max([dict get $figures c_p_ff], [dict get $figures c_n_ff])}]
     set cc [expr {max([dict get $figures cc_p_ff], [dict get $figures cc_n_ff])}]
     dict set figures r_ohm $r
-    dict set figures r_ohm_per_mm [expr {$r / $l * 1000}]
+    dict set figures r_ohm_per_mm [expr {$r / $length * 1000}]
     dict set figures c_af_per_um [expr {$c / $length * 1000}]
     dict set figures cc_af_per_um [expr {$cc / $length * 1000}]
     return $figures
@@ -244,8 +253,9 @@ proc route::measure {cell header netlist folder} {
     file mkdir $folder
     set split [file join $folder split.spice]
     bench::write_text $split [with_bodies [bench::read_text route $netlist netlist]]
-    set log [bench::simulate route [deck $cell $header $split] $folder route]
-    figures $log [dict get $params length] [dict get $params l]
+    set pad [dict get $tilco::route_rule pad]
+    set log [bench::simulate route [deck $cell $header $split [dict get $params width] $pad] $folder route]
+    figures $log [dict get $params length]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -457,20 +457,23 @@ lines with no coupling capacitor still pass about 1e-19 of it through the 1 mohm
    * - Figure
      - Meaning
    * - r_ohm
-     - resistance from a to b of the higher line
+     - resistance from the outer edge of pad a to that of pad b of the higher line
    * - r_ohm_per_mm
-     - r_ohm over the marked length l
+     - r_ohm over the whole length
    * - c_af_per_um
      - capacitance of the larger line over the whole length, coupling to the other line included
    * - cc_af_per_um
      - coupling between the lines over the whole length, the larger of the two directions
 
-The pads have no resistance in the capacitance-only extraction. That leaves out 0.2 squares at each end
-of a vco line, 2 % of its resistance.
+The pads carry no marker, so the capacitance-only extraction gives them no resistance, and Magic's
+resistance extraction stops with a segmentation fault on the route cells (tried on tilco_route_vco with
+parasitics "rc", exit -11). The testbench therefore reaches each end of a line through a res_generic_m4
+of the pad's size (1 um long, the line's width), which adds 0.1 square at each end of a vco line and 0.5
+square at each end of a small line (10 % of its resistance).
 
 The targets are budgets that every figure must stay below at every corner (rows ``route_r_SET``,
-``route_c_SET`` and ``route_cc_SET``). r_max is the kit's met4 at ss and 125 C, 0.053 ohm per square
-over w - 0.09 um and 32 % above its value at 30 C, rounded up. c_max is Magic's met4 over met3 in the
+``route_c_SET`` and ``route_cc_SET``). r_max is the kit's met4 at ss and 125 C over the whole length, 0.053
+ohm per square over w - 0.09 um and 32 % above its value at 30 C, rounded up. c_max is Magic's met4 over met3 in the
 kit's tech file (84.03 aF/um2 over the width and 70.52 aF/um of fringe at each edge) plus the sidewall
 coupling to the other line, 94.0 aF/um over (spacing + 0.57 um), all plus 10 % for the fringe to the
 substrate beyond the shield. cc_max is the sidewall coupling plus 10 %. Magic extracts sidewall coupling
@@ -598,7 +601,7 @@ Parameter sets
      - length 100, width 10, spacing 10 (20 um pitch), budgets 0.75 ohm, 1090 and 10 aF/um
      - 100 um tank link of design review S3
    * - tilco_route_small
-     - length 20, width 2, spacing 2, budgets 0.7 ohm, 380 and 41 aF/um
+     - length 20, width 2, spacing 2, budgets 0.75 ohm, 380 and 41 aF/um
      - smaller route
    * - tilco_route_large
      - length 300, width 15, spacing 5, budgets 1.5 ohm, 1560 and 19 aF/um

@@ -60,7 +60,7 @@ proc printed {r_p r_n c_p c_n cc_p cc_n} {
 }
 
 proc pick {text args} {
-    set figures [route::figures $text 100 98]
+    set figures [route::figures $text 100]
     set values {}
     foreach name $args {
         lappend values [format %.6g [dict get $figures $name]]
@@ -69,8 +69,8 @@ proc pick {text args} {
 }
 
 # the worse line, either way round
-case route_picks_r_p {pick [printed 0.5 0.4 100 100 1 1] r_ohm r_ohm_per_mm} "0.5 5.10204"
-case route_picks_r_n {pick [printed 0.4 0.5 100 100 1 1] r_ohm r_ohm_per_mm} "0.5 5.10204"
+case route_picks_r_p {pick [printed 0.5 0.4 100 100 1 1] r_ohm r_ohm_per_mm} "0.5 5"
+case route_picks_r_n {pick [printed 0.4 0.5 100 100 1 1] r_ohm r_ohm_per_mm} "0.5 5"
 case route_picks_c_p {pick [printed 0.5 0.5 101 100 1 1] c_af_per_um} 1010
 case route_picks_c_n {pick [printed 0.5 0.5 100 101 1 1] c_af_per_um} 1010
 case route_picks_cc_p {pick [printed 0.5 0.5 100 100 2 1] cc_af_per_um} 20
@@ -81,22 +81,22 @@ case route_cc_just_past_residue {pick [printed 0.5 0.5 100 100 1.01e-7 0] cc_af_
 
 # unreadable runs
 rejects route_rejects_garbled_line {
-    route::figures [string map {"r_n = 4.000000e-01" "r_n = 4.0e-0x"} [printed 0.5 0.4 100 100 1 1]] 100 98
+    route::figures [string map {"r_n = 4.000000e-01" "r_n = 4.0e-0x"} [printed 0.5 0.4 100 100 1 1]] 100
 } "route: r_n is '4.0e-0x', not a number"
 rejects route_rejects_missing_line {
-    route::figures [string map {"c_n_ff = 1.000000e+02\n" ""} [printed 0.5 0.4 100 100 1 1]] 100 98
+    route::figures [string map {"c_n_ff = 1.000000e+02\n" ""} [printed 0.5 0.4 100 100 1 1]] 100
 } "route: c_n_ff was printed 0 times, not once"
 rejects route_rejects_twice_printed {
-    route::figures "[printed 0.5 0.4 100 100 1 1]r_p = 5.000000e-01\n" 100 98
+    route::figures "[printed 0.5 0.4 100 100 1 1]r_p = 5.000000e-01\n" 100
 } "route: r_p was printed 2 times, not once"
 rejects route_rejects_zero_resistance {
-    route::figures [printed 0 0.4 100 100 1 1] 100 98
+    route::figures [printed 0 0.4 100 100 1 1] 100
 } "route: r_p is 0.000000e+00, below 1e-9"
 rejects route_rejects_zero_capacitance {
-    route::figures [printed 0.5 0.4 100 0 1 1] 100 98
+    route::figures [printed 0.5 0.4 100 0 1 1] 100
 } "route: c_n_ff is 0.000000e+00, below 1e-9"
 rejects route_rejects_negative_coupling {
-    route::figures [printed 0.5 0.4 100 100 1 -1.01e-7] 100 98
+    route::figures [printed 0.5 0.4 100 100 1 -1.01e-7] 100
 } "route: cc_n_ff is -1.01e-7, a negative coupling"
 rejects route_rejects_missing_netlist {
     set env(SIGNOFF_HEADER) [file join $folder header.spice]
@@ -208,11 +208,12 @@ case route_split_fixture {
         [regexp -all -line {^Rfloat} $text]
 } "4 1"
 
-# Resistance of line p at tt against the kit's sheet resistance worked by
-# hand: rs l / (w + sw_m4_dw + m4_dw) with tc1 and tc2 from tref. For the
-# small set, 0.046 * 18 / (2 - 0.025) = 0.41924 ohm at tref and 0.41493 ohm at
-# 27 C with tref 30 C. ngspice 45 ignores tref on an r model and takes the
-# coefficients from tnom, 27 C, so the figure reads 1.0 % above the hand value.
+# Resistance of line p at tt, pads included, against the kit's sheet
+# resistance worked by hand: rs length / (w + sw_m4_dw + m4_dw) with tc1 and
+# tc2 from tref. For the small set, 0.046 * 20 / (2 - 0.025) = 0.46582 ohm at
+# tref and 0.46103 ohm at 27 C with tref 30 C. ngspice 45 ignores tref on an r
+# model and takes the coefficients from tnom, 27 C, so the figure reads 1.0 %
+# above the hand value.
 case route_r_matches_sheet_small {
     set params [tilco::resolve route small]
     set drawn [list [dict get $params width] [dict get $params l]]
@@ -240,7 +241,7 @@ case route_r_matches_sheet_small {
     }
     set delta [expr {27 - $tref}]
     set weff [expr {2 + $process * 1e6 + $drawn_dw}]
-    set estimate [expr {$sheet * 18 / $weff * (1 + $tc1 * $delta + $tc2 * $delta * $delta)}]
+    set estimate [expr {$sheet * 20 / $weff * (1 + $tc1 * $delta + $tc2 * $delta * $delta)}]
     set value [figure r_p_ohm]
     if {abs($value - $estimate) > 0.02 * $estimate} {
         format "r_p_ohm %.5g ohm, estimate %.5g ohm" $value $estimate
