@@ -762,8 +762,8 @@ tilco_biasnet_small 60.7, tilco_biasnet_large 1185, tilco_mimarray_vco 6345, til
 tilco_mimarray_large 10872, tilco_mimbank_vco 12266, tilco_mimbank_small 8671 and tilco_mimbank_large
 19007.
 
-The varactor figures come from ``signoff run signoff/prims.toml`` on the sources of commit 21c0d84,
-which ended SIGNOFF OPEN with the ring cells' LVS and the varactor cells' DRC (licon.16 from Magic, see
+The varactor figures come from ``signoff run signoff/prims.toml`` on the sources of commit 21c0d84, and
+the run at commit 00a0e20 gave the same figures. The first run ended SIGNOFF OPEN with the ring cells' LVS and the varactor cells' DRC (licon.16 from Magic, see
 the varactor section) as the only open items. The other checks of the varactor cells passed: the KLayout
 deck, LVS, extraction and LEF, the 24 varactor rows at tt, ss and ff, and make guardring, make symmetry
 and make tapcontact on all three cells. The testbench ``benches/var.tcl`` holds both gates at vg (0.3 V)
@@ -852,9 +852,10 @@ the 0 V point (Q 13.6). The met2 gate strap, 1 um wide and about 21 um long, add
 The wiring therefore lowers that Q by roughly 5 to 10 % and moves the capacitance by less than 0.1 %, so
 the capacitance rows stand on this extraction and the least Q is a figure only.
 
-The route figures come from ``signoff run signoff/prims.toml`` at commit 3a8b1a2, which ended SIGNOFF OPEN
-with the LVS of the four ring cells as its only open item. The three route cells passed DRC, LVS,
-extraction and LEF, and the nine route rows passed at tt, ss and ff. make test ran the symmetry check on
+The route figures come from ``signoff run signoff/prims.toml`` at commit 00a0e20, which ended SIGNOFF OPEN
+with the LVS of the ring cells and the DRC of the varactor cells as its only open items, both under
+``tool:`` rows. The three route cells passed DRC, LVS, extraction and LEF, and the nine route rows passed
+at tt, ss and ff. The resistance includes the end pads. make test ran the symmetry check on
 the route cells, and all passed. The capacitance is the same at every corner because one extraction
 serves them all. The route cells have areas of 3400 (vco), 200 (small) and 11700 um2 (large).
 
@@ -869,19 +870,19 @@ serves them all. The route cells have areas of 3400 (vco), 200 (small) and 11700
      - Coupling (aF/um)
    * - tilco_route_vco
      - tt / ss / ff
-     - 0.4519 / 0.6961 / 0.2920
+     - 0.4612 / 0.7103 / 0.2980
      - 4.612 / 7.103 / 2.980
      - 1016.4
      - 0
    * - tilco_route_small
      - tt / ss / ff
-     - 0.4192 / 0.6634 / 0.2640
+     - 0.4658 / 0.7371 / 0.2933
      - 23.29 / 36.85 / 14.67
      - 356.1
      - 36.58
    * - tilco_route_large
      - tt / ss / ff
-     - 0.9154 / 1.4069 / 0.5928
+     - 0.9215 / 1.4163 / 0.5968
      - 3.072 / 4.721 / 1.989
      - 1432.8
      - 16.88
