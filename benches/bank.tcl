@@ -15,7 +15,6 @@ namespace eval bank {
     variable frequency 2.6e9
     variable ports {top_p top_n c0 c1 c2 c3 vl b}
     variable drains {d_p0 d_p1 d_p2 d_p3 d_n0 d_n1 d_n2 d_n3}
-    variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 }
 
 # The switch drains of the extracted netlist, named x1_d_p0 and so on after
@@ -115,30 +114,13 @@ proc bank::deck {cell header netlist} {
     return [join $lines \n]\n
 }
 
-proc bank::value {text name} {
-    variable number
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] != 1} {
-        error "bank: $name was printed [llength $values] times, not once"
-    }
-    set value [lindex $values 0]
-    if {![regexp "^$number\$" $value]} {
-        error "bank: $name is '$value', not a number"
-    }
-    return [expr {double($value)}]
-}
 
 # Figures from the printed lines, with groups holding the units of bits 0 to
 # 3. Capacitance must rise with the code, and a step that does not rise counts
 # as at least one LSB off.
 proc bank::figures {text groups} {
     for {set code 0} {$code < 16} {incr code} {
-        set cap($code) [value $text cap_$code]
+        set cap($code) [bench::printed bank $text cap_$code]
         if {$cap($code) <= 0} {
             error "bank: cap_$code is $cap($code), not a positive capacitance"
         }
@@ -170,13 +152,13 @@ proc bank::figures {text groups} {
     }
     dict set figures dnl_lsb $dnl
 
-    dict set figures q0 [value $text q_0]
-    dict set figures q15 [value $text q_15]
+    dict set figures q0 [bench::printed bank $text q_0]
+    dict set figures q15 [bench::printed bank $text q_15]
 
     set holds {}
     foreach half {p n} {
         foreach bit {0 1 2 3} {
-            lappend holds [value $text hold_$half$bit]
+            lappend holds [bench::printed bank $text hold_$half$bit]
         }
     }
     dict set figures hold_low_v [tcl::mathfunc::min {*}$holds]

@@ -2,6 +2,7 @@
 # message
 
 namespace eval bench {
+    variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
     variable failures {(?:Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|could not find|cannot open|Too (?:few|many) parameters}
 }
 
@@ -51,6 +52,31 @@ proc bench::errors {text {more {}}} {
         }
     }
     return $found
+}
+
+# The one value that a run printed as "figure = value", as a number. A
+# positive kind (capacitance, say) also refuses zero and below and is named
+# in the error.
+proc bench::printed {name text figure {positive {}}} {
+    variable number
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*$figure\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        error "$name: $figure was printed [llength $values] times, not once"
+    }
+    set value [lindex $values 0]
+    if {$positive eq ""} {
+        if {![regexp "^$number\$" $value]} {
+            error "$name: $figure is '$value', not a number"
+        }
+    } elseif {![regexp "^$number\$" $value] || $value <= 0} {
+        error "$name: $figure is '$value', not a positive $positive"
+    }
+    return [expr {double($value)}]
 }
 
 # runs the deck as FOLDER/FILE.sp and returns its log

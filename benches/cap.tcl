@@ -12,7 +12,6 @@ namespace eval cap {
     variable ports {top_p top_n bot_p0 bot_p1 bot_p2 bot_p3 bot_n0 bot_n1 bot_n2 bot_n3 b}
     variable groups {p0 p1 p2 p3 n0 n1 n2 n3}
     variable device sky130_fd_pr__cap_mim_m3_1
-    variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 }
 
 # The netlist without its cap_mim_m3_1 instances, so that a second run sees
@@ -137,23 +136,6 @@ proc cap::deck {cell unit header netlist} {
     return [join $lines \n]\n
 }
 
-proc cap::value {text name} {
-    variable number
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] != 1} {
-        error "cap: $name was printed [llength $values] times, not once"
-    }
-    set value [lindex $values 0]
-    if {![regexp "^$number\$" $value] || $value <= 0} {
-        error "cap: $name is '$value', not a positive capacitance"
-    }
-    return [expr {double($value)}]
-}
 
 # Figures of the two runs: total is the log of the whole netlist, coupling
 # that of the copy without MIM devices. counts lists the units of groups 0
@@ -162,9 +144,9 @@ proc cap::figures {total coupling counts} {
     variable groups
     set figures {}
     foreach group $groups {
-        dict set figures c_${group}_ff [value $total c_${group}_ff]
+        dict set figures c_${group}_ff [bench::printed cap $total c_${group}_ff capacitance]
     }
-    set ref [value $total ref_ff]
+    set ref [bench::printed cap $total ref_ff capacitance]
 
     set per_unit {}
     set couple 0.0
@@ -172,7 +154,7 @@ proc cap::figures {total coupling counts} {
     foreach group $groups {
         set count [lindex $counts [string index $group 1]]
         set all [dict get $figures c_${group}_ff]
-        if {[catch {value $coupling c_${group}_ff} extra]} {
+        if {[catch {bench::printed cap $coupling c_${group}_ff capacitance} extra]} {
             error "$extra, in the run without MIM devices"
         }
         if {$extra >= $all} {

@@ -6,7 +6,6 @@ namespace eval res {
     variable common 0.9
     variable step 0.01
     variable ports {c p n b}
-    variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 }
 
 proc res::deck {cell header netlist} {
@@ -49,23 +48,9 @@ proc res::deck {cell header netlist} {
 
 # res_p and res_n from the printed lines of a run, the larger and the smaller
 proc res::figures {text} {
-    variable number
     set figures {}
     foreach side {p n} {
-        set values {}
-        foreach line [split $text \n] {
-            if {[regexp "^\\s*res_$side\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
-                lappend values $value
-            }
-        }
-        if {[llength $values] != 1} {
-            error "res: res_$side was printed [llength $values] times, not once"
-        }
-        set value [lindex $values 0]
-        if {![regexp "^$number\$" $value] || $value <= 0} {
-            error "res: res_$side is '$value', not a positive resistance"
-        }
-        dict set figures res_${side}_ohm [expr {double($value)}]
+        dict set figures res_${side}_ohm [bench::printed res $text res_$side resistance]
     }
     set sides [list [dict get $figures res_p_ohm] [dict get $figures res_n_ohm]]
     dict set figures res_ohm [tcl::mathfunc::max {*}$sides]

@@ -6,7 +6,6 @@ namespace eval ron {
     variable gate 1.8
     variable drain 0.01
     variable ports {d_p s_p d_n s_n g b}
-    variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 }
 
 proc ron::deck {cell header netlist} {
@@ -50,23 +49,9 @@ proc ron::deck {cell header netlist} {
 
 # ron_p and ron_n from the printed lines of a run, and the larger of the two
 proc ron::figures {text} {
-    variable number
     set figures {}
     foreach side {p n} {
-        set values {}
-        foreach line [split $text \n] {
-            if {[regexp "^\\s*ron_$side\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
-                lappend values $value
-            }
-        }
-        if {[llength $values] != 1} {
-            error "ron: ron_$side was printed [llength $values] times, not once"
-        }
-        set value [lindex $values 0]
-        if {![regexp "^$number\$" $value] || $value <= 0} {
-            error "ron: ron_$side is '$value', not a positive resistance"
-        }
-        dict set figures ron_${side}_ohm [expr {double($value)}]
+        dict set figures ron_${side}_ohm [bench::printed ron $text ron_$side resistance]
     }
     dict set figures ron_ohm [expr {max([dict get $figures ron_p_ohm], [dict get $figures ron_n_ohm])}]
     return $figures

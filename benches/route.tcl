@@ -12,7 +12,6 @@ namespace eval route {
     variable step 0.01
     variable ports {a_p a_n b_p b_n s}
     variable device sky130_fd_pr__res_generic_m4
-    variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 }
 
 proc route::params {cell} {
@@ -41,7 +40,7 @@ proc route::side {terminals} {
 # Rfloat line of the body is dropped.
 proc route::with_bodies {text} {
     variable device
-    variable number
+    set number $bench::number
     set text [regsub -all {\n[ \t]*\+} $text " "]
 
     set lines {}
@@ -198,24 +197,11 @@ proc route::deck {cell header netlist width pad} {
 # the one value printed under name; least, where given, is the smallest
 # value accepted
 proc route::value {text name least} {
-    variable number
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] != 1} {
-        error "route: $name was printed [llength $values] times, not once"
-    }
-    set value [lindex $values 0]
-    if {![regexp "^$number\$" $value]} {
-        error "route: $name is '$value', not a number"
-    }
+    set value [bench::printed route $text $name]
     if {$least ne {} && $value < $least} {
-        error "route: $name is $value, below $least"
+        error "route: $name is [format %e $value], below $least"
     }
-    return [expr {double($value)}]
+    return $value
 }
 
 # Figures of a run: the larger of the two lines, resistance per mm and

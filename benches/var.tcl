@@ -12,7 +12,6 @@ namespace eval var {
     variable frequency 2.6e9
     variable points {0v 0 0v9 0.9 1v8 1.8}
     variable ports {p n vtune b}
-    variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 }
 
 proc var::params {cell} {
@@ -49,31 +48,14 @@ proc var::deck {cell vg header netlist} {
     return [join $lines \n]\n
 }
 
-proc var::value {text name} {
-    variable number
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(.*?)\\s*\$" $line -> value]} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] != 1} {
-        error "var: $name was printed [llength $values] times, not once"
-    }
-    set value [lindex $values 0]
-    if {![regexp "^$number\$" $value] || $value <= 0} {
-        error "var: $name is '$value', not a positive number"
-    }
-    return [expr {double($value)}]
-}
 
 proc var::figures {text} {
     variable points
     set figures {}
     set quality {}
     foreach {name vtune} $points {
-        dict set figures c_${name}_ff [value $text c_${name}_ff]
-        lappend quality [value $text q_$name]
+        dict set figures c_${name}_ff [bench::printed var $text c_${name}_ff number]
+        lappend quality [bench::printed var $text q_$name number]
     }
     set high [dict get $figures c_0v_ff]
     set low [dict get $figures c_1v8_ff]

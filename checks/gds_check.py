@@ -24,36 +24,44 @@ def load(path):
 def main(tool, usage, arguments, prepare, check_cell):
     """Runs TOOL GDS CELL [CELL ...] LAST. prepare(LAST) gives what check_cell
     (layout, cell, prepared) needs, and check_cell returns the failures of
-    one cell. Exit 0 when every cell passes, 1 when one fails, 2 when the
-    check cannot run."""
-    if len(arguments) < 3:
+    one cell. Without prepare there is no LAST and check_cell takes (layout,
+    cell). Exit 0 when every cell passes, 1 when one fails, 2 when the check
+    cannot run."""
+    least = 2 if prepare is None else 3
+    if len(arguments) < least:
         print(f"{tool}: error: usage: {usage}", file=sys.stderr)
         return 2
-    path, names, last = arguments[0], arguments[1:-1], arguments[-1]
+    if prepare is None:
+        path, names, last = arguments[0], arguments[1:], None
+    else:
+        path, names, last = arguments[0], arguments[1:-1], arguments[-1]
     status = 0
 
+    def report(name, verdict):
+        print(f"{tool} {name}: {verdict}" if last is None else f"{tool} {name} {last}: {verdict}")
+
     try:
-        prepared = prepare(last)
+        prepared = None if prepare is None else prepare(last)
         layout = load(path)
     except CannotRun as error:
         print(f"{tool}: error: {error}", file=sys.stderr)
         for name in names:
-            print(f"{tool} {name} {last}: fail (cannot run)")
+            report(name, "fail (cannot run)")
         return 2
 
     for name in names:
         try:
-            failures = check_cell(layout, name, prepared)
+            failures = check_cell(layout, name) if prepare is None else check_cell(layout, name, prepared)
         except CannotRun as error:
             print(f"{tool}: error: {error}", file=sys.stderr)
-            print(f"{tool} {name} {last}: fail (cannot run)")
+            report(name, "fail (cannot run)")
             status = 2
             continue
         if failures:
-            print(f"{tool} {name} {last}: fail ({', '.join(failures)})")
+            report(name, f"fail ({', '.join(failures)})")
             status = max(status, 1)
         else:
-            print(f"{tool} {name} {last}: pass")
+            report(name, "pass")
     return status
 
 

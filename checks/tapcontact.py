@@ -6,7 +6,8 @@ except ImportError as error:
     print(f"tapcontact: error: {error}", file=sys.stderr)
     sys.exit(2)
 
-from gds_check import CannotRun, load
+import gds_check
+from gds_check import CannotRun
 
 TAP = (65, 44)
 LICON = (66, 44)
@@ -26,46 +27,12 @@ def check_cell(layout, name):
     failures = []
     for polygon in bare.each():
         box = polygon.bbox()
-        print(f"tap without licon at ({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f})")
+        place = f"tap without licon at ({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f})"
+        print(place)
         if not failures:
-            failures.append(f"tap without licon at ({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f})")
+            failures.append(place)
     return failures
 
 
-def main(arguments):
-    if len(arguments) < 2:
-        print("tapcontact: error: usage: tapcontact.py GDS CELL [CELL ...]", file=sys.stderr)
-        return 2
-    path, names = arguments[0], arguments[1:]
-    try:
-        layout = load(path)
-    except CannotRun as error:
-        print(f"tapcontact: error: {error}", file=sys.stderr)
-        for name in names:
-            print(f"tapcontact {name}: fail (cannot run)")
-        return 2
-
-    status = 0
-    for name in names:
-        try:
-            failures = check_cell(layout, name)
-        except CannotRun as error:
-            print(f"tapcontact: error: {error}", file=sys.stderr)
-            print(f"tapcontact {name}: fail (cannot run)")
-            status = 2
-            continue
-        if failures:
-            print(f"tapcontact {name}: fail ({', '.join(failures)})")
-            status = max(status, 1)
-        else:
-            print(f"tapcontact {name}: pass")
-    return status
-
-
 if __name__ == "__main__":
-    try:
-        code = main(sys.argv[1:])
-    except BaseException as error:
-        print(f"tapcontact: error: {type(error).__name__}: {error}", file=sys.stderr)
-        code = 2
-    sys.exit(code)
+    gds_check.run("tapcontact", "tapcontact.py GDS CELL [CELL ...]", None, check_cell)

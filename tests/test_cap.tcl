@@ -235,7 +235,7 @@ case cap_device_matches_hand_small {
     lassign [cap::runs tilco_mimarray_small [small_header] [file join $cases tilco_mimarray_small.spice] \
         [file join $folder device]] total coupling
     set hand [expr {2.0 * 4 * 4 + 0.15 * 4 * 4 + 2.0 * 0.15 ** 2}]
-    set value [expr {[cap::value $total c_p0_ff] - [cap::value $coupling c_p0_ff]}]
+    set value [expr {[bench::printed cap $total c_p0_ff capacitance] - [bench::printed cap $coupling c_p0_ff capacitance]}]
     if {abs($value - $hand) > 0.01 * $hand} {
         format "device c_p0 %.4g fF, hand figure %.4g fF (%+.2f %%)" $value $hand [expr {($value / $hand - 1) * 100}]
     } else {

@@ -91,16 +91,11 @@ proc tilco::biasnet_check {params} {
 # its name. The generator resets the box to the origin before it draws, so
 # the segments are dumped flat from this cell to their places.
 proc tilco::biasnet_segment {w l} {
-    set here [cellname list self]
     set scratch tilco_biasnet_segment
-    if {[cellname list exists $scratch] ne "0" && [cellname list exists $scratch] ne ""} {
-        cellname delete $scratch
-    }
-    load $scratch -silent
-    box values 0 0 0 0
     set device sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
-    sky130::${device}_draw [dict merge [sky130::${device}_defaults] [list w $w l $l nx 1 m 1 guard 0]]
-    load $here -silent
+    generator_cell $scratch {
+        sky130::${device}_draw [dict merge [sky130::${device}_defaults] [list w $w l $l nx 1 m 1 guard 0]]
+    }
     return $scratch
 }
 

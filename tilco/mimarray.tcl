@@ -338,23 +338,17 @@ proc tilco::mimarray_body {params y} {
 # instance of this cell and flattened.
 proc tilco::mim_unit {unit} {
     variable mim_unit
-    set cell [cellname list self]
     set name tilco_mimunit_$unit
-    if {[cellname list exists $name] ne "0" && [cellname list exists $name] ne ""} {
-        cellname delete $name
-    }
-    load $name -silent
     set size [um $unit]
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [list w $size l $size nx 1 ny 1]]
-    select top cell
-    lassign [box values] x0 y0 x1 y1
+    lassign [generator_cell $name {
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+            [list w $size l $size nx 1 ny 1]]
+    }] x0 y0 x1 y1
     set width [expr {$unit + [iu [dict get $mim_unit surround]] + [iu [dict get $mim_unit contact]]}]
     set height [expr {$unit + 2 * [iu [dict get $mim_unit surround]]}]
     if {$x1 - $x0 != $width || $y1 - $y0 != $height || $x0 + $x1 != 0 || $y0 + $y1 != 0} {
         error "mimarray: the PDK generator drew a $size um unit as [um $x0] [um $y0] [um $x1] [um $y1], not the expected plate"
     }
-    load $cell -silent
     return $name
 }
 

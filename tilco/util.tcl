@@ -166,6 +166,24 @@ proc tilco::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Draws a device with a kit generator command in a scratch cell of its own,
+# from where it is placed or dumped, and returns to the edit cell. The
+# generators draw at the origin whatever the box. Returns the extent of the
+# device in internal units.
+proc tilco::generator_cell {name command} {
+    set here [cellname list self]
+    if {[cellname list exists $name] ne "0" && [cellname list exists $name] ne ""} {
+        cellname delete $name
+    }
+    load $name -silent
+    box values 0 0 0 0
+    uplevel 1 $command
+    select top cell
+    set extent [box values]
+    load $here -silent
+    return $extent
+}
+
 proc tilco::new_cell {name} {
     drc off
     snap internal

@@ -75,23 +75,17 @@ proc tilco::varactor_check {params} {
 # change of the generator cannot slip a finger off the pitch.
 proc tilco::varactor_unit {w l} {
     variable varactor_unit
-    set cell [cellname list self]
     set name tilco_varunit
-    if {[cellname list exists $name] ne "0" && [cellname list exists $name] ne ""} {
-        cellname delete $name
-    }
-    load $name -silent
-    sky130::sky130_fd_pr__cap_var_lvt_draw [dict merge [sky130::sky130_fd_pr__cap_var_lvt_defaults] \
-        [list w [um $w] l [um $l] nf 1 m 1 guard 0]]
-    select top cell
-    lassign [box values] x0 y0 x1 y1
+    lassign [generator_cell $name {
+        sky130::sky130_fd_pr__cap_var_lvt_draw [dict merge [sky130::sky130_fd_pr__cap_var_lvt_defaults] \
+            [list w [um $w] l [um $l] nf 1 m 1 guard 0]]
+    }] x0 y0 x1 y1
     set half_x [expr {$l / 2 + [iu [dict get $varactor_unit contact]] + [iu [dict get $varactor_unit well_x]]}]
     set half_y [expr {$w / 2 + [iu [dict get $varactor_unit well_y]]}]
     if {$x1 != $half_x || $y1 != $half_y || $x0 != -$half_x || $y0 != -$half_y} {
         error "varactor: the PDK generator drew a finger of w [um $w] l [um $l] as\
             [um $x0] [um $y0] [um $x1] [um $y1], not the expected well"
     }
-    load $cell -silent
     return $name
 }
 
