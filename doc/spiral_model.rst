@@ -1,0 +1,256 @@
+Spiral model
+============
+
+The spiral model describes an inductor of the tank by the conductors of its layout. Each conductor is
+cut into straight pieces, the partial inductances of the pieces are summed into a matrix over the
+segments of the layout, and the matrix is reduced to the branches that the circuit sees. The inductance
+part is written in plain Tcl 8.6 as the namespace ``inductance`` in ``model/inductance.tcl`` and is
+loaded with ``source``. Lengths are in um and inductances in H.
+
+Pieces and segments
+-------------------
+
+A piece is a straight conductor along x or y, given as the list ``{x0 y0 x1 y1 z width thickness}``.
+The current flows from (x0, y0) to (x1, y1) along the centre line, and z is the height of the centre of
+the conductor above the substrate. A segment is a list of pieces and stands for one bent resistor of the
+layout, for example a C-shaped half turn. Pieces of a segment meet on their centre lines, either at a
+corner or in a straight continuation.
+
+Every procedure rejects an argument that is not a number, a width, thickness or length that is not
+positive, a diagonal piece, a piece of zero length and overlapping pieces, and its message names the
+procedure and the value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Procedure
+     - Result
+   * - ``inductance::self_piece length width thickness``
+     - self partial inductance of a straight bar
+   * - ``inductance::mutual a b``
+     - signed mutual partial inductance of two pieces
+   * - ``inductance::segment_matrix segments``
+     - partial inductance matrix of the segments, as a list of rows
+   * - ``inductance::reduce matrix paths``
+     - inductance matrix of the branches
+   * - ``inductance::coupling matrix``
+     - coupling coefficients of an inductance matrix
+   * - ``inductance::mohan shape turns d_out d_in``
+     - Mohan's current-sheet inductance of a planar spiral
+   * - ``inductance::skin_factor thickness frequency sheet``
+     - ratio of AC to DC resistance of a strip
+   * - ``inductance::square_spiral turns d_out width spacing z thickness``
+     - pieces of a standard square spiral
+
+Self inductance
+---------------
+
+The self partial inductance of a bar of length l, width w and thickness t is Greenhouse's form
+
+.. math::
+
+   L = \frac{\mu_0 l}{2\pi} \left[ \ln\frac{2l}{w+t} + 0.50049 + \frac{w+t}{3l} \right]
+
+from H. M. Greenhouse, "Design of planar rectangular microelectronic inductors" (IEEE Transactions on
+Parts, Hybrids, and Packaging, 1974). It rests on the geometric mean distance of a rectangle given in
+F. W. Grover, "Inductance Calculations". The partial inductance of an open conductor, which lets the
+loop inductance be assembled from pieces, is the one defined by A. E. Ruehli, "Inductance calculations
+in a complex integrated circuit environment" (IBM Journal of Research and Development, 1972).
+
+Mutual inductance
+-----------------
+
+Perpendicular pieces have no mutual inductance. Two parallel pieces are treated as filaments on their
+centre lines. With the ends of the first piece at a0 < a1 and those of the second at b0 < b1 along
+their common direction, and d the distance between the filaments, Grover's formula for parallel
+filaments of any lengths and offset is
+
+.. math::
+
+   M = \pm \frac{\mu_0}{4\pi} \left[ F(a_1 - b_0) + F(a_0 - b_1) - F(a_1 - b_1) - F(a_0 - b_0) \right],
+   \qquad F(x) = x \,\operatorname{asinh}\frac{x}{d} - \sqrt{x^2 + d^2}
+
+The sign is positive when both currents point the same way and negative when they are opposite. F is
+even, and the four terms are added in a fixed order, so ``mutual a b`` and ``mutual b a`` return the
+same number to the last bit.
+
+The distance d is measured between the centres in the plane perpendicular to the pieces, so it
+includes the difference in height (met4 under met5, for example). The cross-sections of two pieces
+overlap when their lateral offset is below the mean width and their height difference is below the mean
+thickness. The distance is then chosen as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Pieces
+     - Distance d
+   * - side by side at the same height, equal widths
+     - geometric mean distance of the two strips, below
+   * - otherwise with cross-sections apart
+     - centre-to-centre distance
+   * - cross-sections overlap, no common length (collinear pieces)
+     - the larger of the centre distance and 0.2235 (w + t), w and t being the means of both pieces
+   * - cross-sections overlap over a common length above 1e-6 um
+     - rejected as overlapping pieces
+
+For two strips of width w side by side at centre distance d, Greenhouse's correction is
+
+.. math::
+
+   \ln \mathrm{GMD} = \ln d - \left[ \frac{1}{12}\left(\frac{w}{d}\right)^2
+   + \frac{1}{60}\left(\frac{w}{d}\right)^4 + \frac{1}{168}\left(\frac{w}{d}\right)^6
+   + \frac{1}{360}\left(\frac{w}{d}\right)^8 + \frac{1}{660}\left(\frac{w}{d}\right)^{10} \right]
+
+and the series is stopped after the (w/d)^10 term. Because the strips do not overlap, w/d is at most 1,
+and the terms left out then change the GMD by less than 0.35 %. The value 0.2235 (w + t) is the geometric
+mean distance of a rectangular cross-section from itself, so two collinear pieces that touch end to end
+give the self inductance of the whole bar. With the self formula above, a 200 um met5 bar of width
+10 um cut in two halves is rebuilt within 0.2 %.
+
+Segments and branches
+---------------------
+
+The partial inductance matrix of the segments has on its diagonal the sum of the self terms of the
+pieces of a segment and of the mutual terms between its own pieces. The entry between two segments is
+the sum of the mutual terms over every pair of their pieces. Pieces meeting at a corner are
+perpendicular and add nothing, and pieces continuing straight are collinear. The matrix is symmetric.
+
+A branch is a list of ``{segment_index sign}`` pairs, where the sign is +1 or -1 for the direction in
+which the branch current passes through the segment. The inductance matrix of the branches is
+
+.. math::
+
+   L_{ij} = \sum_{k \in i} \sum_{l \in j} s_k s_l M_{kl}
+
+and the coupling coefficient of two branches is
+
+.. math::
+
+   k_{ij} = \frac{L_{ij}}{\sqrt{L_{ii} L_{jj}}}
+
+A segment index outside the matrix, a sign other than +1 or -1, an empty branch, a matrix that is not
+square and, for the coupling, a diagonal entry that is not positive are rejected.
+
+Skin effect
+-----------
+
+The resistance of a strip of thickness t at frequency f is its DC resistance times
+
+.. math::
+
+   \frac{R_{ac}}{R_{dc}} = \frac{t}{\delta \left(1 - e^{-t/\delta}\right)}, \qquad
+   \delta = \sqrt{\frac{\rho}{\pi f \mu_0}}, \qquad \rho = R_\square t
+
+where the resistivity comes from the DC sheet resistance. This is the one-sided effective thickness used
+by C. P. Yue and S. S. Wong, "Physical modeling of spiral inductors on silicon" (IEEE Transactions on
+Electron Devices, 2000). Below t/δ = 1e-4 the factor is taken from its series 1 + t/2δ + (t/δ)^2/12,
+and it is never returned below 1. Note that the factor approaches 1 only as 1 + t/2δ, so for met5 it is
+still 1.0067 at 1 MHz and 1.3818 at 2.6 GHz.
+
+The layer figures used by the tests are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Layer
+     - Centre height (um)
+     - Thickness (um)
+     - Sheet resistance (ohm/sq)
+   * - met5
+     - 6.0011
+     - 1.26
+     - 0.0275
+   * - met4
+     - 4.4436
+     - 0.845
+     -
+
+Check against Mohan's expression
+--------------------------------
+
+The sums are checked against the current-sheet expression of S. S. Mohan, M. del Mar Hershenson,
+S. P. Boyd and T. H. Lee, "Simple accurate expressions for planar spiral inductances" (IEEE Journal of
+Solid-State Circuits, 1999):
+
+.. math::
+
+   L = \frac{\mu_0 n^2 d_{avg} c_1}{2} \left[ \ln\frac{c_2}{\rho} + c_3 \rho + c_4 \rho^2 \right],
+   \qquad d_{avg} = \frac{d_{out} + d_{in}}{2}, \qquad \rho = \frac{d_{out} - d_{in}}{d_{out} + d_{in}}
+
+with the coefficients of that paper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Shape
+     - c1
+     - c2
+     - c3
+     - c4
+   * - ``square``
+     - 1.27
+     - 2.07
+     - 0.18
+     - 0.13
+   * - ``hexagonal``
+     - 1.09
+     - 2.23
+     - 0.00
+     - 0.17
+   * - ``octagonal``
+     - 1.07
+     - 2.29
+     - 0.00
+     - 0.19
+   * - ``circle``
+     - 1.00
+     - 2.46
+     - 0.00
+     - 0.20
+
+``inductance::square_spiral`` draws the centre lines of a standard square spiral of n whole turns, with
+the outer port at the upper left corner and the inner port at the centre, and leaves out the underpass.
+The spiral runs clockwise inward in 4n pieces. The centre line side is d_out - w, the first three pieces
+have that length and every further pair of pieces is one pitch (w + s) shorter, so the spiral's inner
+diameter is d_in = d_out - 2nw - 2(n - 1)s. The pieces can be passed as one segment or as one segment
+each, and both give the same sum. The test requires the Greenhouse sum to lie within 5 % of Mohan's
+expression for met5 spirals of width 10 um and spacing 2 um. The last run gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 20 20 15
+
+   * - Turns
+     - d_out (um)
+     - d_in (um)
+     - Greenhouse (nH)
+     - Mohan (nH)
+     - Difference
+   * - 3
+     - 200
+     - 132
+     - 2.730
+     - 2.808
+     - -2.79 %
+   * - 5
+     - 200
+     - 84
+     - 4.753
+     - 4.867
+     - -2.35 %
+   * - 3
+     - 300
+     - 232
+     - 5.250
+     - 5.368
+     - -2.19 %
+   * - 5
+     - 300
+     - 184
+     - 10.467
+     - 10.653
+     - -1.75 %
