@@ -247,7 +247,7 @@ proc inductance::reduce {matrix paths} {
 
     set result [lrepeat $count [lrepeat $count 0.0]]
     for {set i 0} {$i < $count} {incr i} {
-        for {set j $i} {$j < $count} {incr j} {
+        for {set j 0} {$j < $count} {incr j} {
             set sum 0.0
             foreach first [lindex $branches $i] {
                 lassign $first k sign_k
@@ -257,7 +257,6 @@ proc inductance::reduce {matrix paths} {
                 }
             }
             lset result $i $j $sum
-            lset result $j $i $sum
         }
     }
     return $result

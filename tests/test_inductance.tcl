@@ -227,6 +227,10 @@ case inductance_reduce_hand {
 case inductance_reduce_hand_swapped {
     inductance::reduce {{4 1} {1 9}} {{{0 1} {1 -1}} {{0 1} {1 1}}}
 } {{11.0 -5.0} {-5.0 15.0}}
+# an unsymmetric matrix keeps L_01 = -M_01 = -2 apart from L_10 = -M_10 = -3
+case inductance_reduce_unsymmetric {
+    inductance::reduce {{4 2} {3 9}} {{{0 1}} {{1 -1}}}
+} {{4.0 -2.0} {-3.0 9.0}}
 case inductance_reduce_reversed_branch {
     inductance::reduce {{4 1} {1 9}} {{{0 -1} {1 -1}} {{0 1} {1 -1}}}
 } {{15.0 5.0} {5.0 11.0}}
