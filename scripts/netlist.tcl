@@ -33,7 +33,11 @@ proc symbol_pins {path} {
 # the schematic of one cell
 proc cell_schematic {params} {
     set primitive [dict get $params primitive]
-    set pins [symbol_pins [file join $::root xschem tilco_$primitive.sym]]
+    set symbol tilco_$primitive
+    if {[info commands ::tilco::${primitive}_view] ne ""} {
+        set symbol [tilco::${primitive}_view $params]
+    }
+    set pins [symbol_pins [file join $::root xschem $symbol.sym]]
 
     # a primitive may give its own symbol parameters, and may tie symbol
     # pins to other nets of the cell
@@ -52,7 +56,7 @@ proc cell_schematic {params} {
     }
 
     set lines {"v {xschem version=3.4.7 file_version=1.2" "}" "G {}" "K {}" "V {}" "S {}" "E {}"}
-    lappend lines "C {tilco_$primitive.sym} 0 0 0 0 {$attributes}"
+    lappend lines "C {$symbol.sym} 0 0 0 0 {$attributes}"
     set index 0
     foreach {pin x y} $pins {
         set net [expr {[dict exists $ties $pin] ? [dict get $ties $pin] : $pin}]
@@ -137,6 +141,8 @@ set setup [join [list \
     "set bespice_listen_port {}" \
     "set lvs_netlist 1" \
     "set top_is_subckt 1" \
+    "lappend auto_path $root" \
+    "package require tilco" \
     "append XSCHEM_LIBRARY_PATH :[file join $root xschem]"] "; "]
 
 # netlists

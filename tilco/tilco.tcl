@@ -1,6 +1,6 @@
 namespace eval tilco {
     variable home [file dirname [file normalize [info script]]]
-    variable primitives {ring biasnet xpair tailsw modesw mimarray mimbank varactor route}
+    variable primitives {ring biasnet xpair tailsw modesw mimarray mimbank varactor route spiral}
 }
 
 source [file join $tilco::home util.tcl]

@@ -1,0 +1,341 @@
+# Differential square spiral in met5 under the rm5 marker, centred on the
+# origin and mirrored about x=0. The A winding runs inward from the bottom of
+# its outer turn. Adjacent turns swap sides at a crossover in the gap at the
+# axis, at the top after an even turn and at the bottom after an odd one. At
+# each crossover one path stays on met5 and the other passes under it on met4
+# under rm4 between two via pads. The p path stays on met5 at the top and the
+# n path at the bottom.
+#
+# A plain spiral starts at the port pads a_p and a_n at the bottom of the
+# outer turn and closes its innermost turn across the axis. A star spiral
+# draws two turns of the branch width outside its A winding: the B loop,
+# whose ends are the pads b_p and b_n at the top, and inside it the trunk,
+# closed at the top through the supply pad v. Both start at the common nodes
+# c_p and c_n, two met5 columns at the bottom of the gap, where the A winding
+# also starts, and the A winding ends in the pads a_p and a_n at the end of
+# its innermost turn. A p-tap ring (b) surrounds the spiral at the clearance.
+
+namespace eval tilco {
+    # gap beyond half a turn's width at the axis, via4 area inset in a pad,
+    # and met5 width and space (met5.1, met5.2), in um
+    variable spiral_rule [dict create gap 2.0 via_inset 0.5 width 1.6 space 1.6]
+}
+
+proc tilco::spiral_defaults {} {
+    return {kind plain turns 2 width 10 branch_width 10 spacing 2 size 200 clearance 20 axis x=0 ring ptap}
+}
+
+proc tilco::spiral_check {params} {
+    variable spiral_rule
+    set name spiral
+    require $name $params {kind turns width branch_width spacing size clearance axis ring}
+    set kind [check_choice $name $params kind {plain star}]
+    set turns [check_count $name $params turns 1]
+    foreach key {width branch_width} {
+        set value [check_number $name $params $key [dict get $spiral_rule width]]
+        if {[iu $value] % 2} {
+            error "$name: parameter $key is $value um, not a multiple of 10 nm, so a turn does not centre on its track"
+        }
+    }
+    check_number $name $params spacing [dict get $spiral_rule space]
+    set size [check_number $name $params size]
+    if {[iu $size] % 2} {
+        error "$name: parameter size is $size um, not a multiple of 10 nm"
+    }
+    check_number $name $params clearance [um [rule ring_clear]]
+    check_choice $name $params ring {ptap}
+    if {[check_axis $name $params] ne "x=0"} {
+        error "$name: parameter axis is '[dict get $params axis]', but the spiral is drawn about x=0"
+    }
+
+    # the innermost turn needs room for its pads and a leg beyond them
+    set plan [spiral_tracks $params]
+    lassign [lindex [dict get $plan tracks] end] radius width
+    set gap [dict get $plan gap]
+    set least [expr {$gap + 2 * $width + [iu [dict get $spiral_rule space]]}]
+    if {$radius - $width / 2 < $least} {
+        error "$name: the innermost turn has a half size of [um [expr {$radius + $width / 2}]] um,\
+            too small for its pads (size $size um, [dict get $params turns] turns)"
+    }
+    return $params
+}
+
+# centre-line half size and width of every turn, outermost first, the index
+# of the first turn of the A winding and the half gap at the axis, in
+# internal units
+proc tilco::spiral_tracks {params} {
+    variable spiral_rule
+    set width [iu [dict get $params width]]
+    set branch [iu [dict get $params branch_width]]
+    set space [iu [dict get $params spacing]]
+    set outer [expr {[iu [dict get $params size]] / 2}]
+
+    set widths [lrepeat [dict get $params turns] $width]
+    set first 0
+    if {[dict get $params kind] eq "star"} {
+        set widths [concat [list $branch $branch] $widths]
+        set first 2
+    }
+    set tracks {}
+    foreach w $widths {
+        lappend tracks [list [expr {$outer - $w / 2}] $w]
+        set outer [expr {$outer - $w - $space}]
+    }
+    set gap [expr {max($width, $branch) / 2 + [iu [dict get $spiral_rule gap]]}]
+    return [dict create tracks $tracks first $first gap $gap]
+}
+
+# The layout as wires and pads. A wire is one marked stretch, one device:
+# its layer, width, centre line and the nodes at its ends. A pad is bare
+# metal at a node, with a via4 array where a wire on met4 ends.
+proc tilco::spiral_plan {params} {
+    set plan [spiral_tracks $params]
+    set tracks [dict get $plan tracks]
+    set first [dict get $plan first]
+    set gap [dict get $plan gap]
+    set last [expr {[llength $tracks] - 1}]
+    set star [expr {[dict get $params kind] eq "star"}]
+
+    set wires {}
+    set pads {}
+    foreach path {p n} start {-1 1} {
+        lassign [lindex $tracks $first] radius width
+        set side $start
+        if {$star} {
+            # B loop and trunk from the common node column
+            lassign [lindex $tracks 0] loop branch
+            set trunk [lindex $tracks 1 0]
+            set column [expr {$side * ($gap + max($width, $branch))}]
+            lappend pads [list c_$path metal5 [list [expr {min($side * $gap, $column)}] [expr {-$loop - $branch / 2}] \
+                [expr {max($side * $gap, $column)}] [expr {-$radius + $width / 2}]] 0]
+            lappend wires [list metal5 $branch [list [list $column -$loop] [list [expr {$side * $loop}] -$loop] \
+                [list [expr {$side * $loop}] $loop] [list [expr {$side * ($gap + $branch)}] $loop]] c_$path b_$path]
+            lappend pads [list b_$path metal5 [spiral_pad $side $gap $branch $loop] 0]
+            lappend wires [list metal5 $branch [list [list $column -$trunk] [list [expr {$side * $trunk}] -$trunk] \
+                [list [expr {$side * $trunk}] $trunk] [list [expr {$side * $branch / 2}] $trunk]] c_$path v]
+            set node c_$path
+            set points [list [list $column [expr {-$radius}]]]
+        } else {
+            lappend pads [list a_$path metal5 [spiral_pad $side $gap $width -$radius] 0]
+            set node a_$path
+            set points [list [list [expr {$side * ($gap + $width)}] [expr {-$radius}]]]
+        }
+        set layer metal5
+
+        for {set turn $first} {$turn <= $last} {incr turn} {
+            lassign [lindex $tracks $turn] radius width
+            set odd [expr {($turn - $first) % 2}]
+            set side [expr {$odd ? -$start : $start}]
+            set from [expr {$odd ? $radius : -$radius}]
+            set to [expr {-$from}]
+            lappend points [list [expr {$side * $radius}] $from] [list [expr {$side * $radius}] $to]
+
+            if {$turn < $last} {
+                # crossover to the next turn
+                set inner [lindex $tracks [expr {$turn + 1}] 0]
+                set next [expr {$to > 0 ? $inner : -$inner}]
+                set top [expr {$to > 0}]
+                if {($path eq "p") == $top} {
+                    lappend points [list 0 $to] [list 0 $next]
+                    continue
+                }
+                set under u[expr {$turn - $first}]
+                lappend points [list [expr {$side * ($gap + $width)}] $to]
+                lappend wires [list $layer $width $points $node ${under}a_$path]
+                lappend pads [list ${under}a_$path metal4 [spiral_pad $side $gap $width $to] 1]
+                lappend wires [list metal4 $width [list [list [expr {$side * $gap}] $to] [list 0 $to] \
+                    [list 0 $next] [list [expr {-$side * $gap}] $next]] ${under}a_$path ${under}b_$path]
+                lappend pads [list ${under}b_$path metal4 [spiral_pad [expr {-$side}] $gap $width $next] 1]
+                set node ${under}b_$path
+                set points [list [list [expr {-$side * ($gap + $width)}] $next]]
+                continue
+            }
+
+            if {$star} {
+                lappend points [list [expr {$side * ($gap + $width)}] $to]
+                lappend wires [list $layer $width $points $node a_$path]
+                lappend pads [list a_$path metal5 [spiral_pad $side $gap $width $to] 0]
+            } else {
+                # the innermost turn closes across the axis
+                lappend points [list 0 $to]
+                set ends($path) [list $layer $width $points $node]
+            }
+        }
+    }
+
+    if {$star} {
+        lassign [lindex $tracks 1] trunk branch
+        lappend pads [list v metal5 [list [expr {-$branch / 2}] [expr {$trunk - $branch / 2}] \
+            [expr {$branch / 2}] [expr {$trunk + $branch / 2}]] 0]
+    } else {
+        # the two halves of the innermost turn make one wire
+        lassign $ends(p) layer width points node
+        set tail [lrange [lreverse [lindex $ends(n) 2]] 1 end]
+        set points [lreplace $points end end]
+        lappend wires [list $layer $width [concat $points $tail] $node [lindex $ends(n) 3]]
+    }
+    return [dict create wires [spiral_straight $wires] pads $pads gap $gap tracks $tracks]
+}
+
+# square pad of a turn's width at its end beside the gap
+proc tilco::spiral_pad {side gap width y} {
+    set x0 [expr {$side * $gap}]
+    set x1 [expr {$side * ($gap + $width)}]
+    return [list [expr {min($x0, $x1)}] [expr {$y - $width / 2}] [expr {max($x0, $x1)}] [expr {$y + $width / 2}]]
+}
+
+# drops repeated points and the middle point of three on one line
+proc tilco::spiral_straight {wires} {
+    set result {}
+    foreach wire $wires {
+        lassign $wire layer width points one two
+        set kept {}
+        foreach point $points {
+            if {[llength $kept] && [lindex $kept end] eq $point} continue
+            if {[llength $kept] >= 2} {
+                lassign [lindex $kept end-1] xa ya
+                lassign [lindex $kept end] xb yb
+                lassign $point xc yc
+                if {($xa == $xb && $xb == $xc) || ($ya == $yb && $yb == $yc)} {
+                    set kept [lreplace $kept end end]
+                }
+            }
+            lappend kept $point
+        }
+        lappend result [list $layer $width $kept $one $two]
+    }
+    return $result
+}
+
+# centre-line length of a wire in internal units
+proc tilco::spiral_length {points} {
+    set length 0
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a xa ya
+        lassign $b xb yb
+        incr length [expr {abs($xb - $xa) + abs($yb - $ya)}]
+    }
+    return $length
+}
+
+# the devices that Magic extracts, one per wire: name, model, nodes, w and l
+# in um
+proc tilco::spiral_devices {params} {
+    set devices {}
+    set index 0
+    foreach wire [dict get [spiral_plan $params] wires] {
+        lassign $wire layer width points one two
+        set model [expr {$layer eq "metal5" ? "res_generic_m5" : "res_generic_m4"}]
+        lappend devices [list R[incr index] $model $one $two [um $width] [um [spiral_length $points]]]
+    }
+    return $devices
+}
+
+proc tilco::spiral_draw {params} {
+    variable spiral_rule
+    set plan [spiral_plan $params]
+    set inset [iu [dict get $spiral_rule via_inset]]
+
+    # wires, each leg stretched over the corners it shares
+    foreach wire [dict get $plan wires] {
+        lassign $wire layer width points
+        set marker [expr {$layer eq "metal5" ? "rm5" : "rm4"}]
+        set half [expr {$width / 2}]
+        set last [expr {[llength $points] - 2}]
+        set index 0
+        foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+            lassign $a xa ya
+            lassign $b xb yb
+            set head [expr {$index > 0 ? $half : 0}]
+            set tail [expr {$index < $last ? $half : 0}]
+            if {$ya == $yb} {
+                set box [expr {$xa < $xb ? [list [expr {$xa - $head}] [expr {$ya - $half}] [expr {$xb + $tail}] [expr {$ya + $half}]] \
+                    : [list [expr {$xb - $tail}] [expr {$ya - $half}] [expr {$xa + $head}] [expr {$ya + $half}]]}]
+            } else {
+                set box [expr {$ya < $yb ? [list [expr {$xa - $half}] [expr {$ya - $head}] [expr {$xa + $half}] [expr {$yb + $tail}]] \
+                    : [list [expr {$xa - $half}] [expr {$yb - $tail}] [expr {$xa + $half}] [expr {$ya + $head}]]}]
+            }
+            rect $layer {*}$box
+            rect $marker {*}$box
+            incr index
+        }
+    }
+
+    # pads, labelled where they are ports
+    foreach pad [dict get $plan pads] {
+        lassign $pad node layer box via
+        rect metal5 {*}$box
+        if {$via} {
+            rect metal4 {*}$box
+            lassign $box x0 y0 x1 y1
+            rect via4 [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+        }
+    }
+    foreach pad [dict get $plan pads] {
+        lassign $pad node layer box via
+        if {![string match u* $node]} {
+            port_label $node metal5 {*}$box
+        }
+    }
+
+    set half [expr {[iu [dict get $params size]] / 2}]
+    set distance [expr {[iu [dict get $params clearance]] - [rule ring_clear]}]
+    set outer [expr {$half + $distance}]
+    ring_around ptap -$outer -$outer $outer $outer b
+}
+
+proc tilco::spiral_symbol {params} {
+    set values {}
+    foreach key {kind turns width branch_width spacing size} {
+        dict set values $key [dict get $params $key]
+    }
+    return $values
+}
+
+# Magic writes no LEF shape for metal under a resistor marker
+proc tilco::spiral_lef {params} {
+    return {-hide}
+}
+
+# Netlist lines of one spiral instance, for the symbol's formats. nets are
+# the nets on the symbol's pins in their order, and inner nodes take the
+# instance name as a prefix.
+proc tilco::spiral_pins {kind} {
+    return [expr {$kind eq "star" ? {a_p a_n c_p c_n v b_p b_n b} : {a_p a_n b}}]
+}
+
+proc tilco::spiral_netlist {mode name nets args} {
+    set params [spiral_check [dict merge [spiral_defaults] $args]]
+    set pins [spiral_pins [dict get $params kind]]
+
+    # xschem puts the width of each net (?1) before it in a format that Tcl
+    # evaluates
+    set nets [lsearch -all -inline -not -regexp $nets {^\?[0-9]+$}]
+    if {[llength $nets] != [llength $pins]} {
+        error "spiral: $name has [llength $nets] nets for the [llength $pins] pins [join $pins {, }]"
+    }
+    foreach pin $pins net $nets {
+        dict set map $pin $net
+    }
+    switch -- $mode {
+        lvs {
+            set lines {}
+            foreach device [spiral_devices $params] {
+                lassign $device device model one two w l
+                set ends {}
+                foreach node [list $one $two] {
+                    lappend ends [expr {[dict exists $map $node] ? [dict get $map $node] : "${name}_$node"}]
+                }
+                lappend lines "R${name}_$device [join $ends] sky130_fd_pr__$model W=$w L=$l m=1"
+            }
+            return [join $lines \n]
+        }
+        default {
+            error "spiral: no netlist mode '$mode'"
+        }
+    }
+}
+
+proc tilco::spiral_view {params} {
+    return [expr {[dict get $params kind] eq "star" ? "tilco_spiral" : "tilco_spiral_plain"}]
+}

@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=primitive
+format="tcleval([tilco::spiral_netlist model @name \{ @@a_p @@a_n @@b \} kind @kind turns @turns width @width branch_width @branch_width spacing @spacing size @size ])"
+lvs_format="tcleval([tilco::spiral_netlist lvs @name \{ @@a_p @@a_n @@b \} kind @kind turns @turns width @width branch_width @branch_width spacing @spacing size @size ])"
+template="name=x1 kind=plain turns=3 width=10 branch_width=10 spacing=2 size=200"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 -60 60 -60 80 {}
+L 4 -20 60 -20 80 {}
+L 4 0 -80 0 -60 {}
+B 5 -62.5 77.5 -57.5 82.5 {name=a_p dir=inout}
+B 5 -22.5 77.5 -17.5 82.5 {name=a_n dir=inout}
+B 5 -2.5 -82.5 2.5 -77.5 {name=b dir=inout}
+T {a_p} -60 47.5 0 0 0.15 0.15 {}
+T {a_n} -20 47.5 0 0 0.15 0.15 {}
+T {b} 0 -57.5 0 0 0.15 0.15 {}
+T {@symname} -45 -15 0 0 0.2 0.2 {}
+T {@name} 85 -80 0 0 0.2 0.2 {}
+T {@kind @turns turns, @size um} 85 10 0 0 0.2 0.2 {}
