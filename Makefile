@@ -6,7 +6,7 @@ export TILCO_BUILD := $(abspath $(BUILD))
 
 SOURCES := $(wildcard tilco/*.tcl params/*.tcl)
 CELLS := $(shell tclsh scripts/cells.tcl | cut -d' ' -f1)
-SYMMETRIC := $(shell tclsh scripts/cells.tcl axis | awk '$$2 ~ /^[xy]=/ {print $$1 ":" $$2}')
+SYMMETRIC := $(shell tclsh scripts/cells.tcl axis crossover | awk '$$2 ~ /^[xy]=/ {print $$1 ":" $$2 ($$3 == "-" ? "" : ",crossover=" $$3)}')
 RINGED := $(shell tclsh scripts/cells.tcl ring | awk '$$2 == "ptap" || $$2 == "nwell" {print $$1 ":" $$2}')
 VARACTORS := $(filter tilco_varactor_%,$(CELLS))
 

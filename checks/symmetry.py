@@ -43,14 +43,29 @@ LAYERS = [
 ]
 
 
+# A crossover of two mirrored paths cannot be its own mirror image layer by
+# layer, because one path must pass under the other. In a strip of the given
+# half width about the axis, each group below is therefore compared as one
+# layer, and every layer alone outside it.
+CROSSOVER_GROUPS = [("met4+via4+met5", {"met4", "via4", "met5"}), ("rm4+rm5", {"rm4", "rm5"})]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
 def parse_axis(text):
-    match = re.fullmatch(r"([xy])=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", text)
+    match = re.fullmatch(rf"([xy])=({NUMBER})(?:,crossover=({NUMBER}))?", text)
     if not match:
-        raise CannotRun(f"garbled axis '{text}', expected x=VALUE or y=VALUE in um")
+        raise CannotRun(f"garbled axis '{text}', expected x=VALUE or y=VALUE in um, "
+                        "optionally followed by ,crossover=HALF")
     value = float(match.group(2))
     if not math.isfinite(value):
         raise CannotRun(f"garbled axis '{text}'")
-    return match.group(1), value
+    half = None
+    if match.group(3) is not None:
+        half = float(match.group(3))
+        if not math.isfinite(half) or half <= 0:
+            raise CannotRun(f"garbled axis '{text}': the crossover strip needs a positive half width")
+    return match.group(1), value, half
 
 
 def mirror_of(layout, direction, value):
@@ -64,13 +79,40 @@ def mirror_of(layout, direction, value):
     return db.Trans(db.Trans.M0, 0, offset)
 
 
-def check_cell(layout, name, direction, value):
+def strip_about(layout, cell, direction, value, half):
+    """The band of the given half width about the axis, across the cell."""
+    box = cell.bbox()
+    low = round((value - half) / layout.dbu)
+    high = round((value + half) / layout.dbu)
+    if direction == "x":
+        return db.Region(db.Box(low, box.bottom - 1, high, box.top + 1))
+    return db.Region(db.Box(box.left - 1, low, box.right + 1, high))
+
+
+def compare(layout, label, original, mirror, grid, failures):
+    mirrored = original.transformed(mirror).snapped(grid, grid)
+    difference = original.snapped(grid, grid) ^ mirrored
+    if difference.is_empty():
+        return
+    area = difference.area() * layout.dbu ** 2
+    places = sorted(polygon.bbox().center() for polygon in difference.merged().each())
+    examples = ", ".join(
+        f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})" for point in places[:3]
+    )
+    print(f"{label}: xor area {area:.6f} um2 at {examples}")
+    failures.append(label.split()[0])
+
+
+def check_cell(layout, name, direction, value, half=None):
     cell = layout.cell(name)
     if cell is None:
         raise CannotRun(f"no cell {name} in the GDS file")
 
     grid = max(1, round(GRID_UM / layout.dbu))
     mirror = mirror_of(layout, direction, value)
+    strip = None if half is None else strip_about(layout, cell, direction, value, half)
+    grouped = {} if half is None else {label: group for group, labels in CROSSOVER_GROUPS for label in labels}
+    groups = {}
     failures = []
     shapes_seen = False
 
@@ -87,18 +129,15 @@ def check_cell(layout, name, direction, value):
             continue
         shapes_seen = True
 
-        mirrored = original.transformed(mirror).snapped(grid, grid)
-        difference = original.snapped(grid, grid) ^ mirrored
-        if difference.is_empty():
+        if label in grouped:
+            compare(layout, f"{label} {number}/{datatype} outside the crossover strip", original - strip,
+                    mirror, grid, failures)
+            groups.setdefault(grouped[label], db.Region()).insert(original & strip)
             continue
+        compare(layout, f"{label} {number}/{datatype}", original, mirror, grid, failures)
 
-        area = difference.area() * layout.dbu ** 2
-        places = sorted(polygon.bbox().center() for polygon in difference.merged().each())
-        examples = ", ".join(
-            f"({point.x * layout.dbu:.3f}, {point.y * layout.dbu:.3f})" for point in places[:3]
-        )
-        print(f"{label} {number}/{datatype}: xor area {area:.6f} um2 at {examples}")
-        failures.append(label)
+    for group, region in sorted(groups.items()):
+        compare(layout, f"{group} in the crossover strip", region.merged(), mirror, grid, failures)
 
     if not shapes_seen:
         raise CannotRun(f"cell {name} has no shape on any checked layer")
@@ -106,5 +145,5 @@ def check_cell(layout, name, direction, value):
 
 
 if __name__ == "__main__":
-    gds_check.run("symmetry", "symmetry.py GDS CELL [CELL ...] x=VALUE|y=VALUE", parse_axis,
+    gds_check.run("symmetry", "symmetry.py GDS CELL [CELL ...] x=VALUE|y=VALUE[,crossover=HALF]", parse_axis,
                   lambda layout, name, axis: check_cell(layout, name, *axis))

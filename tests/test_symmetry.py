@@ -70,6 +70,19 @@ def several_cells():
 
 case("several_cells_in_one_call", several_cells)
 
+# crossovers, whose met4 and met5 are compared together near the axis
+case("crossover_in_strip_passes", lambda: passes("crossover", "x=0,crossover=6"))
+case("crossover_without_strip_fails",
+     lambda: fails("crossover", ["met4", "via4", "met5", "rm4", "rm5"]))
+case("crossover_strip_short_of_pads_fails",
+     lambda: fails("crossover", ["met4", "via4", "met5", "rm4", "rm5"], "x=0,crossover=3.995"))
+case("crossover_turn_longer_fails",
+     lambda: fails("crossover_turn_longer", ["met5", "rm5"], "x=0,crossover=6"))
+case("crossover_underpass_short_fails",
+     lambda: fails("crossover_underpass_short", ["met4+via4+met5", "rm4+rm5"], "x=0,crossover=6"))
+case("crossover_strip_negative_fails", lambda: cannot_run(layouts, "crossover", "x=0,crossover=-6"))
+case("crossover_strip_garbled_fails", lambda: cannot_run(layouts, "crossover", "x=0,crossover="))
+
 # checks that cannot run
 case("missing_gds_fails", lambda: cannot_run(missing, "mirrored", "x=0"))
 case("garbled_gds_fails", lambda: cannot_run(garbled, "mirrored", "x=0"))

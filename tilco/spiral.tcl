@@ -1,10 +1,11 @@
 # Differential square spiral in met5 under the rm5 marker, centred on the
 # origin and mirrored about x=0. The A winding runs inward from the bottom of
 # its outer turn. Adjacent turns swap sides at a crossover in the gap at the
-# axis, at the top after an even turn and at the bottom after an odd one. At
-# each crossover one path stays on met5 and the other passes under it on met4
-# under rm4 between two via pads. The p path stays on met5 at the top and the
-# n path at the bottom.
+# axis, at the top after an even turn and at the bottom after an odd one.
+# Both paths enter and leave a crossover through bare pads. One path crosses
+# on met5 and the other passes under it on met4 under rm4, with via4 arrays
+# in its pads. The p path stays on met5 at the top and the n path at the
+# bottom.
 #
 # A plain spiral starts at the port pads a_p and a_n at the bottom of the
 # outer turn and closes its innermost turn across the axis. A star spiral
@@ -57,6 +58,9 @@ proc tilco::spiral_check {params} {
         error "$name: the innermost turn has a half size of [um [expr {$radius + $width / 2}]] um,\
             too small for its pads (size $size um, [dict get $params turns] turns)"
     }
+
+    # the crossovers and their pads lie within this distance of the axis
+    dict set params crossover [um [expr {$gap + max([iu [dict get $params width]], [iu [dict get $params branch_width]])}]]
     return $params
 }
 
@@ -131,22 +135,19 @@ proc tilco::spiral_plan {params} {
             lappend points [list [expr {$side * $radius}] $from] [list [expr {$side * $radius}] $to]
 
             if {$turn < $last} {
-                # crossover to the next turn
+                # crossover to the next turn between two pads
                 set inner [lindex $tracks [expr {$turn + 1}] 0]
                 set next [expr {$to > 0 ? $inner : -$inner}]
-                set top [expr {$to > 0}]
-                if {($path eq "p") == $top} {
-                    lappend points [list 0 $to] [list 0 $next]
-                    continue
-                }
-                set under u[expr {$turn - $first}]
+                set jog [expr {($path eq "p") == ($to > 0) ? "metal5" : "metal4"}]
+                set via [expr {$jog eq "metal4"}]
+                set cross x[expr {$turn - $first}]
                 lappend points [list [expr {$side * ($gap + $width)}] $to]
-                lappend wires [list $layer $width $points $node ${under}a_$path]
-                lappend pads [list ${under}a_$path metal4 [spiral_pad $side $gap $width $to] 1]
-                lappend wires [list metal4 $width [list [list [expr {$side * $gap}] $to] [list 0 $to] \
-                    [list 0 $next] [list [expr {-$side * $gap}] $next]] ${under}a_$path ${under}b_$path]
-                lappend pads [list ${under}b_$path metal4 [spiral_pad [expr {-$side}] $gap $width $next] 1]
-                set node ${under}b_$path
+                lappend wires [list $layer $width $points $node ${cross}a_$path]
+                lappend pads [list ${cross}a_$path $jog [spiral_pad $side $gap $width $to] $via]
+                lappend wires [list $jog $width [list [list [expr {$side * $gap}] $to] [list 0 $to] \
+                    [list 0 $next] [list [expr {-$side * $gap}] $next]] ${cross}a_$path ${cross}b_$path]
+                lappend pads [list ${cross}b_$path $jog [spiral_pad [expr {-$side}] $gap $width $next] $via]
+                set node ${cross}b_$path
                 set points [list [list [expr {-$side * ($gap + $width)}] $next]]
                 continue
             }
@@ -273,7 +274,7 @@ proc tilco::spiral_draw {params} {
     }
     foreach pad [dict get $plan pads] {
         lassign $pad node layer box via
-        if {![string match u* $node]} {
+        if {![string match x* $node]} {
             port_label $node metal5 {*}$box
         }
     }

@@ -16,6 +16,9 @@ MET2 = (69, 20)
 MET3 = (70, 20)
 MET4 = (71, 20)
 RM4 = (71, 13)
+VIA4 = (71, 44)
+MET5 = (72, 20)
+RM5 = (72, 13)
 NSDM = (93, 44)
 PSDM = (94, 20)
 MET1_LABEL = (68, 5)
@@ -93,6 +96,27 @@ class Builder:
             self.box(cell, RM4, x1, start, x2, 19.0)
         return cell
 
+    def crossover(self, name, right_end=30.0, under_start=-4.0):
+        # two met5 turns whose paths swap sides at the axis: p crosses on met5,
+        # n passes under it on met4 between via pads
+        cell = self.layout.create_cell(name)
+        for box in ((-30.0, 9, -6, 11), (6, 9, right_end, 11), (-30.0, 4, -6, 6), (6, 4, 30.0, 6)):
+            self.box(cell, MET5, *box)
+            self.box(cell, RM5, *box)
+        for box in ((-6, 9, -4, 11), (4, 9, 6, 11), (-6, 4, -4, 6), (4, 4, 6, 6)):
+            self.box(cell, MET5, *box)
+        for box in ((-4, 9, 1, 11), (-1, 4, 1, 11), (-1, 4, 4, 6)):
+            self.box(cell, MET5, *box)
+            self.box(cell, RM5, *box)
+        for box in ((-1, 9, 4, 11), (-1, 4, 1, 11), (under_start, 4, 1, 6)):
+            self.box(cell, MET4, *box)
+            self.box(cell, RM4, *box)
+        for box in ((4, 9, 6, 11), (-6, 4, -4, 6)):
+            self.box(cell, MET4, *box)
+        self.box(cell, VIA4, 4.5, 9.5, 5.5, 10.5)
+        self.box(cell, VIA4, -5.5, 4.5, -4.5, 5.5)
+        return cell
+
     def write(self, path):
         self.layout.write(str(path))
 
@@ -128,6 +152,12 @@ def write_all(folder):
     # the metal is mirrored, the marker of line n starts one grid step later
     builder.route("route_pair")
     builder.route("marker_one_line", marker_starts=(1.0, 1.005))
+
+    # a crossover, one with a turn longer on one side and one whose
+    # underpass stops short of its pad
+    builder.crossover("crossover")
+    builder.crossover("crossover_turn_longer", right_end=30.005)
+    builder.crossover("crossover_underpass_short", under_start=-3.5)
 
     bare = builder.layout.create_cell("labels_only")
     builder.text(bare, MET1, "out", 0, 0)
