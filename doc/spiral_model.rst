@@ -43,6 +43,56 @@ procedure and the value.
    * - ``inductance::square_spiral turns d_out width spacing z thickness``
      - pieces of a standard square spiral
 
+Segments from the layout
+------------------------
+
+The segments of a built spiral are read from its GDS by ``model/segments.py``, which runs in the
+Python of KLayout as ``segments.py GDS CELL`` and flattens the named cell. Metal under a resistor
+marker (met5 under rm5, met4 under rm4) is a wire, and Magic extracts every connected wire as one
+``res_generic_m5`` or ``res_generic_m4`` device. Bare metal of both layers is a node, and via4 joins a
+met4 piece to a met5 piece when it overlaps both. A node takes its label from a text on 72/5 or 71/5
+that lies inside or on the edge of one of its shapes.
+
+A wire must be a Manhattan strip of one width without a branch, and its two ends are the edges where it
+abuts bare metal of its own layer. The centre line runs from the middle of one end to the middle of the
+other through the centres of the corner squares, and its length is the l that Magic gives the device.
+The script checks the centre line by drawing the strip along it and comparing the result with the wire.
+
+The listing goes to stdout with one Tcl list per line, nodes first and then wires, each sorted by the
+lower left corner of its box (y before x) and numbered in that order. Lengths are in um on the 5 nm grid.
+
+.. code-block:: tcl
+
+   node N1 label a_p box {-17 -100 -7 -90}
+   wire W1 layer metal5 width 10 length 690 ends {N1 N3} points {{-17 -95} {-95 -95} ...} box {-100 -100 88 100}
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Field
+     - Meaning
+   * - ``label``
+     - text of the node's label, or ``-`` when it has none
+   * - ``box``
+     - bounding box ``{x0 y0 x1 y1}`` of the node or wire
+   * - ``layer``
+     - ``metal5`` or ``metal4``
+   * - ``width``
+     - width of the strip
+   * - ``length``
+     - length of the centre line
+   * - ``ends``
+     - nodes at the first and the last point
+   * - ``points``
+     - centre line, starting at the end whose middle is lower (or further left at equal height), with
+       one point per corner
+
+The script exits with status 2 and writes nothing to stdout when the GDS file or the cell is missing or
+unreadable, when the cell has no wire, when a wire is not one strip of one width or branches, when an
+end of a wire touches no node or two nodes, when both ends touch the same node, when a node carries two
+different labels and when a label on met5 or met4 lies on no node. The message names the GDS file.
+
 Self inductance
 ---------------
 
