@@ -9,7 +9,7 @@ figures were recomputed from the stated values and were not simulated. Rows L1 a
 building the library.
 
 The library holds the core primitives (xpair, tailsw, modesw), the guard rings, the bias networks, the
-MIM array, the MIM bank, the varactor pairs and the shielded routes. Their sign-off covers DRC, LVS,
+MIM array, the MIM bank, the varactor pairs, the shielded routes and the spiral with its lumped model. Their sign-off covers DRC, LVS,
 extraction and LEF, the mirror-symmetry check runs on every cell with an axis and the guard-ring check on
 every cell with a ring.
 R5 and R9 are covered at the library level, as their rows say. Every other row waits for a part that is
@@ -69,8 +69,10 @@ simulation can show it.
      - major
      - The PDK resistor element is kept, with its length scaled by the skin-effect factor, and the
        inductance is placed in series with it.
-     - Planned: annotator test at 125 C, within 1 % of the PDK device. Not covered yet. Pending row
-       ``tilco:model:spiral``.
+     - The tests ``annotate_segment_kit_resistance_125c`` and ``annotate_segment_follows_kit_temperature``
+       in tests/test_annotate.tcl: an annotated segment at ss and 125 C against the kit's device of the
+       same length within 1 %, and its ratio from tt at 27 C against the device's within 1 %. The
+       ``spiral_q_*`` rows of signoff/prims.toml hold the Q of every branch at ss.
    * - R5
      - A bank switch drain held at 1.8 V follows the tank swing through the MIM capacitor to about
        2.4 V at code 0, in every mode and corner.
@@ -250,6 +252,40 @@ simulation can show it.
      - None yet. No field solver is used, so the coupling of the vco lines is known only as Magic's
        zero.
      - Not covered.
+
+   * - L8
+     - Two mirrored paths that swap sides at a crossover cannot be mirror images layer by layer, because
+       one must pass under the other. The per-layer symmetry check fails every spiral on met4, via4,
+       met5, rm4 and rm5 at its crossovers.
+     - minor
+     - Both paths enter and leave each crossover through bare pads, so that everything but the layer
+       of the crossing itself is mirrored. checks/symmetry.py compares met4, via4 and met5 as one layer,
+       and rm4 and rm5 as one, in a strip about the axis named by each spiral set (the gap plus the wider
+       track), and every layer alone outside it. The p path crosses on met5 at the top and the n path at
+       the bottom. A winding with an odd number of crossovers still gives one path one underpass more.
+     - The crossover cases of tests/test_symmetry.py (a turn 5 nm longer on one side and an underpass
+       short of its pad must fail), and make symmetry on every spiral set.
+
+   * - L9
+     - The short branches of tilco_spiral_vco, sized for the starting point (Ls_b 1.0 nH and Ls_v 0.9 nH
+       inside 420 um), reach a Q of 6.8 and 6.4 at 2.6 GHz and tt, and 4.4 and 4.1 at ss, below the Q of
+       8 that the Risks section of the architecture asks for. Branch A has a Q of 5.3 at 1.6 GHz. A
+       24 um track already takes a fifth of the spiral's half width.
+     - major
+     - None in the primitive yet. Wider short branches, a larger La and a lower vdd_core in the mid band
+       are the levers of the design code, which sizes the spiral from the power and amplitude rows.
+     - The ``spiral_q_*_vco`` rows record the figures. The sizing is open under the pending rows
+       ``tilco:design:resonance`` and ``vco:*``.
+
+   * - L10
+     - The lumped model rests on two stated assumptions that no run on this machine can check: the
+       one-sided skin factor of Yue and Wong, which tends to 1 + t/2δ instead of 1 at low frequency
+       (1.0067 for met5 at 1 MHz, listed as a test miss), and a substrate resistivity of 10 ohm cm, for
+       which the PDK gives no figure. Both lower Q, so the Q figures are conservative.
+     - minor
+     - The assumptions are stated in doc/spiral_model.rst. The inductance does not depend on them.
+     - The listed miss ``inductance_skin_met5_1mhz_unity``. The inductance of the plain set is held
+       against Mohan's expression within 5 % (test ``spiral_plain_matches_mohan``).
 
 Figures of the second review
 ----------------------------

@@ -509,6 +509,105 @@ by 1.0 % at 27 C, 0.7 % at 125 C and 1.4 % at -40 C. The figures below include t
      - mirror axis (``x=0``) and guard ring (``none``)
      -
 
+spiral
+------
+
+Differential square spiral in met5 under the rm5 marker, centred on the origin and mirrored about x=0.
+Its turns are concentric square tracks, each split into a left and a right half at a gap on the axis. The
+A winding starts at the bottom of its outer turn and runs inward, and adjacent turns swap sides at a
+crossover in the gap, at the top after an even turn and at the bottom after an odd one. Both paths enter
+and leave a crossover through bare met5 pads of the track's width. One path crosses on met5 and the other
+passes under it on met4 under rm4, with a via4 array in each of its pads. The p path crosses on met5 at
+the top and the n path at the bottom, so the underpasses are shared out between the paths.
+
+Every marked stretch between two pads is one ``sky130_fd_pr__res_generic_m5`` or ``_m4`` device whose l
+is the length of its centre line, bends included, and LVS compares w and l of each. The symbol writes
+these devices in LVS mode from the same plan that the generator draws (``tilco::spiral_devices``).
+Magic's l agrees with it exactly on all three sets. Netgen merges the two met5 segments on either side of
+a bare pad into one, so the extracted netlist names such a pad after its corner (``net_n17_90_m5``), and
+every other node by the schematic (``x1_x0a_n``). A p-tap ring (``b``) surrounds the spiral at the
+clearance.
+
+A plain spiral starts at the pads ``a_p`` and ``a_n`` at the bottom of its outer turn and closes its
+innermost turn across the axis. A star draws two turns of the branch width outside its A winding: the B
+loop, whose ends are the pads ``b_p`` and ``b_n`` at the top, and inside it the trunk, closed at the top
+through the supply pad ``v``. Both start at the common-node columns ``c_p`` and ``c_n`` at the bottom of
+the gap, where the A winding also starts, and the A winding ends in the pads ``a_p`` and ``a_n`` at the
+end of its innermost turn, inside the spiral. The supply can leave through the gap of the B loop at the
+top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - a_p, a_n
+     - ends of the A winding (port A of the tank), met5 pads
+   * - c_p, c_n
+     - common nodes of a star, met5 columns at the bottom of the gap
+   * - v
+     - centre of the trunk of a star, the supply tap, met5 pad at the top
+   * - b_p, b_n
+     - ends of the B loop of a star (port B of the tank), met5 pads at the top
+   * - b
+     - p-tap ring
+
+A crossover cannot be its own mirror image layer by layer, because one path must pass under the other.
+``checks/symmetry.py`` therefore compares met4, via4 and met5 as one layer, and rm4 and rm5 as one, in a
+strip about the axis that holds the crossovers and their pads (``crossover``, the gap plus the wider
+track, 38 um for the vco set), and every layer alone outside it. The tests plant a turn 5 nm longer on
+one side and an underpass that stops short of its pad, and both fail. The underpasses are not balanced
+where a winding has an odd number of crossovers (the vco set's p path has one, its n path two), which
+the model sees as a small difference in the met4 length of the two paths.
+
+Magic writes no LEF shape for metal under a resistor marker, so the LEF is written with
+``lef write -hide``, as for the route.
+
+The inductance and Q come from the lumped model of doc/spiral_model.rst. The testbench
+``benches/spiral.tcl`` reads the geometry from the GDS that signoff checked, annotates the extraction once
+for each band at 1.6, 2.6 and 3.9 GHz, and runs one AC analysis at each band with the ring and the supply
+pad at ground. A plain spiral is driven from ``a_p`` to ``a_n``. A star is driven at port a
+(``a_p``, ``a_n``), b (``b_p``, ``b_n``) and c (``c_p``, ``c_n``) in turn, each in a copy of its own,
+and its branches come from the differential impedances of the three ports. With Z_XY the voltage of port
+X with port Y driven by 1 A, branch a is Z_aa - Z_ac - Z_ca + Z_cc, branch b is Z_bb - Z_bc - Z_cb + Z_cc
+and the trunk v is Z_cc. Each figure is L = Im(Z) / omega and Q = Im(Z) / Re(Z) of its branch, and the
+coupling coefficients k_ab, k_av and k_bv come from the mutual terms of the same matrix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - kind
+     - ``plain`` or ``star``
+     -
+   * - turns
+     - turns of the A winding
+     - at least 1
+   * - width, branch_width
+     - track of the A winding, and of the B loop and the trunk of a star
+     - at least 1.6 um (met5.1), a multiple of 10 nm
+   * - spacing
+     - gap between adjacent turns
+     - at least 1.6 um (met5.2)
+   * - size
+     - outer edge of the outer turn
+     - a multiple of 10 nm, room for the pads of the innermost turn
+   * - clearance
+     - outer edge to the p-tap ring
+     - at least 1 um
+   * - l_nh, l_tolerance
+     - inductance of each branch at the three bands in nH, from the tt run, and the percent it may
+       stray at any corner
+     - three positive values for each branch
+   * - q_min
+     - least Q of each branch at the three bands, 95 % of the ss figure
+     - three positive values for each branch
+   * - axis, ring
+     - mirror axis (``x=0``) and guard ring (``ptap``)
+     -
+
 Parameter sets
 --------------
 
@@ -606,6 +705,15 @@ Parameter sets
    * - tilco_route_large
      - length 300, width 15, spacing 5, budgets 1.5 ohm, 1560 and 19 aF/um
      - larger route
+   * - tilco_spiral_vco
+     - star, 4 turns of 12 um, branches 24 um, spacing 2 um, 420 um
+     - the tank inductor of tilco_vco at the starting point (Ls_a 7.6 nH, Ls_b and Ls_v 0.9 nH)
+   * - tilco_spiral_plain
+     - plain, 3 turns of 10 um, spacing 2 um, 200 um
+     - two-port spiral, compared with Mohan's expression
+   * - tilco_spiral_large
+     - star, 3 turns of 20 um, branches 36 um, spacing 3 um, 500 um
+     - larger star with wider tracks
 
 Sign-off results
 ----------------

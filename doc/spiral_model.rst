@@ -216,7 +216,7 @@ The layer figures used by the tests are the following.
    * - met4
      - 4.4436
      - 0.845
-     -
+     - 0.046
 
 Check against Mohan's expression
 --------------------------------
@@ -304,3 +304,82 @@ expression for met5 spirals of width 10 um and spacing 2 um. The last run gave t
      - 10.467
      - 10.653
      - -1.75 %
+
+Lumped model of a segment
+-------------------------
+
+Every metal resistor of the extraction is one segment. The annotator replaces it by the PDK's own
+resistor in series with its partial inductance, couples every pair of segments with a K line, and moves
+the segment's body capacitance to its ends. The PDK element is kept so that the corner's sheet
+resistance, the width offset and the temperature coefficient still apply (design review R4).
+
+Resistance
+   The resistor keeps its model and width. Its length is Magic's l, plus the bare pads at its ends, times
+   the skin factor of its layer at the band frequency. A pad adds the stretch from the wire's end to
+   the pad's middle, in squares of the pad measured across the wire, so a square pad of the wire's own
+   width adds half a width. The skin factor takes the typical sheet resistance of the table above.
+   The via4 arrays are left out. A 10 um pad holds 25 cuts, about 0.02 ohm by Magic's figure of
+   0.38 ohm per cut.
+
+Inductance
+   The centre line of each segment is read from the GDS and stretched into its pads up to their
+   middles, so that the pieces of adjacent segments meet. The partial inductance matrix of all segments
+   gives each inductor its value and each pair its coupling coefficient. The inductors are oriented from
+   the first node of the extracted resistor to the second.
+
+Capacitance
+   Magic gives the body of a marked wire a node of its own, which carries its capacitance and no
+   device. The annotator finds the wire from the name of that node (signoff writes its lower left
+   corner in um, net_n7_78_m4 being x = -7 um, y = 78 um on met4) and splits every capacitor of the
+   body in two halves, one at each end of the segment. A capacitor between two bodies is split in four.
+   Capacitors of the pads stay as extracted.
+
+Substrate
+   The share of the body capacitance that ends on the substrate node reaches it through a resistor,
+   one at each end of the segment. Each is the spreading resistance of a thin strip of half the
+   segment's length on a uniform substrate,
+
+   .. math::
+
+      R_{sub} = \frac{\rho \ln(4 l' / w)}{\pi l'}, \qquad l' = l / 2
+
+   with the substrate resistivity ρ taken as 10 ohm cm. The PDK states no substrate resistivity, so
+   this value is an assumption of the model. The substrate capacitance under the oxide is left out.
+
+Annotator
+---------
+
+``tclsh model/annotate.tcl NETLIST GDS CELL FREQUENCY`` writes the simulation netlist to stdout. The
+geometry comes from ``model/segments.py``, run on the GDS that signoff checked. The annotator then
+matches segments to wires. It starts at the labelled nodes and walks from a matched node along a wire of
+the same layer, width and length (within 0.1 %), so the internal node names of the extraction never
+matter. A segment that no walk reaches is an error, as is a floating body node that lies on no wire or
+on two.
+
+The annotator refuses a netlist without a metal resistor, a resistor that matches no wire, a line that
+is not a comment, a control line or an element with its nodes, a number it cannot read (SPICE scale
+suffixes are read), and a frequency that is not positive.
+
+Limits of the model
+-------------------
+
+The skin factor overstates the loss below a few hundred megahertz (a listed test miss) and is the
+one-sided form, so the Q figures are conservative. The model has no eddy currents in the substrate and
+no current crowding at the inner edges of a turn beyond the skin factor. Inside the common-node
+columns of a star, the current between the three branches crosses part of the column, which the
+stretch of each wire to the column's middle covers only in its horizontal part. Near a winding's self
+resonance the branch inductance rises steeply, and the figures there depend on the body capacitance
+that Magic extracts.
+
+Tests
+-----
+
+tests/test_inductance.tcl holds the hand calculations of the formulas above, the symmetry of the
+mutual terms in both orders and Greenhouse's sum of standard square spirals against Mohan's
+expression. tests/test_segments.py checks the centre lines on drawn and built layouts.
+tests/test_annotate.tcl checks one straight segment worked by hand (length, inductance, oxide and
+substrate elements), the annotated segment against the PDK device at ss and 125 C within 1 % and its
+temperature ratio against that of the device (design review R4), the refusals of the annotator, the
+inductance of the plain spiral set against Mohan's expression within 5 %, and its Q at 1.6 GHz against
+omega L over the sheet resistance worked by hand within 10 %.
+

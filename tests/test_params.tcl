@@ -273,3 +273,52 @@ foreach params [tilco::cells] {
         } 1
     }
 }
+
+# spiral limits
+case spiral_width_at_minimum {dict get [checked spiral width 1.6 branch_width 1.6] width} 1.6
+rejects spiral_width_below_minimum {checked spiral width 1.59} "spiral: parameter width is 1.59, below the minimum of 1.6"
+rejects spiral_width_off_centre {checked spiral width 10.005} "spiral: parameter width is 10.005 um, not a multiple of 10 nm*"
+case spiral_spacing_at_minimum {dict get [checked spiral spacing 1.6] spacing} 1.6
+rejects spiral_spacing_below_minimum {checked spiral spacing 1.595} "spiral: parameter spacing is 1.595, below the minimum of 1.6"
+rejects spiral_kind {checked spiral kind octagon} "spiral: parameter kind is 'octagon', not one of plain, star"
+rejects spiral_turns_zero {checked spiral turns 0} "spiral: parameter turns is 0, below the minimum of 1"
+rejects spiral_size_odd {checked spiral size 200.005} "spiral: parameter size is 200.005 um, not a multiple of 10 nm"
+# the inner edge of the innermost of 2 turns, 10 um wide and 2 um apart, lies
+# at size / 2 - 22 um and needs 7 + 20 + 1.6 um from the axis, so size
+# 101.2 um is the least
+case spiral_size_at_minimum {dict get [checked spiral size 101.2] size} 101.2
+rejects spiral_size_below_minimum {checked spiral size 101.19} "spiral: the innermost turn has a half size of * too small for its pads*"
+case spiral_crossover_strip {dict get [checked spiral width 10 branch_width 10] crossover} 17.0
+rejects spiral_targets_branches {checked spiral kind star} "spiral: parameter l_nh must give the branches a, b, v of a star spiral*"
+rejects spiral_targets_two {checked spiral l_nh {a {2 2}}} "spiral: parameter l_nh must list 3 values for branch a*"
+rejects spiral_targets_zero {checked spiral q_min {a {1 0 1}}} "spiral: parameter q_min holds '0' for branch a, not a positive number"
+rejects spiral_tolerance_whole {checked spiral l_tolerance 100} "spiral: parameter l_tolerance must be a percentage*"
+rejects spiral_ring {checked spiral ring nwell} "spiral: parameter ring is 'nwell', not one of ptap"
+rejects spiral_axis {checked spiral axis x=1} "spiral: parameter axis is 'x=1', but the spiral is drawn about x=0"
+rejects spiral_unknown_key {checked spiral shape octagon} "spiral: parameter shape is not known"
+
+# every spiral set has its bench and, for each branch and band, an
+# inductance row at l_nh +- l_tolerance and a Q row at q_min
+set bands {1g6 2g6 3g9}
+foreach params [tilco::cells] {
+    if {[dict get $params primitive] ne "spiral"} continue
+    set set [dict get $params set]
+    set tolerance [dict get $params l_tolerance]
+    case "signoff_bench_spiral_$set" {
+        regexp "command = \"tclsh benches/spiral.tcl tilco_spiral_$set\"" $config
+    } 1
+    dict for {branch targets} [dict get $params l_nh] {
+        foreach band $bands target $targets least [dict get $params q_min $branch] {
+            case "signoff_spiral_l_${branch}_${band}_$set" {
+                if {![regexp "name = \"spiral_l_${branch}_${band}_$set\"\nfigure = \"spiral_$set.l_${branch}_${band}_nh\"\nmin = (\\S+)\nmax = (\\S+)\n" $config -> low high]} {
+                    error "no row spiral_l_${branch}_${band}_$set with a min and a max"
+                }
+                expr {abs($low - $target * (1 - $tolerance / 100.0)) < 1e-4 * $target \
+                    && abs($high - $target * (1 + $tolerance / 100.0)) < 1e-4 * $target}
+            } 1
+            case "signoff_spiral_q_${branch}_${band}_$set" {
+                regexp "name = \"spiral_q_${branch}_${band}_$set\"\nfigure = \"spiral_$set.q_${branch}_$band\"\nmin = $least\n" $config
+            } 1
+        }
+    }
+}

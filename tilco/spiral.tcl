@@ -23,15 +23,56 @@ namespace eval tilco {
 }
 
 proc tilco::spiral_defaults {} {
-    return {kind plain turns 2 width 10 branch_width 10 spacing 2 size 200 clearance 20 axis x=0 ring ptap}
+    return {kind plain turns 2 width 10 branch_width 10 spacing 2 size 200 clearance 20 \
+        l_nh {a {2 2 2}} l_tolerance 5 q_min {a {1 1 1}} axis x=0 ring ptap}
+}
+
+# the branches of a kind, measured from port a, b and c of the bench
+proc tilco::spiral_branches {kind} {
+    return [expr {$kind eq "star" ? {a b v} : {a}}]
 }
 
 proc tilco::spiral_check {params} {
+    set name spiral
+    require $name $params {kind turns width branch_width spacing size clearance l_nh l_tolerance q_min axis ring}
+    set params [spiral_shape $params]
+    set kind [dict get $params kind]
+
+    # targets, one value per band for each branch
+    foreach key {l_nh q_min} {
+        set targets [dict get $params $key]
+        if {[catch {dict keys $targets} branches] || [lsort $branches] ne [lsort [spiral_branches $kind]]} {
+            error "$name: parameter $key must give the branches [join [spiral_branches $kind] {, }] of a $kind spiral, not '$targets'"
+        }
+        dict for {branch values} $targets {
+            if {[llength $values] != 3} {
+                error "$name: parameter $key must list 3 values for branch $branch, one per band, not '$values'"
+            }
+            foreach value $values {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "$name: parameter $key holds '$value' for branch $branch, not a positive number"
+                }
+            }
+        }
+    }
+    set tolerance [dict get $params l_tolerance]
+    if {![string is double -strict $tolerance] || $tolerance <= 0 || $tolerance >= 100} {
+        error "$name: parameter l_tolerance must be a percentage above 0 and below 100, not '$tolerance'"
+    }
+    check_number $name $params clearance [um [rule ring_clear]]
+    check_choice $name $params ring {ptap}
+    if {[check_axis $name $params] ne "x=0"} {
+        error "$name: parameter axis is '[dict get $params axis]', but the spiral is drawn about x=0"
+    }
+    return $params
+}
+
+# the checks of the drawn shape alone, which the symbol's netlist also needs
+proc tilco::spiral_shape {params} {
     variable spiral_rule
     set name spiral
-    require $name $params {kind turns width branch_width spacing size clearance axis ring}
-    set kind [check_choice $name $params kind {plain star}]
-    set turns [check_count $name $params turns 1]
+    check_choice $name $params kind {plain star}
+    check_count $name $params turns 1
     foreach key {width branch_width} {
         set value [check_number $name $params $key [dict get $spiral_rule width]]
         if {[iu $value] % 2} {
@@ -42,11 +83,6 @@ proc tilco::spiral_check {params} {
     set size [check_number $name $params size]
     if {[iu $size] % 2} {
         error "$name: parameter size is $size um, not a multiple of 10 nm"
-    }
-    check_number $name $params clearance [um [rule ring_clear]]
-    check_choice $name $params ring {ptap}
-    if {[check_axis $name $params] ne "x=0"} {
-        error "$name: parameter axis is '[dict get $params axis]', but the spiral is drawn about x=0"
     }
 
     # the innermost turn needs room for its pads and a leg beyond them
@@ -306,7 +342,7 @@ proc tilco::spiral_pins {kind} {
 }
 
 proc tilco::spiral_netlist {mode name nets args} {
-    set params [spiral_check [dict merge [spiral_defaults] $args]]
+    set params [spiral_shape [dict merge [spiral_defaults] $args]]
     set pins [spiral_pins [dict get $params kind]]
 
     # xschem puts the width of each net (?1) before it in a format that Tcl

@@ -1,0 +1,137 @@
+# usage: tclsh benches/spiral.tcl CELL, from signoff
+
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] model annotate.tcl]
+
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require tilco
+
+# Each band is a copy of the cell annotated at its centre frequency. A star
+# is driven at port a, b and c in turn, each in a copy of its own, and its
+# branches come from the differential impedance matrix of the three ports.
+namespace eval spiral {
+    variable bands {1g6 1.6e9 2g6 2.6e9 3g9 3.9e9}
+    variable ports {plain {a} star {a b c}}
+    variable tie 1e9
+}
+
+proc spiral::params {cell} {
+    if {![regexp {^tilco_spiral_(\w+)$} $cell -> set]} {
+        error "spiral: $cell is not a tilco_spiral cell"
+    }
+    return [tilco::resolve spiral $set]
+}
+
+# the annotated cell renamed for one band
+proc spiral::band_cell {cell text tag} {
+    set renamed [regsub -nocase -line "^(\\.subckt\\s+)${cell}(\\s)" $text "\\1${cell}_$tag\\2"]
+    return [regsub -nocase -line "^(\\.ends\\s+)${cell}\\s*\$" $renamed "\\1${cell}_$tag"]
+}
+
+proc spiral::deck {cell kind order header netlists} {
+    variable bands
+    variable ports
+    variable tie
+    set pins [tilco::spiral_pins $kind]
+    if {[lsort $order] ne [lsort $pins]} {
+        error "spiral: the .subckt $cell has ports $order, not $pins"
+    }
+    if {![file isfile $header]} {
+        error "spiral: the header $header does not exist"
+    }
+
+    set lines [list "* branch inductance and Q of $cell" ".include \"$header\""]
+    foreach netlist $netlists {
+        lappend lines ".include \"$netlist\""
+    }
+    foreach {tag frequency} $bands {
+        foreach drive [dict get $ports $kind] {
+            set copy s${tag}_$drive
+            set nets {}
+            foreach pin $order {
+                lappend nets [expr {$pin in {b v} ? 0 : "${copy}_$pin"}]
+            }
+            lappend lines "x$copy $nets ${cell}_$tag" "i$copy ${copy}_${drive}_n ${copy}_${drive}_p dc 0 ac 1"
+            if {$kind eq "plain"} {
+                lappend lines "rtie$copy ${copy}_a_n 0 $tie"
+            }
+        }
+    }
+
+    lappend lines .control "set num_threads=1" "set numdgt=10"
+    foreach {tag frequency} $bands {
+        lappend lines "ac lin 1 $frequency $frequency" "let w = 2 * pi * $frequency"
+        if {$kind eq "plain"} {
+            lappend lines "let z = v(s${tag}_a_a_p) - v(s${tag}_a_a_n)" \
+                "let l_a_${tag}_nh = imag(z) / w * 1e9" "let q_a_$tag = imag(z) / real(z)" \
+                "print l_a_${tag}_nh q_a_$tag"
+            continue
+        }
+        # z_XY is port X's voltage with port Y driven
+        foreach drive {a b c} {
+            foreach port {a b c} {
+                lappend lines "let z_$port$drive = v(s${tag}_${drive}_${port}_p) - v(s${tag}_${drive}_${port}_n)"
+            }
+        }
+        lappend lines "let za = z_aa - z_ac - z_ca + z_cc" "let zb = z_bb - z_bc - z_cb + z_cc" "let zv = z_cc" \
+            "let mab = imag(z_ba - z_ca - z_bc + z_cc)" "let mav = imag(z_ac - z_cc)" "let mbv = imag(z_bc - z_cc)"
+        foreach branch {a b v} {
+            lappend lines "let l_${branch}_${tag}_nh = imag(z$branch) / w * 1e9" \
+                "let q_${branch}_$tag = imag(z$branch) / real(z$branch)"
+        }
+        lappend lines "let k_ab_$tag = mab / sqrt(imag(za) * imag(zb))" \
+            "let k_av_$tag = mav / sqrt(imag(za) * imag(zv))" \
+            "let k_bv_$tag = mbv / sqrt(imag(zb) * imag(zv))" \
+            "print l_a_${tag}_nh q_a_$tag l_b_${tag}_nh q_b_$tag l_v_${tag}_nh q_v_$tag k_ab_$tag k_av_$tag k_bv_$tag"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+proc spiral::figures {text kind} {
+    variable bands
+    set figures {}
+    foreach {tag frequency} $bands {
+        set names [expr {$kind eq "plain" ? [list l_a_${tag}_nh q_a_$tag] \
+            : [list l_a_${tag}_nh q_a_$tag l_b_${tag}_nh q_b_$tag l_v_${tag}_nh q_v_$tag k_ab_$tag k_av_$tag k_bv_$tag]}]
+        foreach name $names {
+            set positive [expr {[string match k_* $name] ? "" : "figure"}]
+            dict set figures $name [bench::printed spiral $text $name $positive]
+        }
+    }
+    return $figures
+}
+
+proc spiral::measure {cell header netlist folder} {
+    variable bands
+    set params [params $cell]
+    set kind [dict get $params kind]
+    file mkdir $folder
+    set text [bench::read_text spiral $netlist netlist]
+    set order [bench::subckt_ports spiral $text $cell]
+
+    set gds [file join [tilco::root] build gds $cell.gds]
+    if {[info exists ::env(TILCO_BUILD)]} {
+        set gds [file join $::env(TILCO_BUILD) gds $cell.gds]
+    }
+    if {![file isfile $gds]} {
+        error "spiral: the layout $gds does not exist"
+    }
+    set geometry [annotate::geometry $gds $cell]
+
+    set netlists {}
+    foreach {tag frequency} $bands {
+        set path [file join $folder annotated_$tag.spice]
+        bench::write_text $path [band_cell $cell [annotate::netlist $text $geometry $frequency] $tag]
+        lappend netlists $path
+    }
+    set log [bench::simulate spiral [deck $cell $kind $order $header $netlists] $folder spiral]
+    return [figures $log $kind]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {bench::main spiral $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,508 @@
+# usage: tclsh model/annotate.tcl NETLIST GDS CELL FREQUENCY > ANNOTATED
+#
+# Writes the simulation netlist of an extracted cell whose metal resistors
+# are spiral or route segments: each becomes its PDK resistor, its length
+# scaled by the skin factor at FREQUENCY, in series with its partial
+# inductance, with K lines between the segments, its body capacitance split
+# to its ends and a substrate resistor under each end.
+
+source [file join [file dirname [file normalize [info script]]] inductance.tcl]
+
+namespace eval annotate {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # centre height and thickness in um, and typical sheet resistance in
+    # ohm per square, which sets the skin depth
+    variable layers [dict create \
+        metal5 [dict create model sky130_fd_pr__res_generic_m5 z 6.0011 thickness 1.26 sheet 0.0275] \
+        metal4 [dict create model sky130_fd_pr__res_generic_m4 z 4.4436 thickness 0.845 sheet 0.046]]
+
+    # substrate resistivity in ohm um (10 ohm cm); the PDK states none
+    variable resistivity 1e5
+
+    # Magic's l against the length read from the GDS
+    variable tolerance 1e-3
+
+    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+}
+
+# a SPICE number with an optional scale suffix, or an error naming the line
+proc annotate::value {text where} {
+    variable suffixes
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$} $text -> number suffix]} {
+        error "annotate: $where: '$text' is not a number"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $suffixes [string tolower $suffix]]
+    }
+    return [expr {$number * $scale}]
+}
+
+# the geometry printed by model/segments.py
+proc annotate::geometry {gds cell} {
+    variable root
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    if {[catch {exec $python [file join $root model segments.py] $gds $cell 2>@1} text]} {
+        error "annotate: cannot read the geometry of $cell from $gds: $text"
+    }
+    return [parse_geometry $text]
+}
+
+proc annotate::parse_geometry {text} {
+    set nodes {}
+    set wires {}
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line}] || [llength $line] % 2 != 0} {
+            error "annotate: line $index of the geometry is not a record: '$line'"
+        }
+        set record [lrange $line 2 end]
+        switch -- [lindex $line 0] {
+            node {
+                dict set nodes [lindex $line 1] $record
+            }
+            wire {
+                foreach key {layer width length ends points} {
+                    if {![dict exists $record $key]} {
+                        error "annotate: wire [lindex $line 1] of the geometry has no $key"
+                    }
+                }
+                dict set wires [lindex $line 1] $record
+            }
+            default {
+                error "annotate: line $index of the geometry is not a record: '$line'"
+            }
+        }
+    }
+    if {[dict size $wires] == 0} {
+        error "annotate: the geometry holds no wire"
+    }
+    return [dict create nodes $nodes wires $wires]
+}
+
+# The extracted netlist as lines, with each metal resistor, capacitor and
+# floating-node tie read. Any other element is kept as it is.
+proc annotate::parse_netlist {text} {
+    variable layers
+    set models {}
+    dict for {layer values} $layers {
+        dict set models [dict get $values model] $layer
+    }
+
+    set text [regsub -all {\n[ \t]*\+} $text " "]
+    set lines {}
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        set words [regexp -all -inline {\S+} $line]
+        set first [string index [lindex $words 0] 0]
+        if {[llength $words] == 0 || $first eq "*" || $first eq "."} {
+            lappend lines [list text $line]
+            continue
+        }
+        if {![regexp {^[A-Za-z]} $first] || [llength $words] < 3} {
+            error "annotate: line $index of the netlist is garbled: '[string trim $line]'"
+        }
+        switch -nocase -- $first {
+            R {
+                set model [lindex $words 3]
+                if {[dict exists $models $model]} {
+                    set values {}
+                    foreach setting [lrange $words 4 end] {
+                        if {![regexp {^(\w+)=(\S+)$} $setting -> key value]} {
+                            error "annotate: line $index of the netlist is garbled: '[string trim $line]'"
+                        }
+                        dict set values [string tolower $key] [value $value "line $index of the netlist"]
+                    }
+                    foreach key {w l} {
+                        if {![dict exists $values $key] || [dict get $values $key] <= 0} {
+                            error "annotate: line $index of the netlist gives [lindex $words 0] no positive $key"
+                        }
+                    }
+                    lappend lines [list segment [lindex $words 0] [lindex $words 1] [lindex $words 2] \
+                        [dict get $models $model] [dict get $values w] [dict get $values l]]
+                } elseif {[string match -nocase rfloat* [lindex $words 0]]} {
+                    lappend lines [list float [lindex $words 1] $line]
+                } else {
+                    lappend lines [list text $line]
+                }
+            }
+            C {
+                if {[llength $words] != 4} {
+                    error "annotate: line $index of the netlist is garbled: '[string trim $line]'"
+                }
+                lappend lines [list capacitor [lindex $words 0] [lindex $words 1] [lindex $words 2] \
+                    [value [lindex $words 3] "line $index of the netlist"]]
+            }
+            default {
+                lappend lines [list text $line]
+            }
+        }
+    }
+    return $lines
+}
+
+# Pairs each extracted segment with a wire of the geometry. Matching starts
+# at the labelled nodes and walks along the wires, so that every segment is
+# tied to a wire of its own layer, width and length that starts at a node
+# already matched. Returns segment name -> {wire forward}.
+proc annotate::match {segments geometry} {
+    variable tolerance
+    set nodes [dict get $geometry nodes]
+    set wires [dict get $geometry wires]
+
+    set known {}
+    dict for {id node} $nodes {
+        if {[dict get $node label] ne "-"} {
+            dict set known [dict get $node label] $id
+        }
+    }
+
+    set matched {}
+    set taken {}
+    set progress 1
+    while {$progress} {
+        set progress 0
+        foreach segment $segments {
+            lassign $segment name one two layer width length
+            if {[dict exists $matched $name]} continue
+            foreach {near far forward} [list $one $two 1 $two $one 0] {
+                if {![dict exists $known $near]} continue
+                set found {}
+                dict for {id wire} $wires {
+                    if {$id in $taken || [dict get $wire layer] ne $layer} continue
+                    if {abs([dict get $wire width] - $width) > $tolerance * $width} continue
+                    if {abs([dict get $wire length] - $length) > $tolerance * $length + 0.01} continue
+                    set ends [dict get $wire ends]
+                    set at [lsearch -exact $ends [dict get $known $near]]
+                    if {$at < 0} continue
+                    lappend found [list $id [expr {$forward == ($at == 0)}] [lindex $ends [expr {1 - $at}]]]
+                }
+                if {[llength $found] != 1} continue
+                lassign [lindex $found 0] id direction other
+                dict set matched $name [list $id $direction]
+                lappend taken $id
+                if {[dict exists $known $far] && [dict get $known $far] ne $other} {
+                    error "annotate: segment $name reaches $far at [dict get $known $far] in the netlist's walk but at $other in the layout"
+                }
+                dict set known $far $other
+                set progress 1
+                break
+            }
+        }
+    }
+
+    foreach segment $segments {
+        lassign $segment name one two layer width length
+        if {![dict exists $matched $name]} {
+            error "annotate: segment $name ($one to $two, $layer w=$width l=$length) matches no wire of the layout"
+        }
+    }
+    return $matched
+}
+
+# Every reading of a node name net_X_Y_PLANE as a point, since signoff
+# writes both the sign and the decimal point of a coordinate with letters
+# and underscores (net_n15_1_m4 is x = -15, y = 1).
+proc annotate::body_points {name} {
+    if {![regexp {^net_(.+)_(m[45])$} $name -> numbers plane]} {
+        return {}
+    }
+    set tokens [split $numbers _]
+    set points {}
+    for {set split 1} {$split < [llength $tokens]} {incr split} {
+        set x [coordinate [lrange $tokens 0 $split-1]]
+        set y [coordinate [lrange $tokens $split end]]
+        if {$x ne "" && $y ne ""} {
+            lappend points [list $x $y]
+        }
+    }
+    return [list [expr {$plane eq "m5" ? "metal5" : "metal4"}] $points]
+}
+
+proc annotate::coordinate {tokens} {
+    if {[llength $tokens] == 1 && [regexp {^(n?)(\d+)$} [lindex $tokens 0] -> sign whole]} {
+        return [expr {($sign eq "n" ? -1 : 1) * $whole}]
+    }
+    if {[llength $tokens] == 2 && [regexp {^(n?)(\d+)$} [lindex $tokens 0] -> sign whole] \
+            && [regexp {^\d+$} [lindex $tokens 1]]} {
+        return [expr {($sign eq "n" ? -1 : 1) * double("$whole.[lindex $tokens 1]")}]
+    }
+    return {}
+}
+
+# true when the point lies on a leg of the wire, edges included
+proc annotate::on_wire {wire x y} {
+    set half [expr {[dict get $wire width] / 2.0 + 1e-6}]
+    foreach a [lrange [dict get $wire points] 0 end-1] b [lrange [dict get $wire points] 1 end] {
+        lassign $a xa ya
+        lassign $b xb yb
+        if {$x >= min($xa, $xb) - $half && $x <= max($xa, $xb) + $half \
+                && $y >= min($ya, $yb) - $half && $y <= max($ya, $yb) + $half} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# the wire whose body a floating node is, or an error
+proc annotate::body_wire {name geometry} {
+    lassign [body_points $name] layer points
+    set found {}
+    foreach point $points {
+        lassign $point x y
+        dict for {id wire} [dict get $geometry wires] {
+            if {[dict get $wire layer] eq $layer && [on_wire $wire $x $y] && $id ni $found} {
+                lappend found $id
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "annotate: the floating node $name lies on [llength $found] wires of the layout, not one"
+    }
+    return [lindex $found 0]
+}
+
+# Centre line of a wire from its first node to its second, each end
+# stretched into its pad up to the pad's middle. Returns the points and, for
+# each end, the stretch and the pad's extent across the wire.
+proc annotate::centre_line {wire nodes} {
+    set points [dict get $wire points]
+    set stretches {}
+    foreach end {0 1} node [dict get $wire ends] {
+        set box [dict get [dict get $nodes $node] box]
+        lassign $box x0 y0 x1 y1
+        if {$end == 0} {
+            lassign [lindex $points 0] xa ya
+            lassign [lindex $points 1] xb yb
+        } else {
+            lassign [lindex $points end] xa ya
+            lassign [lindex $points end-1] xb yb
+        }
+        # outward direction of the end leg
+        set dx [expr {$xa == $xb ? 0 : ($xa > $xb ? 1 : -1)}]
+        set dy [expr {$ya == $yb ? 0 : ($ya > $yb ? 1 : -1)}]
+        if {$dx != 0} {
+            set stretch [expr {($x1 - $x0) / 2.0}]
+            set across [expr {$y1 - $y0}]
+        } else {
+            set stretch [expr {($y1 - $y0) / 2.0}]
+            set across [expr {$x1 - $x0}]
+        }
+        set point [list [expr {$xa + $dx * $stretch}] [expr {$ya + $dy * $stretch}]]
+        set points [expr {$end == 0 ? [linsert $points 0 $point] : [linsert $points end $point]}]
+        lappend stretches [list $stretch $across]
+    }
+    return [list [straighten $points] $stretches]
+}
+
+proc annotate::straighten {points} {
+    set kept {}
+    foreach point $points {
+        if {[llength $kept] >= 2} {
+            lassign [lindex $kept end-1] xa ya
+            lassign [lindex $kept end] xb yb
+            lassign $point xc yc
+            if {($xa == $xb && $xb == $xc) || ($ya == $yb && $yb == $yc)} {
+                set kept [lreplace $kept end end]
+            }
+        }
+        lappend kept $point
+    }
+    return $kept
+}
+
+proc annotate::pieces {points layer width} {
+    variable layers
+    set z [dict get $layers $layer z]
+    set thickness [dict get $layers $layer thickness]
+    set pieces {}
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lappend pieces [list {*}$a {*}$b $z $width $thickness]
+    }
+    return $pieces
+}
+
+# The annotated netlist text. substrate is the node that Magic's capacitors
+# to the substrate end on.
+proc annotate::netlist {text geometry frequency {substrate b}} {
+    variable layers
+    variable resistivity
+    if {![string is double -strict $frequency] || $frequency <= 0} {
+        error "annotate: the frequency must be a positive number in Hz, not '$frequency'"
+    }
+    set lines [parse_netlist $text]
+    set segments {}
+    foreach line $lines {
+        if {[lindex $line 0] eq "segment"} {
+            lappend segments [lrange $line 1 end]
+        }
+    }
+    if {[llength $segments] == 0} {
+        error "annotate: the netlist holds no metal resistor of a spiral or route segment"
+    }
+    set matched [match $segments $geometry]
+    set nodes [dict get $geometry nodes]
+    set wires [dict get $geometry wires]
+
+    # per segment: ends, scaled length, pieces, substrate resistance
+    set owner {}
+    set names {}
+    set all {}
+    foreach segment $segments {
+        lassign $segment name one two layer width length
+        lassign [dict get $matched $name] id forward
+        set wire [dict get $wires $id]
+        lassign [centre_line $wire $nodes] points stretches
+        if {!$forward} {
+            set points [lreverse $points]
+        }
+        set extra 0.0
+        foreach stretch $stretches {
+            lassign $stretch along across
+            set extra [expr {$extra + $along * $width / $across}]
+        }
+        set factor [inductance::skin_factor [dict get $layers $layer thickness] $frequency [dict get $layers $layer sheet]]
+        set span [dict get $wire length]
+        dict set segment_data $name [dict create one $one two $two layer $layer width $width \
+            length [expr {($length + $extra) * $factor}] \
+            substrate [expr {2 * $resistivity * log(2 * $span / $width) / (acos(-1) * $span)}]]
+        dict set owner $id $name
+        lappend names $name
+        lappend all [pieces $points $layer $width]
+    }
+    set matrix [inductance::segment_matrix $all]
+
+    # floating bodies of the segments
+    set bodies {}
+    foreach line $lines {
+        if {[lindex $line 0] eq "float" && [regexp {^net_.*_m[45]$} [lindex $line 1]]} {
+            set id [body_wire [lindex $line 1] $geometry]
+            if {![dict exists $owner $id]} {
+                error "annotate: the floating node [lindex $line 1] is the body of a wire with no segment in the netlist"
+            }
+            dict set bodies [lindex $line 1] [dict get $owner $id]
+        }
+    }
+
+    # capacitors, split at the bodies
+    set capacitors {}
+    set grounded {}
+    foreach line $lines {
+        if {[lindex $line 0] ne "capacitor"} continue
+        lassign $line kind name a b value
+        set sides {}
+        foreach node [list $a $b] {
+            if {[dict exists $bodies $node]} {
+                set segment [dict get $bodies $node]
+                lappend sides [list [list [dict get $segment_data $segment one] 0.5 $segment] \
+                    [list [dict get $segment_data $segment two] 0.5 $segment]]
+            } else {
+                lappend sides [list [list $node 1.0 {}]]
+            }
+        }
+        foreach left [lindex $sides 0] {
+            foreach right [lindex $sides 1] {
+                lassign $left first weight_a segment_a
+                lassign $right second weight_b segment_b
+                if {$first eq $second} continue
+                set part [expr {$value * $weight_a * $weight_b}]
+                # a body's share to the substrate goes through the substrate
+                if {$second eq $substrate && $segment_a ne ""} {
+                    dict incr grounded "$segment_a $first" 0
+                    dict set grounded "$segment_a $first" [expr {[dict get $grounded "$segment_a $first"] + $part}]
+                } elseif {$first eq $substrate && $segment_b ne ""} {
+                    dict incr grounded "$segment_b $second" 0
+                    dict set grounded "$segment_b $second" [expr {[dict get $grounded "$segment_b $second"] + $part}]
+                } else {
+                    lappend capacitors [list $first $second $part]
+                }
+            }
+        }
+    }
+
+    # output
+    set out {}
+    foreach line $lines {
+        switch -- [lindex $line 0] {
+            text {
+                if {[regexp -nocase {^\s*\.ends} [lindex $line 1]]} {
+                    lappend out {*}[added $names $segment_data $matrix $capacitors $grounded $substrate]
+                }
+                lappend out [lindex $line 1]
+            }
+            segment {
+                set name [lindex $line 1]
+                set data [dict get $segment_data $name]
+                set model [dict get $layers [dict get $data layer] model]
+                lappend out [format "%s %s %s_l %s w=%g l=%.4f" $name [dict get $data one] $name $model \
+                    [dict get $data width] [dict get $data length]]
+                set index [lsearch -exact $names $name]
+                lappend out [format "L%s %s_l %s %.6e" $name $name [dict get $data two] \
+                    [lindex $matrix $index $index]]
+            }
+            float {
+                if {![dict exists $bodies [lindex $line 1]]} {
+                    lappend out [lindex $line 2]
+                }
+            }
+        }
+    }
+    return [join $out \n]\n
+}
+
+proc annotate::added {names data matrix capacitors grounded substrate} {
+    set out {}
+    set count [llength $names]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set mutual [lindex $matrix $i $j]
+            if {$mutual == 0} continue
+            set k [expr {$mutual / sqrt([lindex $matrix $i $i] * [lindex $matrix $j $j])}]
+            lappend out [format "K%s_%s L%s L%s %.6f" [lindex $names $i] [lindex $names $j] \
+                [lindex $names $i] [lindex $names $j] $k]
+        }
+    }
+    set index 0
+    foreach capacitor $capacitors {
+        lassign $capacitor a b value
+        lappend out [format "Csplit%d %s %s %.6e" [incr index] $a $b $value]
+    }
+    set index 0
+    foreach key [lsort [dict keys $grounded]] {
+        lassign $key segment node
+        incr index
+        lappend out [format "Coxide%d %s oxide%d %.6e" $index $node $index [dict get $grounded $key]]
+        lappend out [format "Rsubstrate%d oxide%d %s %.4f" $index $index $substrate \
+            [dict get $data $segment substrate]]
+    }
+    return $out
+}
+
+proc annotate::main {arguments} {
+    if {[llength $arguments] != 4} {
+        puts stderr "usage: tclsh model/annotate.tcl NETLIST GDS CELL FREQUENCY"
+        return 2
+    }
+    lassign $arguments path gds cell frequency
+    if {[catch {
+        if {![file isfile $path]} {
+            error "annotate: the netlist $path does not exist"
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        puts -nonewline [netlist $text [geometry $gds $cell] $frequency]
+    } message]} {
+        puts stderr $message
+        return 1
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [annotate::main $argv]
+}

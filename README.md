@@ -3,7 +3,8 @@
 Tilco is a Tcl library of SKY130 layout primitives for switched LC tanks, drawn by Magic generators, and
 its first block, tilco_vco, a four-core triple-mode class-D VCO with bands at 1.6, 2.6 and 3.9 GHz. The
 library so far holds the guard rings, the active devices of the cores, the mode switches, the res_high_po
-bias networks, the MIM capacitor bank, the varactor pair and the shielded routes.
+bias networks, the MIM capacitor bank, the varactor pair, the shielded routes and the spiral inductor
+with its lumped model.
 
 | Primitive | Cell | Ports |
 |---|---|---|
@@ -16,6 +17,13 @@ bias networks, the MIM capacitor bank, the varactor pair and the shielded routes
 | mimbank | 4-bit differential bank: a mimarray with an nfet_01v8 switch and a res_high_po drain divider per bit, p-tap ring | top_p, top_n, c0 to c3, vl, b |
 | varactor | cap_var_lvt pair, gates on the ports, wells on vtune, n-well over deep n-well and a p-tap ring | p, n, vtune, b |
 | route | differential pair of met4 lines, each a res_generic_m4 under the rm4 marker, over a met3 shield | a_p, a_n, b_p, b_n, s |
+| spiral | differential square spiral in met5 under rm5 with met4 underpasses under rm4, plain or star, p-tap ring | a_p, a_n, b (plain), and c_p, c_n, v, b_p, b_n (star) |
+
+The PDK has no inductor device. Magic extracts every marked stretch of a spiral as a res_generic_m5 or
+res_generic_m4, and `model/annotate.tcl` turns the extraction into the simulation netlist of the stated
+lumped model (doc/spiral_model.rst): the kit's resistor with its skin-scaled length in series with the
+partial inductance of the stretch, K couplings, the body capacitance at the ends and a substrate
+resistance. It reads the centre lines from the GDS through `model/segments.py`.
 
 Each primitive has a generator in tilco/ (NAME_defaults, NAME_check, NAME_draw) and a parameter file in
 params/ whose named sets each become a cell tilco_NAME_SET. Parameters are described in
@@ -31,9 +39,19 @@ On a fresh machine these two commands do all set-up and work:
 `make signoff` runs `signoff run signoff/prims.toml`, the library sign-off: DRC, LVS, extraction and LEF
 of every cell, the characterisation rows at tt, ss and ff (on-resistance of the mode switches, resistance
 of the bias networks, unit capacitance of the MIM arrays, LSB, bit ratios, DNL and drain hold voltage of
-the banks, capacitance, ratio and span of the varactors, resistance and capacitance of the routes), and
+the banks, capacitance, ratio and span of the varactors, resistance and capacitance of the routes,
+inductance and Q of each spiral branch at 1.6, 2.6 and 3.9 GHz), and
 the planted faults of tests/faults/. Only a run whose last line is SIGNOFF PASS is signed off. What is not
 met yet is listed in signoff/pending. .ci/run is the CI script.
+
+## Symmetry check
+
+`make symmetry` mirrors every cell whose parameters name an axis and requires an empty XOR with the
+original on every drawn layer, labels excluded: `checks/symmetry.py GDS CELL [CELL ...] x=VALUE|y=VALUE`.
+Where two mirrored paths cross (the spiral), one must pass under the other, so the axis may carry
+`,crossover=HALF`: in the strip of that half width about the axis, met4, via4 and met5 are compared as one
+layer and rm4 and rm5 as one, and every layer alone outside it. The spiral sets give the strip as their
+gap plus the wider track.
 
 ## Guard ring check
 
