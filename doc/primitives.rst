@@ -994,3 +994,85 @@ serves them all. The route cells have areas of 3400 (vco), 200 (small) and 11700
      - 3.072 / 4.721 / 1.989
      - 1432.8
      - 16.88
+
+The spiral figures come from the CI run of ``signoff run signoff/prims.toml`` on a clean clone at commit
+87b683c, which ended SIGNOFF OPEN with only the two ``tool:`` items above open. The three spiral cells
+passed DRC, LVS, extraction and LEF, and the 42 spiral rows passed at tt, ss and ff. make test ran the
+symmetry check with the crossover strip and the guard-ring check on every spiral set, and all passed. The
+inductance moves by less than 3.5 % between corners, so the table gives it at tt. Q falls at ss, where the
+kit's sheet resistance is high and the metal is at 125 C. The spiral cells have areas of 212940 (vco),
+58298 (plain) and 293170 um2 (large), the p-tap ring included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Branch
+     - L at 1.6 GHz (nH)
+     - Q tt / ss / ff
+     - L at 2.6 GHz (nH)
+     - Q tt / ss / ff
+     - L at 3.9 GHz (nH)
+     - Q tt / ss / ff
+   * - tilco_spiral_vco
+     - a
+     - 7.821
+     - 5.31 / 3.38 / 8.73
+     - 8.585
+     - 6.40 / 4.17 / 10.09
+     - 10.69
+     - 4.76 / 3.33 / 6.75
+   * -
+     - b
+     - 0.999
+     - 4.57 / 2.92 / 7.54
+     - 1.008
+     - 6.85 / 4.40 / 11.17
+     - 1.025
+     - 9.01 / 5.93 / 14.14
+   * -
+     - v
+     - 0.880
+     - 4.41 / 2.82 / 7.26
+     - 0.895
+     - 6.37 / 4.12 / 10.26
+     - 0.924
+     - 7.72 / 5.22 / 11.58
+   * - tilco_spiral_plain
+     - a
+     - 2.718
+     - 3.60 / 2.28 / 5.98
+     - 2.777
+     - 5.29 / 3.36 / 8.71
+     - 2.900
+     - 6.73 / 4.35 / 10.72
+   * - tilco_spiral_large
+     - a
+     - 4.129
+     - 6.40 / 4.11 / 10.45
+     - 4.297
+     - 8.47 / 5.56 / 13.25
+     - 4.668
+     - 8.13 / 5.72 / 11.47
+   * -
+     - b
+     - 1.068
+     - 6.34 / 4.07 / 10.40
+     - 1.077
+     - 9.25 / 6.02 / 14.78
+     - 1.094
+     - 11.35 / 7.72 / 16.90
+   * -
+     - v
+     - 0.900
+     - 5.90 / 3.80 / 9.61
+     - 0.922
+     - 7.80 / 5.18 / 12.05
+     - 0.961
+     - 7.70 / 5.53 / 10.63
+
+At 2.6 GHz and tt the coupling coefficients of tilco_spiral_vco are k_ab 0.335, k_av -0.488 and k_bv
+-0.575 (figures only, no row). Branch a is taken from ``a_p`` to the common node, branch b from ``b_p``
+to the common node and the trunk from ``c_p`` to ``c_n``, so a negative k means that the currents of two
+branches in these directions circulate in opposite senses. The plain set's 2.718 nH at 1.6 GHz is 3.2 %
+below Mohan's expression for its geometry (2.808 nH).

@@ -344,7 +344,9 @@ Substrate
       R_{sub} = \frac{\rho \ln(4 l' / w)}{\pi l'}, \qquad l' = l / 2
 
    with the substrate resistivity ρ taken as 10 ohm cm. The PDK states no substrate resistivity, so
-   this value is an assumption of the model. The substrate capacitance under the oxide is left out.
+   this value is an assumption of the model. It lies near the value of greatest loss, because the
+   resistance then matches the reactance of the oxide capacitance in the bands. The substrate
+   capacitance under the oxide is left out.
 
 Annotator
 ---------
