@@ -525,8 +525,8 @@ is the length of its centre line, bends included, and LVS compares w and l of ea
 these devices in LVS mode from the same plan that the generator draws (``tilco::spiral_devices``).
 Magic's l agrees with it exactly on all three sets. Netgen merges the two met5 segments on either side of
 a bare pad into one, so the extracted netlist names such a pad after its corner (``net_n17_90_m5``), and
-every other node by the schematic (``x1_x0a_n``). A p-tap ring (``b``) surrounds the spiral at the
-clearance.
+every other node by the schematic (``x1_x0a_n``). In simulation the symbol writes the lumped model of
+the same plan (doc/spiral_model.rst). A p-tap ring (``b``) surrounds the spiral at the clearance.
 
 A plain spiral starts at the pads ``a_p`` and ``a_n`` at the bottom of its outer turn and closes its
 innermost turn across the axis. A star draws two turns of the branch width outside its A winding: the B

@@ -362,6 +362,20 @@ The annotator refuses a netlist without a metal resistor, a resistor that matche
 is not a comment, a control line or an element with its nodes, a number it cannot read (SPICE scale
 suffixes are read), and a frequency that is not positive.
 
+Schematic model
+---------------
+
+The spiral symbol has two netlist formats. In LVS mode it writes the res_generic_m5 and res_generic_m4
+devices that Magic extracts, one for each wire of the generator's plan. In simulation it writes the
+lumped model of the same plan: the annotator runs on the generator's own wires and pads in place of the
+GDS, at the band frequency given by the symbol's ``frequency`` parameter (2.6 GHz unless set). With no
+extraction, the body capacitance of each wire to the substrate comes from Magic's coefficients of the
+kit's default extraction style (met5 6.32 aF/um2 and 38.85 aF/um of edge, met4 8.42 aF/um2 and
+36.68 aF/um), without the shielding of neighbouring turns or any coupling between turns. It is
+therefore larger than the extracted figure (48.8 fF against 38.3 fF to the substrate for the outer half
+turn of the plain set). The inductors of the schematic model equal those of the annotated extraction, which the test
+``spiral_schematic_model_matches_layout`` checks on the plain set.
+
 Limits of the model
 -------------------
 

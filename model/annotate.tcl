@@ -122,6 +122,9 @@ proc annotate::parse_netlist {text} {
                             error "annotate: line $index of the netlist gives [lindex $words 0] no positive $key"
                         }
                     }
+                    if {[dict exists $values m] && [dict get $values m] != 1} {
+                        error "annotate: line $index of the netlist gives [lindex $words 0] m=[dict get $values m]; a segment must be one device"
+                    }
                     lappend lines [list segment [lindex $words 0] [lindex $words 1] [lindex $words 2] \
                         [dict get $models $model] [dict get $values w] [dict get $values l]]
                 } elseif {[string match -nocase rfloat* [lindex $words 0]]} {
@@ -328,7 +331,7 @@ proc annotate::pieces {points layer width} {
 
 # The annotated netlist text. substrate is the node that Magic's capacitors
 # to the substrate end on.
-proc annotate::netlist {text geometry frequency {substrate b}} {
+proc annotate::netlist {text geometry frequency {substrate b} {prefix {}}} {
     variable layers
     variable resistivity
     if {![string is double -strict $frequency] || $frequency <= 0} {
@@ -367,6 +370,9 @@ proc annotate::netlist {text geometry frequency {substrate b}} {
         }
         set factor [inductance::skin_factor [dict get $layers $layer thickness] $frequency [dict get $layers $layer sheet]]
         set span [dict get $wire length]
+        if {2 * $span <= $width} {
+            error "annotate: wire $id is $span um long and $width um wide; the substrate formula needs a strip longer than half its width"
+        }
         dict set segment_data $name [dict create one $one two $two layer $layer width $width \
             length [expr {($length + $extra) * $factor}] \
             substrate [expr {2 * $resistivity * log(2 * $span / $width) / (acos(-1) * $span)}]]
@@ -424,13 +430,15 @@ proc annotate::netlist {text geometry frequency {substrate b}} {
         }
     }
 
-    # output
+    # output, the added elements before the end of the cell or at the end
     set out {}
+    set placed 0
     foreach line $lines {
         switch -- [lindex $line 0] {
             text {
                 if {[regexp -nocase {^\s*\.ends} [lindex $line 1]]} {
-                    lappend out {*}[added $names $segment_data $matrix $capacitors $grounded $substrate]
+                    lappend out {*}[added $names $segment_data $matrix $capacitors $grounded $substrate $prefix]
+                    set placed 1
                 }
                 lappend out [lindex $line 1]
             }
@@ -451,10 +459,13 @@ proc annotate::netlist {text geometry frequency {substrate b}} {
             }
         }
     }
+    if {!$placed} {
+        lappend out {*}[added $names $segment_data $matrix $capacitors $grounded $substrate $prefix]
+    }
     return [join $out \n]\n
 }
 
-proc annotate::added {names data matrix capacitors grounded substrate} {
+proc annotate::added {names data matrix capacitors grounded substrate prefix} {
     set out {}
     set count [llength $names]
     for {set i 0} {$i < $count} {incr i} {
@@ -469,14 +480,14 @@ proc annotate::added {names data matrix capacitors grounded substrate} {
     set index 0
     foreach capacitor $capacitors {
         lassign $capacitor a b value
-        lappend out [format "Csplit%d %s %s %.6e" [incr index] $a $b $value]
+        lappend out [format "Csplit%s%d %s %s %.6e" $prefix [incr index] $a $b $value]
     }
-    set index 0
     foreach key [lsort [dict keys $grounded]] {
         lassign $key segment node
-        incr index
-        lappend out [format "Coxide%d %s oxide%d %.6e" $index $node $index [dict get $grounded $key]]
-        lappend out [format "Rsubstrate%d oxide%d %s %.4f" $index $index $substrate \
+        set end [expr {$node eq [dict get $data $segment one] ? 1 : 2}]
+        set oxide ${segment}_oxide$end
+        lappend out [format "Coxide%s_%d %s %s %.6e" $segment $end $node $oxide [dict get $grounded $key]]
+        lappend out [format "Rsubstrate%s_%d %s %s %.4f" $segment $end $oxide $substrate \
             [dict get $data $segment substrate]]
     }
     return $out

@@ -52,8 +52,8 @@ case annotate_segment_inductance {
 # body to the substrate s, half at each end through 2 rho ln(2 l / w) /
 # (pi l) = 2e5 ln(20) / (100 pi) = 1907.14 ohm; the pad capacitor stays
 case annotate_segment_oxide {
-    list [regexp -all -line {^Coxide\d+ [ab] oxide\d+ 1\.000000e-14$} $segment] \
-        [regexp -all -line {^Rsubstrate\d+ oxide\d+ s 1907\.14\d*$} $segment] \
+    list [regexp -all -line {^CoxideR0_[12] [ab] R0_oxide[12] 1\.000000e-14$} $segment] \
+        [regexp -all -line {^RsubstrateR0_[12] R0_oxide[12] s 1907\.14\d*$} $segment] \
         [regexp -all -line {^Csplit\d+ a s 1\.000000e-15$} $segment] \
         [regexp -all -line {^Rfloat} $segment]
 } {2 2 1 0}
@@ -173,3 +173,24 @@ rejects spiral_bench_negative_q {
 case spiral_bench_band_cell {
     spiral::band_cell tilco_spiral_plain ".subckt tilco_spiral_plain a_p a_n b\nR0 a b r\n.ends tilco_spiral_plain" 2g6
 } ".subckt tilco_spiral_plain_2g6 a_p a_n b\nR0 a b r\n.ends tilco_spiral_plain_2g6"
+
+# The symbol's simulation format models the generator's own plan. Its
+# inductors equal those of the annotated extraction, which come from the
+# GDS, so the two geometries agree.
+proc inductors {text} {
+    set values {}
+    foreach {line value} [regexp -all -inline -line {^L\S+ \S+ \S+ (\S+)$} $text] {
+        lappend values [format %.6e $value]
+    }
+    return [lsort -real $values]
+}
+case spiral_schematic_model_matches_layout {
+    set schematic [tilco::spiral_netlist model x1 {a_p a_n b} kind plain turns 3 width 10 branch_width 10 \
+        spacing 2 size 200 frequency 2.6e9]
+    set extracted [annotate::netlist $plain_text $plain_geometry 2.6e9]
+    expr {[inductors $schematic] eq [inductors $extracted] && [llength [inductors $schematic]] == 9}
+} 1
+rejects spiral_schematic_shared_net {
+    tilco::spiral_netlist model x1 {a_p a_p b} kind plain turns 3 width 10 branch_width 10 spacing 2 size 200
+} "spiral: x1 has two pins on the net a_p"
+rejects spiral_schematic_mode {tilco::spiral_netlist spectre x1 {a_p a_n b} kind plain} "spiral: no netlist mode 'spectre'"

@@ -20,6 +20,11 @@ namespace eval tilco {
     # gap beyond half a turn's width at the axis, via4 area inset in a pad,
     # and met5 width and space (met5.1, met5.2), in um
     variable spiral_rule [dict create gap 2.0 via_inset 0.5 width 1.6 space 1.6]
+
+    # Magic's capacitance of a wire to the substrate in the kit's default
+    # extraction style, aF per um2 and per um of edge, for the schematic's
+    # model, which has no extraction
+    variable spiral_substrate [dict create metal5 {6.32 38.85} metal4 {8.42 36.68}]
 }
 
 proc tilco::spiral_defaults {} {
@@ -342,6 +347,11 @@ proc tilco::spiral_pins {kind} {
 }
 
 proc tilco::spiral_netlist {mode name nets args} {
+    set frequency 2.6e9
+    if {[dict exists $args frequency]} {
+        set frequency [dict get $args frequency]
+        dict unset args frequency
+    }
     set params [spiral_shape [dict merge [spiral_defaults] $args]]
     set pins [spiral_pins [dict get $params kind]]
 
@@ -367,10 +377,75 @@ proc tilco::spiral_netlist {mode name nets args} {
             }
             return [join $lines \n]
         }
+        model {
+            return [spiral_model $params $name $map $frequency]
+        }
         default {
             error "spiral: no netlist mode '$mode'"
         }
     }
+}
+
+# The lumped model of the drawn plan, for simulation of the schematic: the
+# annotator applied to the generator's own wires, with the body capacitance
+# to the substrate from Magic's coefficients.
+proc tilco::spiral_model {params name map frequency} {
+    variable spiral_substrate
+    if {![namespace exists ::annotate]} {
+        uplevel #0 [list source [file join [root] model annotate.tcl]]
+    }
+    set plan [spiral_plan $params]
+    set substrate [dict get $map b]
+
+    set labels {}
+    set nodes {}
+    foreach pad [dict get $plan pads] {
+        lassign $pad node layer box
+        set label [expr {[dict exists $map $node] ? [dict get $map $node] : "${name}_$node"}]
+        if {$label in $labels} {
+            error "spiral: $name has two pins on the net $label"
+        }
+        lappend labels $label
+        set corners {}
+        foreach value $box {
+            lappend corners [um $value]
+        }
+        dict set nodes $node [dict create label $label box $corners]
+    }
+
+    set wires {}
+    set lines {}
+    set index 0
+    foreach wire [dict get $plan wires] {
+        lassign $wire layer width points one two
+        incr index
+        set centre {}
+        foreach point $points {
+            lappend centre [list [um [lindex $point 0]] [um [lindex $point 1]]]
+        }
+        set length [um [spiral_length $points]]
+        dict set wires W$index [dict create layer $layer width [um $width] length $length \
+            ends [list $one $two] points $centre]
+        set model [expr {$layer eq "metal5" ? "sky130_fd_pr__res_generic_m5" : "sky130_fd_pr__res_generic_m4"}]
+        lappend lines "R${name}_$index [dict get $nodes $one label] [dict get $nodes $two label] $model w=[um $width] l=$length"
+
+        # the body, named as signoff names one, at the middle of the first leg
+        lassign [lindex $centre 0] xa ya
+        lassign [lindex $centre 1] xb yb
+        set body [format "net_%s_%s_%s" [spiral_coordinate [expr {($xa + $xb) / 2.0}]] \
+            [spiral_coordinate [expr {($ya + $yb) / 2.0}]] [expr {$layer eq "metal5" ? "m5" : "m4"}]]
+        lassign [dict get $spiral_substrate $layer] area edge
+        set capacitance [expr {([um $width] * $length * $area + 2 * $length * $edge) * 1e-18}]
+        lappend lines "C${name}_body$index $body $substrate $capacitance" "Rfloat${name}_$index $body 0 1e15"
+    }
+    set geometry [dict create nodes $nodes wires $wires]
+    return [string trimright [annotate::netlist [join $lines \n] $geometry $frequency $substrate ${name}_] \n]
+}
+
+# a coordinate in um as signoff writes it in a node name
+proc tilco::spiral_coordinate {value} {
+    set text [string trimright [string trimright [format %.3f [expr {abs($value)}]] 0] .]
+    return [expr {$value < 0 ? "n" : ""}][string map {. _} $text]
 }
 
 proc tilco::spiral_view {params} {
