@@ -295,27 +295,10 @@ proc annotate::centre_line {wire nodes} {
             set stretch [expr {($y1 - $y0) / 2.0}]
             set across [expr {$x1 - $x0}]
         }
-        set point [list [expr {$xa + $dx * $stretch}] [expr {$ya + $dy * $stretch}]]
-        set points [expr {$end == 0 ? [linsert $points 0 $point] : [linsert $points end $point]}]
+        lset points [expr {$end == 0 ? 0 : "end"}] [list [expr {$xa + $dx * $stretch}] [expr {$ya + $dy * $stretch}]]
         lappend stretches [list $stretch $across]
     }
-    return [list [straighten $points] $stretches]
-}
-
-proc annotate::straighten {points} {
-    set kept {}
-    foreach point $points {
-        if {[llength $kept] >= 2} {
-            lassign [lindex $kept end-1] xa ya
-            lassign [lindex $kept end] xb yb
-            lassign $point xc yc
-            if {($xa == $xb && $xb == $xc) || ($ya == $yb && $yb == $yc)} {
-                set kept [lreplace $kept end end]
-            }
-        }
-        lappend kept $point
-    }
-    return $kept
+    return [list $points $stretches]
 }
 
 proc annotate::pieces {points layer width} {

@@ -1,4 +1,4 @@
-import os
+import pathlib
 import sys
 
 try:
@@ -6,6 +6,9 @@ try:
 except ImportError as error:
     print(f"segments: error: {error}", file=sys.stderr)
     sys.exit(2)
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "checks"))
+import gds_check
 
 MET4 = (71, 20)
 RM4 = (71, 13)
@@ -41,15 +44,10 @@ class Writer:
 
 
 def load(path, name):
-    if not os.path.isfile(path):
-        raise Unusable("no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except Exception as error:
-        raise Unusable(f"cannot read it: {error}")
-    if layout.dbu <= 0:
-        raise Unusable(f"database unit is {layout.dbu}")
+        layout = gds_check.load(path)
+    except gds_check.CannotRun as error:
+        raise Unusable(str(error))
     cell = layout.cell(name)
     if cell is None:
         raise Unusable(f"no cell {name}")
