@@ -6,12 +6,16 @@ namespace eval ron {
     variable gate 1.8
     variable drain 0.01
     variable ports {d_p s_p d_n s_n g b}
+
+    # off capacitance at the mid band, gate at 0 V
+    variable frequency 2.6e9
 }
 
 proc ron::deck {cell header netlist} {
     variable gate
     variable drain
     variable ports
+    variable frequency
     set order [bench::subckt_ports ron [bench::read_text ron $netlist netlist] $cell]
     foreach port $ports {
         if {$port ni $order} {
@@ -42,18 +46,49 @@ proc ron::deck {cell header netlist} {
         "let ron_p = (v(d_p) - v(s_p)) / -i(vdp)" \
         "let ron_n = (v(d_n) - v(s_n)) / -i(vdn)" \
         "print ron_p ron_n" \
+        "alter vg dc = 0" \
+        {*}[coff_lines $frequency] \
         ".endc" \
         ".end" \
     ] \n]\n
 }
 
-# ron_p and ron_n from the printed lines of a run, and the larger of the two
+# One AC run for each drain and source with the gate off: the capacitance
+# from that port to every other, which the AC source alone drives.
+proc ron::coff_lines {frequency} {
+    set lines {}
+    set last {}
+    foreach terminal {d s} {
+        foreach side {p n} {
+            set source v$terminal$side
+            if {$last ne ""} {
+                lappend lines "alter @$last\[acmag\] = 0"
+            }
+            lappend lines "alter @$source\[acmag\] = 1" \
+                "ac lin 1 $frequency $frequency" \
+                "let coff_${terminal}_$side = -imag(i($source)) / (2 * pi * real(frequency))" \
+                "print coff_${terminal}_$side"
+            set last $source
+        }
+    }
+    return $lines
+}
+
+# ron_p and ron_n from the printed lines of a run, and the larger of the two;
+# the off capacitance of each drain and source in fF, and the larger side
 proc ron::figures {text} {
     set figures {}
     foreach side {p n} {
         dict set figures ron_${side}_ohm [bench::printed ron $text ron_$side resistance]
     }
     dict set figures ron_ohm [expr {max([dict get $figures ron_p_ohm], [dict get $figures ron_n_ohm])}]
+    foreach terminal {d s} {
+        foreach side {p n} {
+            set value [bench::printed ron $text coff_${terminal}_$side capacitance]
+            dict set figures coff_${terminal}_${side}_ff [expr {$value * 1e15}]
+        }
+        dict set figures coff_${terminal}_ff [expr {max([dict get $figures coff_${terminal}_p_ff], [dict get $figures coff_${terminal}_n_ff])}]
+    }
     return $figures
 }
 

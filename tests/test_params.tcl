@@ -36,11 +36,11 @@ case tailsw_finger_width_at_minimum {dict get [checked tailsw w 3.44 fingers 4] 
 rejects tailsw_finger_width_below_minimum {checked tailsw w 3.42 fingers 4} "tailsw: parameter w gives fingers of 0.855 um*"
 rejects tailsw_missing_key {tilco::tailsw_check {w 40 l 0.15 fingers 16 rows 1 axis none}} "tailsw: parameter ring is missing"
 
-# modesw sizing: 1100 ohm um / 4 ohm = 275 um, 55 fingers of 5 um, two rows of 28
-case modesw_width_from_target {dict get [checked modesw ron 4.0] w} 280
-case modesw_rows_from_target {dict get [checked modesw ron 4.0] rows} 2
-# twice the length needs 550 um, 110 fingers, so three rows of 38
-case modesw_longer_gate {dict get [checked modesw ron 4.0 l 0.3] w} 570
+# modesw sizing: 1600 ohm um / 4.5 ohm = 355.6 um, 72 fingers of 5 um, two rows of 36
+case modesw_width_from_target {dict get [checked modesw ron 4.5] w} 360
+case modesw_rows_from_target {dict get [checked modesw ron 4.5] rows} 2
+# twice the length needs 711.1 um, 143 fingers, so four rows of 36
+case modesw_longer_gate {dict get [checked modesw ron 4.5 l 0.3] w} 720
 rejects modesw_ron_zero {checked modesw ron 0} "modesw: parameter ron must be a positive resistance*"
 rejects modesw_ron_text {checked modesw ron low} "modesw: parameter ron must be a positive resistance*"
 rejects modesw_finger_width_below_minimum {checked modesw finger_width 4.995} "modesw: parameter finger_width is 4.995, below the minimum of 5.0"

@@ -8,13 +8,24 @@ set folder [file join $build tests ron]
 file delete -force $folder
 file mkdir $folder
 
-# larger of the two sides
-case ron_picks_p_larger {
-    dict get [ron::figures "ron_p = 5.000000e+00\nron_n = 3.000000e+00\n"] ron_ohm
-} 5.0
-case ron_picks_n_larger {
-    dict get [ron::figures "ron_p = 3.000000e+00\nron_n = 5.000000e+00\n"] ron_ohm
-} 5.0
+set run {
+    ron_p = 3.0
+    ron_n = 5.0
+    coff_d_p = 3.0e-13
+    coff_d_n = 2.0e-13
+    coff_s_p = 4.0e-13
+    coff_s_n = 5.0e-13
+}
+set swapped [string map {"ron_p = 3.0" "ron_p = 5.0" "ron_n = 5.0" "ron_n = 3.0" 3.0e-13 2.0e-13 2.0e-13 3.0e-13 \
+    4.0e-13 5.0e-13 5.0e-13 4.0e-13} $run]
+
+# larger of the two sides, drain and source apart
+case ron_picks_n_larger {dict get [ron::figures $run] ron_ohm} 5.0
+case ron_picks_p_larger {dict get [ron::figures $swapped] ron_ohm} 5.0
+case coff_picks_p_larger {dict get [ron::figures $run] coff_d_ff} 300.0
+case coff_picks_n_larger {dict get [ron::figures $swapped] coff_d_ff} 300.0
+case coff_source_picks_n_larger {dict get [ron::figures $run] coff_s_ff} 500.0
+case coff_source_picks_p_larger {dict get [ron::figures $swapped] coff_s_ff} 500.0
 
 # unreadable runs
 rejects ron_rejects_garbled_line {
@@ -23,6 +34,15 @@ rejects ron_rejects_garbled_line {
 rejects ron_rejects_missing_line {
     ron::figures "ron_p = 3.000000e+00\n"
 } "*ron_n was printed 0 times*"
+rejects coff_rejects_garbled_line {
+    ron::figures [string map {3.0e-13 3.0e-1x} $run]
+} "*coff_d_p is '3.0e-1x', not a positive capacitance*"
+rejects coff_rejects_missing_line {
+    ron::figures [string map {"coff_s_n = 5.0e-13" ""} $run]
+} "*coff_s_n was printed 0 times*"
+rejects coff_rejects_negative {
+    ron::figures [string map {4.0e-13 -4.0e-13} $run]
+} "*coff_s_p is '-4.0e-13', not a positive capacitance*"
 rejects ron_rejects_missing_netlist {
     set env(SIGNOFF_HEADER) [file join $folder header.spice]
     set env(SIGNOFF_NETLIST) [file join $folder missing.spice]
@@ -30,32 +50,42 @@ rejects ron_rejects_missing_netlist {
     exec tclsh [file join $root benches ron.tcl] tilco_modesw_sxy
 } "*netlist*missing.spice does not exist*"
 
+# the two decks below are drawn for the width of sxy
+set width [dict get [tilco::resolve modesw sxy] w]
+set header [file join $folder header.spice]
+set models [kit_section [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt]
+set channel [open $header w]
+puts $channel [join [concat $models {".temp 27" ".param vdd=1.8"}] \n]
+close $channel
+file copy -force [file join $cases nfet_gds.sp] [file join $cases nfet_coff.sp] $folder
+
+proc ngspice_show {deck names} {
+    set text [exec ngspice -b $deck 2>@1]
+    if {[set found [bench::errors $text]] ne {}} {
+        error "[file tail $deck] reported '[lindex $found 0]'"
+    }
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^\\s*$name\\s+(\\S+)\\s*\$" $text -> value]} {
+            error "[file tail $deck] printed no $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
 # The bench's figure for sxy at tt against 1/gds of one schematic device from
 # .op. The kit's nfet_01v8 subcircuit puts rsh * 0.14 / w of diffusion in
 # series at the drain and at the source, outside the BSIM4 core that gds
 # describes, so both are added to the estimate.
-# Hand calculation: 1100 ohm um / 280 um = 3.9 ohm at ss; 761 / 280 = 2.7 ohm at tt.
+# Hand calculation: 1063 ohm um / 400 um = 2.7 ohm at ss; 761 / 400 = 1.9 ohm at tt.
 case ron_matches_gds_sxy {
-    set width [dict get [tilco::resolve modesw sxy] w]
-    if {$width != 280} {
-        error "the decks in tests/cases are drawn for w 280, sxy now resolves to $width"
+    if {$width != 400} {
+        error "the decks in tests/cases are drawn for w 400, sxy now resolves to $width"
     }
-    set header [file join $folder header.spice]
-    set models [kit_section [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt]
-    set channel [open $header w]
-    puts $channel [join [concat $models {".temp 27" ".param vdd=1.8"}] \n]
-    close $channel
-    file copy -force [file join $cases nfet_gds.sp] $folder
-
-    set figures [ron::measure tilco_modesw_sxy $header [file join $cases tilco_modesw_sxy.spice] $folder]
-    set text [exec ngspice -b [file join $folder nfet_gds.sp] 2>@1]
-    if {[set found [bench::errors $text]] ne {}} {
-        error "the gds deck reported '[lindex $found 0]'"
-    }
-    if {![regexp {\[gds\]\s*=\s*(\S+)} $text -> gds] || ![regexp -line {^\s*rsh\s+(\S+)\s*$} $text -> rsh]} {
-        error "the gds deck printed no gds or rsh"
-    }
-    set estimate [expr {1.0 / $gds + 2 * $rsh * 0.14 / $width}]
+    set figures [ron::measure tilco_modesw_sxy $header [file join $cases tilco_modesw_sxy.spice] [file join $folder gds]]
+    set op [ngspice_show [file join $folder nfet_gds.sp] {gds rsh}]
+    set estimate [expr {1.0 / [dict get $op gds] + 2 * [dict get $op rsh] * 0.14 / $width}]
 
     set result ok
     foreach name {ron_p_ohm ron_n_ohm} {
@@ -64,5 +94,29 @@ case ron_matches_gds_sxy {
             set result [format "%s %.4g ohm, estimate %.4g ohm" $name $value $estimate]
         }
     }
+    puts [format "ron_matches_gds_sxy: bench %.4f ohm, estimate %.4f ohm" [dict get $figures ron_p_ohm] $estimate]
+    set result
+} ok
+
+# The bench's off capacitance of each drain of sxy at tt against the sum of
+# the capacitances that .op gives for one schematic device with its gate at
+# 0 V: intrinsic drain (cdd), drain junction (capbd) and gate-drain overlap
+# (cgdo). Hand figure: about 0.49 fF per um, 195 fF for 400 um.
+case coff_matches_op_sxy {
+    if {$width != 400} {
+        error "the decks in tests/cases are drawn for w 400, sxy now resolves to $width"
+    }
+    set figures [ron::measure tilco_modesw_sxy $header [file join $cases tilco_modesw_sxy.spice] [file join $folder coff]]
+    set op [ngspice_show [file join $folder nfet_coff.sp] {cdd capbd cgdo}]
+    set estimate [expr {([dict get $op cdd] + [dict get $op capbd] + [dict get $op cgdo]) * 1e15}]
+
+    set result ok
+    foreach name {coff_d_p_ff coff_d_n_ff} {
+        set value [dict get $figures $name]
+        if {abs($value - $estimate) > 0.05 * $estimate} {
+            set result [format "%s %.4g fF, estimate %.4g fF" $name $value $estimate]
+        }
+    }
+    puts [format "coff_matches_op_sxy: bench %.2f fF, estimate %.2f fF" [dict get $figures coff_d_p_ff] $estimate]
     set result
 } ok

@@ -10,6 +10,10 @@ namespace eval tilco {
         met1_column 0.26 track_margin 0.03 track_space 0.20 track_min 0.30 \
         via2_inset 0.045 strap_space 0.30 row_space 0.60 strap_clear 0.60 \
         ring_width 0.60 ring_clear 1.00]
+
+    # cut border, size and space of the kit's via layers in the GDS output,
+    # in internal units
+    variable via_cuts [dict create via2 {8 40 40} via3 {12 40 40} via4 {38 160 160}]
 }
 
 # grid and units
@@ -406,6 +410,35 @@ proc tilco::straps {points order width left right} {
         }
     }
     return $straps
+}
+
+# Paints a via area whose cut array Magic centres exactly, so that a mirrored
+# area gives mirrored cuts: where the room left beside the cuts is an odd
+# number of grid steps, the edge nearer the axis x=0 moves in by one step.
+# Cut border, size and space are those of the kit's GDS output. An area too
+# small for one cut is left out.
+proc tilco::via_area {layer x0 y0 x1 y1} {
+    variable via_cuts
+    lassign [dict get $via_cuts $layer] border size space
+    set counts {}
+    foreach axis {x y} low [list $x0 $y0] high [list $x1 $y1] {
+        set room [expr {$high - $low - 2 * $border + $space}]
+        set cuts [expr {$room / ($size + $space)}]
+        if {$cuts < 1} {
+            return 0
+        }
+        lappend counts $cuts
+        if {($room - $cuts * ($size + $space)) % 2} {
+            if {$axis eq "y" || abs($high) < abs($low)} {
+                incr high -1
+            } else {
+                incr low
+            }
+        }
+        set $axis [list $low $high]
+    }
+    rect $layer [lindex $x 0] [lindex $y 0] [lindex $x 1] [lindex $y 1]
+    return [expr {[lindex $counts 0] * [lindex $counts 1]}]
 }
 
 proc tilco::port_label {net layer x0 y0 x1 y1} {
