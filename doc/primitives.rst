@@ -5,8 +5,9 @@ Every primitive is drawn flat by its generator in ``tilco/``. The transistors ar
 fingers in one diffusion strip. Source and drain columns carry li and met1, and met2 tracks inside the
 finger width join the columns of each net. Poly straps above the fingers join the gates of each finger
 group and reach met1 gate bars through li. Vertical met3 straps at both ends of the rows join the tracks
-and bars of every row and carry the port labels. A p-tap ring on met1, labelled ``b``, encloses the cell
-1 um clear of the wiring. Cells with a mirror axis are drawn about x = 0.
+and bars of every row and carry the port labels, except in the mode switches, whose drain and source
+are plates over the rows. A p-tap ring on met1, labelled ``b``, encloses the cell 1 um clear of the
+wiring. Cells with a mirror axis are drawn about x = 0.
 
 The parameter file ``params/NAME.tcl`` returns a dictionary of named sets, and each set becomes the cell
 ``tilco_NAME_SET``. Lengths are in um on the 5 nm grid. The check procedure of each primitive rejects a
@@ -92,11 +93,27 @@ modesw
 ------
 
 Mode switch pair: device P (``d_p``, ``s_p``) left of the axis and device N (``d_n``, ``s_n``) as its
-mirror image, with one gate ``g``. The generator sizes each device to the target on-resistance from an
-on-resistance-width product of 1100 ohm um at L = 0.15 um, gate at 1.8 V and source at 0 V. That is
-the ss value at 125 C (1063 ohm um from ngspice), rounded up. The product scales with L. The finger count
-is rounded up to fill whole rows of an even count, so the drawn width is at least the width that the
-target needs. A p-tap strip on the axis keeps every finger within 15 um of a tap.
+mirror image, with one gate ``g``. Each device is a block of rows of 5 um fingers with alternating source
+and drain columns, a source column at each end. In every row a met2 track over the lower half of the
+fingers joins the drain columns through via1, and one over the upper half joins the source columns. Each
+track carries met3 in parallel, joined to it by via2 over every column of the other net. A drain plate
+covers the outer half of the block and a source plate the inner half, each of met4 and met5 in parallel
+with via4 row by row, and each plate is fed by via3 from the tracks of its own net beneath it. Current
+therefore runs along a track for at most the length of a row and then straight up, and no strap beside
+the rows carries it. The gate bars of all rows join met3 straps at both ends of the rows. A p-tap strip on
+the axis keeps every finger within 15 um of a tap.
+
+The ports ``d_p``, ``s_p``, ``d_n`` and ``s_n`` are labelled on met5 over the whole plate, which is the
+pin of the LEF view. Signoff's resistance extraction drives a port at the centre of its label, so the
+on-resistance is measured from the centre of each plate. A route that lands on a plate elsewhere adds its
+own spreading resistance.
+
+The generator sizes each device to the target on-resistance from an on-resistance-width product of
+1600 ohm um at L = 0.15 um, gate at 1.8 V and source at 0 V, at ss and 125 C. The kit's device alone
+gives 1063 ohm um. Magic's resistance extraction adds a licon resistance for every contact and the
+diffusion between gate and contact, about 340 ohm um together, which no wiring can lower, and the plates
+and vias add the rest. The product scales with L. The finger count is rounded up to fill whole rows of an
+even count, so the drawn width is at least the width that the target needs.
 
 .. list-table::
    :header-rows: 1
@@ -648,13 +665,13 @@ Parameter sets
      - w 100, 40 fingers, 2 rows
      - larger switch
    * - tilco_modesw_sz
-     - ron 1 ohm, 5 um fingers (1140 um, 6 rows)
+     - ron 1 ohm, 5 um fingers (1600 um, 8 rows of 40)
      - S_Z between the ports
    * - tilco_modesw_sxy
-     - ron 4 ohm, 5 um fingers (280 um, 2 rows)
+     - ron 4 ohm, 5 um fingers (400 um, 2 rows of 40)
      - S_X and S_Y across a port
    * - tilco_modesw_small
-     - ron 20 ohm, 5 um fingers (60 um, 1 row)
+     - ron 20 ohm, 5 um fingers (80 um, 1 row of 16)
      - smaller switch
 
    * - tilco_biasnet_gate

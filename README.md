@@ -37,11 +37,12 @@ On a fresh machine these two commands do all set-up and work:
     make test     # the tests, the symmetry and guard ring checks of every cell, and the tap contact check
 
 `make signoff` runs `signoff run signoff/prims.toml`, the library sign-off: DRC, LVS, extraction and LEF
-of every cell, the characterisation rows at tt, ss and ff (on-resistance of the mode switches, resistance
-of the bias networks, unit capacitance of the MIM arrays, LSB, bit ratios, DNL and drain hold voltage of
-the banks, capacitance, ratio and span of the varactors, resistance and capacitance of the routes,
-inductance and Q of each spiral branch at 1.6, 2.6 and 3.9 GHz), and
-the planted faults of tests/faults/. Only a run whose last line is SIGNOFF PASS is signed off. What is not
+of every cell, the characterisation rows at tt, ss and ff (on-resistance of the mode switches with their
+wiring resistance, resistance of the bias networks, unit capacitance of the MIM arrays, LSB, bit ratios,
+DNL and drain hold voltage of the banks, capacitance, ratio and span of the varactors, resistance and
+capacitance of the routes, inductance and Q of each spiral branch at 1.6, 2.6 and 3.9 GHz), and the
+planted faults of tests/faults/. The mode switches, pairs and tail switches are extracted with their
+wiring resistance, every other cell with capacitance only. Only a run whose last line is SIGNOFF PASS is signed off. What is not
 met yet is listed in signoff/pending. .ci/run is the CI script.
 
 ## Symmetry check
