@@ -10,7 +10,7 @@ SYMMETRIC := $(shell tclsh scripts/cells.tcl axis crossover | awk '$$2 ~ /^[xy]=
 RINGED := $(shell tclsh scripts/cells.tcl ring | awk '$$2 == "ptap" || $$2 == "nwell" {print $$1 ":" $$2}')
 VARACTORS := $(filter tilco_varactor_%,$(CELLS))
 
-.PHONY: all layout netlists test symmetry guardring tapcontact signoff clean
+.PHONY: all layout netlists test symmetry guardring tapcontact signoff split clean
 
 all: layout netlists
 
@@ -57,6 +57,12 @@ test: all symmetry guardring tapcontact
 
 signoff: all
 	signoff run signoff/prims.toml
+
+split: layout
+	@for corner in tt ss; do \
+		echo "tilco_modesw_sz $$corner"; \
+		tclsh benches/split.tcl tilco_modesw_sz $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

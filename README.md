@@ -44,6 +44,10 @@ inductance and Q of each spiral branch at 1.6, 2.6 and 3.9 GHz), and
 the planted faults of tests/faults/. Only a run whose last line is SIGNOFF PASS is signed off. What is not
 met yet is listed in signoff/pending. .ci/run is the CI script.
 
+`make split`, which CI does not run, prints the on-resistance of tilco_modesw_sz at tt and ss as signoff
+extracts it, again with each layer or via in turn and with all of them at 1 milliohm per square or per cut,
+and the share of each of them and of the kit's nfet_01v8 model (`benches/split.tcl`, results in build/split/).
+
 ## Symmetry check
 
 `make symmetry` mirrors every cell whose parameters name an axis and requires an empty XOR with the
