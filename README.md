@@ -45,6 +45,10 @@ planted faults of tests/faults/. The mode switches, pairs and tail switches are 
 wiring resistance, every other cell with capacitance only. Only a run whose last line is SIGNOFF PASS is signed off. What is not
 met yet is listed in signoff/pending. .ci/run is the CI script.
 
+`make split`, which CI does not run, prints the on-resistance of tilco_modesw_sz at tt and ss as signoff
+extracts it, again with each layer or via in turn and with all of them at 1 milliohm per square or per cut,
+and the share of each of them and of the kit's nfet_01v8 model (`benches/split.tcl`, results in build/split/).
+
 ## Symmetry check
 
 `make symmetry` mirrors every cell whose parameters name an axis and requires an empty XOR with the
