@@ -11,7 +11,9 @@ namespace eval ron {
     variable frequency 2.6e9
 }
 
-proc ron::deck {cell header netlist} {
+# the off capacitance can be left out, since its four AC runs take most of
+# the time on a resistance extraction
+proc ron::deck {cell header netlist {capacitance 1}} {
     variable gate
     variable drain
     variable ports
@@ -46,8 +48,7 @@ proc ron::deck {cell header netlist} {
         "let ron_p = (v(d_p) - v(s_p)) / -i(vdp)" \
         "let ron_n = (v(d_n) - v(s_n)) / -i(vdn)" \
         "print ron_p ron_n" \
-        "alter vg dc = 0" \
-        {*}[coff_lines $frequency] \
+        {*}[expr {$capacitance ? [concat {"alter vg dc = 0"} [coff_lines $frequency]] : {}}] \
         ".endc" \
         ".end" \
     ] \n]\n
@@ -76,12 +77,15 @@ proc ron::coff_lines {frequency} {
 
 # ron_p and ron_n from the printed lines of a run, and the larger of the two;
 # the off capacitance of each drain and source in fF, and the larger side
-proc ron::figures {text} {
+proc ron::figures {text {capacitance 1}} {
     set figures {}
     foreach side {p n} {
         dict set figures ron_${side}_ohm [bench::printed ron $text ron_$side resistance]
     }
     dict set figures ron_ohm [expr {max([dict get $figures ron_p_ohm], [dict get $figures ron_n_ohm])}]
+    if {!$capacitance} {
+        return $figures
+    }
     foreach terminal {d s} {
         foreach side {p n} {
             set value [bench::printed ron $text coff_${terminal}_$side capacitance]

@@ -293,7 +293,7 @@ proc split::finish {folder file channel} {
     if {$failed} {
         error "split: ngspice failed ($message); see $log"
     }
-    return [dict get [ron::figures $text] ron_ohm]
+    return [dict get [ron::figures $text 0] ron_ohm]
 }
 
 proc split::jobs {} {
@@ -371,7 +371,7 @@ proc split::run {cell corner} {
     set tasks {}
     dict for {name netlist} $netlists {
         set place [file dirname $netlist]
-        set deck [ron::deck $cell $header $netlist]
+        set deck [ron::deck $cell $header $netlist 0]
         dict set tasks $name [list [list split::simulate $deck $place ron_$corner] [list split::finish $place ron_$corner]]
     }
     return [batch $tasks]

@@ -12,7 +12,7 @@ The library holds the core primitives (xpair, tailsw, modesw), the guard rings, 
 MIM array, the MIM bank, the varactor pairs, the shielded routes and the spiral with its lumped model. Their sign-off covers DRC, LVS,
 extraction and LEF, the mirror-symmetry check runs on every cell with an axis and the guard-ring check on
 every cell with a ring.
-R5 and R9 are covered at the library level, as their rows say. Every other row waits for a part that is
+R5, R9 and the L rows that name library rows or tests are covered at the library level. Every other row waits for a part that is
 not built yet and names the row of the pending list that keeps it open.
 
 S1 and S2 are rated major because a core that stays dead at a listed code or at a corner crossing fails
@@ -167,17 +167,25 @@ simulation can show it.
        ``tilco:model:spiral``.
 
    * - L1
-     - The wiring of the mode switches is not in their on-resistance rows. With Magic's resistance
-       extraction (parasitics "rc") the wiring adds about 1.0 ohm to each device of tilco_modesw_sz,
-       1.9 ohm to tilco_modesw_sxy and 8 ohm to tilco_modesw_small (then drawn with 2.5 um fingers), and
-       every row fails at ss, sz with 2.0 ohm against 1 ohm. Straps of 6 um instead of 2 um bring sz to
-       1.6 ohm. Part of the added resistance is Magic's path from each finger terminal through li and
-       diffusion, which the PDK model of the device already holds, and the split has not been measured.
+     - The wiring of the mode switches was not in their on-resistance rows. With Magic's resistance
+       extraction (parasitics "rc") the wiring added about 1.07 ohm to each device of tilco_modesw_sz,
+       1.9 ohm to tilco_modesw_sxy and 7 ohm to tilco_modesw_small, and every row failed at ss, sz with
+       2.007 ohm against 1 ohm. ``make split`` on that layout (commit edb1baf) put 0.56 ohm in the met3
+       straps beside the rows, 0.15 ohm in the met2 tracks, 0.25 ohm in licon and 0.05 ohm in
+       diffusion. The kit's model already holds 0.12 ohm of the last two through its default nrd and
+       nrs, which Magic does not write, so that part is counted twice.
      - major
-     - None yet. The library rows use the capacitance-only extraction, which gives the device with the
-       diffusion resistance of the PDK model. The S_Z path must be judged in tilco_vco, where the tank
-       routes set the current path, and ronsweep must size S_Z with the wiring included.
-     - Not covered yet. Pending rows ``tilco:design:ronsweep`` and ``vco:*``.
+     - The switches are redrawn with met2 and met3 tracks in every row under a drain plate and a source
+       plate of met4 and met5 over each device, fed by via3 from the tracks beneath, so no current runs
+       along a strap. Licon and diffusion are a floor of about 320 ohm um that the old width could not
+       carry within the target, so each device is sized from 1600 ohm um at ss in place of 1100 and
+       is 40 % wider, with 40 % more off capacitance (doc/primitives.rst). The rows stay on the
+       resistance extraction, with the twice-counted share in them.
+     - Rows ``ron_sz``, ``ron_sxy`` and ``ron_small`` of signoff/prims.toml, each cell extracted with
+       parasitics "rc": 0.949, 3.690 and 18.66 ohm at ss in the run at commit RUNCOMMIT. Tests
+       ``ron_matches_gds_sxy`` and ``coff_matches_op_sxy`` (bench against the kit's device) and
+       ``split_matches_hand_strap_met3`` and ``split_matches_hand_strap_track`` (extracted met3 share
+       against sheet resistance and drawn geometry). The split is recorded by ``make split``.
 
    * - L2
      - Magic extracts met4 over the met3 plate of a MIM unit, through the capm, as coupling between the

@@ -111,7 +111,7 @@ own spreading resistance.
 The generator sizes each device to the target on-resistance from an on-resistance-width product of
 1600 ohm um at L = 0.15 um, gate at 1.8 V and source at 0 V, at ss and 125 C. The kit's device alone
 gives 1063 ohm um. Magic's resistance extraction adds a licon resistance for every contact and the
-diffusion between gate and contact, about 340 ohm um together, which no wiring can lower, and the plates
+diffusion between gate and contact, about 330 ohm um together, which no wiring can lower, and the plates
 and vias add the rest. The product scales with L. The finger count is rounded up to fill whole rows of an
 even count, so the drawn width is at least the width that the target needs.
 
@@ -743,32 +743,165 @@ schematic holds no device (the ``tool:`` row of signoff/pending). make test ran 
 every cell with a ring and the symmetry check on every cell with an axis, and all passed. Mismatch was
 not simulated.
 
-The on-resistance is that of the worse device, from the capacitance-only extraction, with the gate at
-1.8 V and 10 mV across. It leaves out the wiring resistance (see finding L1 of the design review).
+The mode switches, pairs and tail switches are extracted with their wiring resistance (parasitics
+"rc"). The on-resistance is that of the worse device, with the gate at 1.8 V and 10 mV across, driven at
+the centre of each plate. The off capacitance is the capacitance at 2.6 GHz from each drain or source to
+every other port with the gate at 0 V, the larger side, which the tank sees in the modes where the switch
+is off. Both come from ``benches/ron.tcl`` in ``signoff run signoff/prims.toml`` at commit RUNCOMMIT.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Width (um)
      - Target (ohm)
      - tt 27 C (ohm)
      - ss 125 C (ohm)
      - ff -40 C (ohm)
+     - Off, drain / source, tt (fF)
+     - Area (um2)
    * - tilco_modesw_sz
+     - 1600
      - 1
-     - 0.670
-     - 0.927
-     - 0.459
+     - 0.765
+     - 0.949
+     - 0.615
+     - 1516 / 1532
+     - 2783
    * - tilco_modesw_sxy
+     - 400
      - 4
-     - 2.728
-     - 3.772
-     - 1.869
+     - 2.958
+     - 3.690
+     - 2.355
+     - 386 / 391
+     - 788
    * - tilco_modesw_small
+     - 80
      - 20
-     - 12.73
+     - 14.98
+     - 18.66
+     - 11.96
+     - 78.6 / 81.7
+     - 248
+
+Magic's default extraction style holds the typical sheet and contact resistances, so the wiring adds the
+same resistance at every corner and the spread over the corners is the device's. The off capacitance is
+about 0.95 fF per um of width, half of it the device (junction, overlap and intrinsic drain capacitance
+from the kit's model) and half the finger wiring, where every drain column runs beside two source
+columns.
+
+Before the redraw (commit edb1baf) the switches were sized from 1100 ohm um and joined their tracks
+through met3 straps beside the rows, with the labels at the top of the straps. The table gives their
+figures from the same benches, run with signoff on the layout of edb1baf, with capacitance only and with
+resistance, and the off capacitance from the capacitance-only run. The width grew by 40 % for sz, 43 % for
+sxy and a third for small, and the off capacitance by about the same ratios. The area of sz grew by 13 %
+and that of sxy by 3 %, and small, which lost its straps, shrank by 18 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - ss, capacitance only (ohm)
+     - ss, with resistance (ohm)
+     - Off, drain, tt (fF)
+     - Area (um2)
+   * - tilco_modesw_sz
+     - 1140
+     - 0.926
+     - 2.007
+     - 1078
+     - 2457
+   * - tilco_modesw_sxy
+     - 280
+     - 3.772
+     - 5.723
+     - 266
+     - 765
+   * - tilco_modesw_small
+     - 60
      - 17.60
-     - 8.720
+     - 24.70
+     - 58.6
+     - 304
+
+Where the resistance of tilco_modesw_sz sits was measured by ``make split`` (``benches/split.tcl``). It
+extracts the cell as signoff does, then again with the resistance of one layer or via set to 1 milliohm
+per square or per cut in a copy of the kit's Magic tech file, and again with all of them. The share of a
+layer is the fall of the on-resistance at tt when it is taken out. Because the paths share current, the
+shares add up to 4 % (before) and 6 % (after) more than the whole wiring. The base figure is within
+1e-5 ohm of signoff's. The redrawn layout is that of commit
+RUNCOMMIT, and the earlier one that of commit edb1baf, measured with the tool of commit f35a69c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share at tt (ohm)
+     - edb1baf, w 1140
+     - RUNCOMMIT, w 1600
+   * - on-resistance
+     - 1.7395
+     - 0.7654
+   * - every layer and via at 1 milliohm
+     - 0.6884
+     - 0.4800
+   * - diffusion
+     - 0.0478
+     - 0.0313
+   * - licon
+     - 0.2508
+     - 0.1681
+   * - li
+     - 0.0064
+     - 0.0043
+   * - mcon
+     - 0.0125
+     - 0.0085
+   * - met1
+     - 0.0038
+     - 0.0026
+   * - via1
+     - 0.0131
+     - 0.0089
+   * - met2
+     - 0.1540
+     - 0.0031
+   * - via2
+     - 0.0397
+     - 0.0101
+   * - met3
+     - 0.5635
+     - 0.0113
+   * - via3
+     - 0
+     - 0.0087
+   * - met4
+     - 0
+     - 0.0057
+   * - via4
+     - 0
+     - 0.0134
+   * - met5
+     - 0
+     - 0.0277
+   * - the model's nrd and nrs
+     - 0.1196
+     - 0.0808
+
+The licon and the diffusion between gate and contact are the floor: 0.199 ohm of the 0.285 ohm of wiring
+in the redrawn cell, about 320 ohm um, which only width lowers. The columns of li, mcon, met1 and via1
+add 0.024 ohm, and the tracks, plates and their vias the last 0.080 ohm, against 0.757 ohm in the
+straps and tracks before. At the old width of 1140 um the floor alone is 0.30 ohm, which with the
+device's 0.93 ohm at ss is beyond the 1 ohm target, so no wiring could meet the row without more width.
+
+Part of the floor is counted twice. The kit's nfet_01v8 subcircuit puts rsh times nrd at the drain and
+rsh times nrs at the source, with nrd and nrs 0.14 / w by default and rsh near 443 ohm, which stands for
+the contact and diffusion of each finger. Magic writes neither nrd nor nrs, so the model keeps its term,
+and the extraction adds its own licon and diffusion beside it. Setting nrd and nrs to zero on every
+device of the extracted netlist lowers the on-resistance by 0.081 ohm at tt (0.120 ohm before the
+redraw), which is the share that the model already holds. The rows stay on the figure with both, the
+conservative one, so the switch of the signed-off figure is about 0.08 ohm worse than the drawn one.
 
 The testbench ``benches/res.tcl`` holds ``c`` at 0.9 V and ``p`` and ``n`` at 0.89 V and divides the
 10 mV by the current of each side. The kit's model has no voltage coefficient, so the step does not

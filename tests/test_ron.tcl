@@ -50,6 +50,12 @@ rejects ron_rejects_missing_netlist {
     exec tclsh [file join $root benches ron.tcl] tilco_modesw_sxy
 } "*netlist*missing.spice does not exist*"
 
+# a deck without the off capacitance, and the figures it gives
+case ron_deck_without_capacitance {
+    set deck [ron::deck tilco_modesw_sxy [file join $cases nfet_gds.sp] [file join $cases tilco_modesw_sxy.spice] 0]
+    list [regexp {ac lin} $deck] [dict keys [ron::figures "ron_p = 3.0\nron_n = 5.0\n" 0]]
+} {0 {ron_p_ohm ron_n_ohm ron_ohm}}
+
 # the two decks below are drawn for the width of sxy
 set width [dict get [tilco::resolve modesw sxy] w]
 set header [file join $folder header.spice]

@@ -8,7 +8,7 @@
 namespace eval tilco {
     # On-resistance times width at L 0.15 um, gate 1.8 V, ss and 125 C, as
     # signed off with Magic's resistance extraction: 1063 ohm um of the kit's
-    # device, 340 ohm um of licon and diffusion that Magic adds for every
+    # device, about 330 ohm um of licon and diffusion that Magic adds for every
     # finger, and the wiring of the plates, rounded up. It scales with L.
     variable modesw_ron_width 1600.0
 
