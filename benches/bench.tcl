@@ -116,3 +116,31 @@ proc bench::main {name arguments} {
         puts "$figure = $value"
     }
 }
+
+# The kit's combined library section as .include lines with whole paths, as
+# signoff writes it, because ngspice takes seconds to read it through .lib.
+proc bench::kit_section {path name} {
+    set text [read_text bench $path "model library"]
+    if {![regexp -line -indices "^\\.lib $name\\s*\$" $text start]} {
+        error "no section $name in $path"
+    }
+    set lines {}
+    foreach line [split [string range $text [lindex $start 1]+1 end] \n] {
+        set words [regexp -all -inline {\S+} [string map {\" "" ' ""} $line]]
+        switch -glob -- [lindex $words 0] {
+            .endl {
+                return $lines
+            }
+            .lib {
+                lappend lines {*}[kit_section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
+            }
+            .include {
+                lappend lines ".include [file join [file dirname $path] [lindex $words 1]]"
+            }
+            .* {
+                lappend lines $line
+            }
+        }
+    }
+    error "section $name in $path has no .endl"
+}

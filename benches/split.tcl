@@ -209,33 +209,6 @@ proc split::extract {tech gds cell folder} {
 
 # corner header
 
-# the kit's combined library section as .include lines with whole paths, as
-# signoff writes it, because ngspice takes seconds to read it through .lib
-proc split::kit_section {path name} {
-    set text [bench::read_text split $path "model library"]
-    if {![regexp -line -indices "^\\.lib $name\\s*\$" $text start]} {
-        error "split: no section $name in $path"
-    }
-    set lines {}
-    foreach line [split [string range $text [lindex $start 1]+1 end] \n] {
-        set words [regexp -all -inline {\S+} [string map {\" "" ' ""} $line]]
-        switch -glob -- [lindex $words 0] {
-            .endl {
-                return $lines
-            }
-            .lib {
-                lappend lines {*}[kit_section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
-            }
-            .include {
-                lappend lines ".include [file join [file dirname $path] [lindex $words 1]]"
-            }
-            .* {
-                lappend lines $line
-            }
-        }
-    }
-    error "split: section $name in $path has no .endl"
-}
 
 proc split::header {corner path} {
     variable corners
@@ -247,7 +220,7 @@ proc split::header {corner path} {
     }
     lassign [dict get $corners $corner] section temperature
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set lines [kit_section $library $section]
+    set lines [bench::kit_section $library $section]
     lappend lines ".temp $temperature" ".param vdd=1.8"
     bench::write_text $path [join $lines \n]\n
     return $path

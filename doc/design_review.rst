@@ -182,7 +182,7 @@ simulation can show it.
        is 40 % wider, with 40 % more off capacitance (doc/primitives.rst). The rows stay on the
        resistance extraction, with the twice-counted share in them.
      - Rows ``ron_sz``, ``ron_sxy`` and ``ron_small`` of signoff/prims.toml, each cell extracted with
-       parasitics "rc": 0.949, 3.690 and 18.66 ohm at ss in the run at commit RUNCOMMIT. Tests
+       parasitics "rc": 0.949, 3.690 and 18.66 ohm at ss in the run at commit 6c1e97a. Tests
        ``ron_matches_gds_sxy`` and ``coff_matches_op_sxy`` (bench against the kit's device) and
        ``split_matches_hand_strap_met3`` and ``split_matches_hand_strap_track`` (extracted met3 share
        against sheet resistance and drawn geometry). The split is recorded by ``make split``.

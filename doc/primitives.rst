@@ -747,7 +747,7 @@ The mode switches, pairs and tail switches are extracted with their wiring resis
 "rc"). The on-resistance is that of the worse device, with the gate at 1.8 V and 10 mV across, driven at
 the centre of each plate. The off capacitance is the capacitance at 2.6 GHz from each drain or source to
 every other port with the gate at 0 V, the larger side, which the tank sees in the modes where the switch
-is off. Both come from ``benches/ron.tcl`` in ``signoff run signoff/prims.toml`` at commit RUNCOMMIT.
+is off. Both come from ``benches/ron.tcl`` in ``signoff run signoff/prims.toml`` at commit 6c1e97a.
 
 .. list-table::
    :header-rows: 1
@@ -832,14 +832,14 @@ per square or per cut in a copy of the kit's Magic tech file, and again with all
 layer is the fall of the on-resistance at tt when it is taken out. Because the paths share current, the
 shares add up to 4 % (before) and 6 % (after) more than the whole wiring. The base figure is within
 1e-5 ohm of signoff's. The redrawn layout is that of commit
-RUNCOMMIT, and the earlier one that of commit edb1baf, measured with the tool of commit f35a69c.
+6c1e97a, and the earlier one that of commit edb1baf, measured with the tool of commit f35a69c.
 
 .. list-table::
    :header-rows: 1
 
    * - Share at tt (ohm)
      - edb1baf, w 1140
-     - RUNCOMMIT, w 1600
+     - 6c1e97a, w 1600
    * - on-resistance
      - 1.7395
      - 0.7654

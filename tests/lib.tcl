@@ -26,32 +26,8 @@ proc rejects {name body pattern} {
     }
 }
 
-# The kit's combined library is written out section by section with whole
-# paths, as signoff does, because ngspice takes seconds to read it through .lib.
+source [file join $root benches bench.tcl]
+
 proc kit_section {path name} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line -indices "^\\.lib $name\\s*\$" $text start]} {
-        error "no section $name in $path"
-    }
-    set lines {}
-    foreach line [split [string range $text [lindex $start 1]+1 end] \n] {
-        set words [regexp -all -inline {\S+} [string map {\" "" ' ""} $line]]
-        switch -glob -- [lindex $words 0] {
-            .endl {
-                return $lines
-            }
-            .lib {
-                lappend lines {*}[kit_section [file join [file dirname $path] [lindex $words 1]] [lindex $words 2]]
-            }
-            .include {
-                lappend lines ".include [file join [file dirname $path] [lindex $words 1]]"
-            }
-            .* {
-                lappend lines $line
-            }
-        }
-    }
-    error "section $name in $path has no .endl"
+    bench::kit_section $path $name
 }
