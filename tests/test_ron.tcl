@@ -80,6 +80,19 @@ proc ngspice_show {deck names} {
     return $values
 }
 
+# ok when every named figure is within the tolerance of the estimate
+proc within {name figures names estimate tolerance unit} {
+    set result ok
+    foreach figure $names {
+        set value [dict get $figures $figure]
+        if {abs($value - $estimate) > $tolerance * $estimate} {
+            set result [format "%s %.4g %s, estimate %.4g %s" $figure $value $unit $estimate $unit]
+        }
+    }
+    puts [format "%s: bench %.4g %s, estimate %.4g %s" $name [dict get $figures [lindex $names 0]] $unit $estimate $unit]
+    return $result
+}
+
 # The bench's figure for sxy at tt against 1/gds of one schematic device from
 # .op. The kit's nfet_01v8 subcircuit puts rsh * 0.14 / w of diffusion in
 # series at the drain and at the source, outside the BSIM4 core that gds
@@ -93,15 +106,7 @@ case ron_matches_gds_sxy {
     set op [ngspice_show [file join $folder nfet_gds.sp] {gds rsh}]
     set estimate [expr {1.0 / [dict get $op gds] + 2 * [dict get $op rsh] * 0.14 / $width}]
 
-    set result ok
-    foreach name {ron_p_ohm ron_n_ohm} {
-        set value [dict get $figures $name]
-        if {abs($value - $estimate) > 0.1 * $estimate} {
-            set result [format "%s %.4g ohm, estimate %.4g ohm" $name $value $estimate]
-        }
-    }
-    puts [format "ron_matches_gds_sxy: bench %.4f ohm, estimate %.4f ohm" [dict get $figures ron_p_ohm] $estimate]
-    set result
+    within ron_matches_gds_sxy $figures {ron_p_ohm ron_n_ohm} $estimate 0.1 ohm
 } ok
 
 # The bench's off capacitance of each drain of sxy at tt against the sum of
@@ -116,13 +121,5 @@ case coff_matches_op_sxy {
     set op [ngspice_show [file join $folder nfet_coff.sp] {cdd capbd cgdo}]
     set estimate [expr {([dict get $op cdd] + [dict get $op capbd] + [dict get $op cgdo]) * 1e15}]
 
-    set result ok
-    foreach name {coff_d_p_ff coff_d_n_ff} {
-        set value [dict get $figures $name]
-        if {abs($value - $estimate) > 0.05 * $estimate} {
-            set result [format "%s %.4g fF, estimate %.4g fF" $name $value $estimate]
-        }
-    }
-    puts [format "coff_matches_op_sxy: bench %.2f fF, estimate %.2f fF" [dict get $figures coff_d_p_ff] $estimate]
-    set result
+    within coff_matches_op_sxy $figures {coff_d_p_ff coff_d_n_ff} $estimate 0.05 fF
 } ok
