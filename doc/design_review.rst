@@ -298,6 +298,35 @@ simulation can show it.
      - The listed miss ``inductance_skin_met5_1mhz_unity``. The inductance of the plain set is held
        against Mohan's expression within 5 % (test ``spiral_plain_matches_mohan``).
 
+   * - L11
+     - Magic's resistance extraction, run as signoff runs it with parasitics "rc" (``split::launch`` in
+       benches/split.tcl), stops with a segmentation fault on every varactor and route cell. The
+       smallest layouts are tests/cases/varactor_body.tcl, one cap_var_lvt finger of the kit's
+       generator beside a p-tap square labelled ``b``, and tests/cases/marked_line.tcl, a met4 line
+       1 um wide and 3 um long with rm4 over its middle 1 um and a port at each end. Both extract with
+       the same script less its extresist lines. gdb on Magic 8.3.629 names ResFixUpConnections for the
+       varactor, reached from ResWriteExtFile on net ``b``. Magic makes the substrate the body of every
+       cap_var_lvt, and the layout device it builds has three terminal slots, so the body is read from a
+       fourth that does not exist. For the line gdb names ResNodeAddDevice, called by ResReadDevice
+       with a null node. The device line of a metal resistor has no substrate name, so the resistor's
+       own body node is read in its place and the parameter 0 after it is taken for the gate. The line
+       crashes with or without its ports. The command ``tclsh tests/test_crash.tcl`` reproduces both,
+       and ``gdb -batch -ex run -ex bt --args /usr/local/lib/magic/tcl/magicdnull -nowrapper -dnull
+       -noconsole -rcfile /dev/null -T $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech extract.tcl`` in
+       build/tests/crash/varactor_body/rc or build/tests/crash/marked_line/rc gives the trace. gdb needs
+       that binary because ``magic`` on the PATH is a shell script.
+     - major
+     - None in the layout. Every labelled substrate net that holds a cap_var_lvt crashes, and port
+       ``b`` and its p-tap ring must stay. An n-well on the p-substrate without the deep n-well
+       (tilco_varactor_small) and a substrate cut (81/53) over a single finger both left the body on
+       ``b`` and crashed in the same function. The varactor and route rows stay on the
+       capacitance-only extraction. By hand the wiring that this leaves out lowers the least Q of
+       tilco_varactor_vco from 13.6 to about 9.8 at tt, and adds nothing measurable to the routes, whose
+       lines are already the kit's resistor (doc/primitives.rst).
+     - The tests ``crash_varactor_body_rc`` and ``crash_marked_line_rc`` in tests/test_crash.tcl, listed
+       misses until Magic is mended, and ``crash_varactor_body_c`` and ``crash_marked_line_c``, which
+       extract the same layouts without the resistance step and pass.
+
 Figures of the second review
 ----------------------------
 

@@ -399,6 +399,24 @@ nothing. The DRC items of the varactor cells therefore stand under a ``tool:`` r
 and ``make tapcontact`` runs ``checks/tapcontact.py``, which checks that every tap polygon of each
 varactor cell holds a licon, as rule licon.16 is written.
 
+Every varactor row (capacitance, ratio, span and least Q) stands on the capacitance-only extraction
+(parasitics "c"), in which the wiring has no resistance and the only loss is that of the kit's model.
+Magic's resistance extraction crashes on every cell that holds a cap_var_lvt and a labelled substrate
+(finding L11 of the design review). By hand, with the default extraction section of the kit's Magic tech
+file, a finger of tilco_varactor_vco holds 3.42 fF at vtune 0 V and tt (656.8 fF a half over 192
+fingers), 17.9 kohm at 2.6 GHz, so its Q of 13.6 stands for 1316 ohm of model resistance in series. The
+poly licon (152 ohm) and mcon (9.3 ohm) at each end, each shared with the finger of the next row, add 161
+ohm, and two columns of five licon (185 ohm) and five mcon, each column shared with the next finger, add
+39 ohm, which alone take the Q to 17.9 kohm / (1316 + 200) ohm = 11.8.
+
+For the whole half the contacts are 1.04 ohm. The met1 gate bars add 0.38 ohm in effect (9.2 ohm each
+end to end), their via1 0.17 ohm, the met2 gate strap 0.85 ohm (2.6 ohm end to end, fed from the port at
+its top), and the poly beside the gates, the n+ diffusion and the well sheets 0.23 ohm. That is about
+2.7 ohm against the model's 6.85 ohm, so the least Q of the vco set would be about 93.2 / 9.5 = 9.8
+instead of 13.6. The testbench reads the capacitance as C / (1 + 1 / Q^2), so the wiring would lower it by
+only 0.5 %, and the capacitance, ratio and span rows hold. The least Q of every varactor row is an upper
+bound.
+
 .. list-table::
    :header-rows: 1
 
@@ -483,10 +501,18 @@ lines with no coupling capacitor still pass about 1e-19 of it through the 1 mohm
      - coupling between the lines over the whole length, the larger of the two directions
 
 The pads carry no marker, so the capacitance-only extraction gives them no resistance, and Magic's
-resistance extraction stops with a segmentation fault on the route cells (tried on tilco_route_vco with
-parasitics "rc", exit -11). The testbench therefore reaches each end of a line through a res_generic_m4
-of the pad's size (1 um long, the line's width), which adds 0.1 square at each end of a vco line and 0.5
-square at each end of a small line (10 % of its resistance).
+resistance extraction crashes on every cell that holds a metal resistor (finding L11 of the design
+review). The testbench therefore reaches each end of a line through a res_generic_m4 of the pad's size
+(1 um long, the line's width), which adds 0.1 square at each end of a vco line and 0.5 square at each
+end of a small line (10 % of its resistance).
+
+Every route row stands on the capacitance-only extraction (parasitics "c"). The resistance figures are
+nevertheless those of the drawn metal, because the line under the marker is the kit's res_generic_m4 and
+the testbench adds the pads. By hand, a vco line is 100 / 10 = 10 squares of met4 at the tech file's
+0.047 ohm, 0.47 ohm against 0.4612 ohm at tt from the kit's model (the small and large sets give 0.47
+and 0.94 ohm against 0.4658 and 0.9215 ohm). The resistance extraction would add only the spread of that
+resistance along the line. With about 102 fF on a vco line, omega R C at 2.6 GHz is
+2 pi * 2.6e9 * 0.47 * 102e-15 = 8e-4, and the T section of the testbench already holds that spread.
 
 The targets are budgets that every figure must stay below at every corner (rows ``route_r_SET``,
 ``route_c_SET`` and ``route_cc_SET``). r_max is the kit's met4 at ss and 125 C over the whole length, 0.053
@@ -1101,14 +1127,8 @@ Q falls at the 0 V point, where the model puts a resistance peak of the n-well o
 of the design review). The varactor cells have these areas in um2: tilco_varactor_vco 1779,
 tilco_varactor_small 1152 and tilco_varactor_large 2101.
 
-The figures come from the capacitance-only extraction. Magic's resistance extraction stops with a
-segmentation fault on the varactor cells (tried on tilco_varactor_small with parasitics "rc", exit -11),
-as signoff's own notes warn for varactors, so Q with the wiring was not measured. By hand, a gate bar of
-tilco_varactor_vco is 0.3 um of met1 over about 22 um, 9 ohm end to end and about 3 ohm in effect for
-the 48 finger ends it feeds, against the model's series resistance of about 60 ohm for those ends at
-the 0 V point (Q 13.6). The met2 gate strap, 1 um wide and about 21 um long, adds up to 2.6 ohm more.
-The wiring therefore lowers that Q by roughly 5 to 10 % and moves the capacitance by less than 0.1 %, so
-the capacitance rows stand on this extraction and the least Q is a figure only.
+The figures come from the capacitance-only extraction, and the least Q leaves out the wiring (about 9.8
+in place of 13.6 for the vco set at tt by the estimate in the varactor section).
 
 The route figures come from ``signoff run signoff/prims.toml`` at commit 00a0e20, which ended SIGNOFF OPEN
 with the LVS of the ring cells and the DRC of the varactor cells as its only open items, both under
