@@ -63,6 +63,8 @@ split: layout
 		echo "tilco_modesw_sz $$corner"; \
 		tclsh benches/split.tcl tilco_modesw_sz $$corner || exit 1; \
 	done
+	@echo "tilco_mimbank_vco tt"
+	@tclsh benches/split.tcl tilco_mimbank_vco tt
 
 clean:
 	rm -rf $(BUILD)

@@ -54,7 +54,9 @@ proc bank::params {cell} {
     return [tilco::resolve mimbank $set]
 }
 
-proc bank::deck {cell header netlist} {
+# holds 0 leaves out the hold voltages, which need the drain nets named
+# after the schematic as signoff names them.
+proc bank::deck {cell header netlist {holds 1}} {
     variable logic
     variable level
     variable frequency
@@ -70,7 +72,9 @@ proc bank::deck {cell header netlist} {
     if {[llength $order] != [llength $ports]} {
         error "bank: the .subckt $cell has ports $order, not $ports"
     }
-    set nets [drain_nets $text $cell]
+    if {$holds} {
+        set nets [drain_nets $text $cell]
+    }
     if {![file isfile $header]} {
         error "bank: the header $header does not exist"
     }
@@ -90,15 +94,19 @@ proc bank::deck {cell header netlist} {
 
     # hold voltages at code 0
     lappend lines .control "set num_threads=1" "set numdgt=10" op
-    set names {}
-    foreach drain $drains net $nets {
-        lappend lines "let hold_[string range $drain 2 end] = v(xdut.$net)"
-        lappend names hold_[string range $drain 2 end]
+    if {$holds} {
+        set names {}
+        foreach drain $drains net $nets {
+            lappend lines "let hold_[string range $drain 2 end] = v(xdut.$net)"
+            lappend names hold_[string range $drain 2 end]
+        }
+        lappend lines "print $names"
     }
-    lappend lines "print $names"
 
     # With 1 V between the plates, the differential admittance is half the
-    # difference of the two plate currents.
+    # difference of the two plate currents. Each code's plot is destroyed
+    # once printed: kept, the 16 plots of an extraction with its wiring
+    # resistance hold 4.5 GB, and 0.5 GB without.
     for {set code 0} {$code < 16} {incr code} {
         foreach bit {0 1 2 3} {
             lappend lines "alter vc$bit dc = [expr {($code >> $bit) & 1 ? $logic : 0}]"
@@ -108,7 +116,8 @@ proc bank::deck {cell header netlist} {
             "let admittance = (i(vtop_n) - i(vtop_p)) / 2" \
             "let cap_$code = imag(admittance) / (2 * pi * $frequency) * 1e15" \
             "let q_$code = imag(admittance) / real(admittance)" \
-            "print cap_$code q_$code"
+            "print cap_$code q_$code" \
+            "destroy all"
     }
     lappend lines .endc .end
     return [join $lines \n]\n

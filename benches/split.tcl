@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] ron.tcl]
+source [file join [file dirname [file normalize [info script]]] bank.tcl]
 
 namespace eval split {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -10,6 +11,10 @@ namespace eval split {
     variable groups {
         diffusion {resist (*ndiff,nsd)/active}
         licon {contact ndc,nsc}
+        poly {resist (allpolynonres)/active}
+        polycon {contact pc,xpc}
+        tap {resist (*pdiff,*psd)/active}
+        tapcon {contact pdc,psc}
         li {resist (allli)/locali}
         mcon {contact mcon}
         met1 {resist (allm1)/metal1}
@@ -17,6 +22,7 @@ namespace eval split {
         met2 {resist (allm2)/metal2}
         via2 {contact m3c}
         met3 {resist (allm3)/metal3}
+        mimcc {contact mimcc}
         via3 {contact via3}
         met4 {resist (allm4)/metal4}
         via4 {contact via4}
@@ -245,8 +251,53 @@ proc split::shares {figures} {
     return $shares
 }
 
+# The figures of a cell in ohm, by its kind: the on-resistance of a mode
+# switch, and the differential series resistance of a bank at code 0 and 15.
+proc split::kind {cell} {
+    if {[string match tilco_modesw_* $cell]} {
+        return ron
+    }
+    if {[string match tilco_mimbank_* $cell]} {
+        return bank
+    }
+    error "split: no figure for $cell, which is neither a tilco_modesw nor a tilco_mimbank cell"
+}
+
+proc split::deck {kind cell header netlist} {
+    switch -- $kind {
+        ron {ron::deck $cell $header $netlist 0}
+        bank {bank::deck $cell $header $netlist 0}
+        default {error "split: no deck for kind $kind"}
+    }
+}
+
+# The bank prints the differential capacitance C and Q = B / G at each code.
+# Its series resistance is G / (G^2 + B^2) with B = 2 pi f C and G = B / Q.
+proc split::figures {kind text} {
+    switch -- $kind {
+        ron {
+            return [dict create ron_ohm [dict get [ron::figures $text 0] ron_ohm]]
+        }
+        bank {
+            set figures {}
+            foreach code {0 15} {
+                set cap [bench::printed split $text cap_$code]
+                set q [bench::printed split $text q_$code]
+                if {$cap <= 0 || $q <= 0} {
+                    error "split: code $code gives C = $cap fF and Q = $q, not a lossy capacitor"
+                }
+                set b [expr {2 * acos(-1) * $bank::frequency * $cap * 1e-15}]
+                set g [expr {$b / $q}]
+                dict set figures r${code}_ohm [expr {$g / ($g * $g + $b * $b)}]
+            }
+            return $figures
+        }
+        default {error "split: no figures for kind $kind"}
+    }
+}
+
 # ngspice run of a deck in the folder; finish waits for it and returns the
-# on-resistance
+# figures of the kind
 proc split::simulate {deck folder file} {
     file mkdir $folder
     set path [file join $folder $file.sp]
@@ -254,7 +305,7 @@ proc split::simulate {deck folder file} {
     return [open |[list ngspice -b $path </dev/null 2>@1] r]
 }
 
-proc split::finish {folder file channel} {
+proc split::finish {kind folder file channel} {
     set text [read $channel]
     set failed [catch {close $channel} message]
     set log [file join $folder $file.log]
@@ -266,7 +317,7 @@ proc split::finish {folder file channel} {
     if {$failed} {
         error "split: ngspice failed ($message); see $log"
     }
-    return [dict get [ron::figures $text 0] ron_ohm]
+    return [figures $kind $text]
 }
 
 proc split::jobs {} {
@@ -309,6 +360,7 @@ proc split::batch {tasks} {
 
 proc split::run {cell corner} {
     variable root
+    set kind [kind $cell]
     set build [expr {[info exists ::env(TILCO_BUILD)] ? $::env(TILCO_BUILD) : [file join $root build]}]
     set folder [file normalize [file join $build split $cell]]
     set gds [file join $build gds $cell.gds]
@@ -344,8 +396,9 @@ proc split::run {cell corner} {
     set tasks {}
     dict for {name netlist} $netlists {
         set place [file dirname $netlist]
-        set deck [ron::deck $cell $header $netlist 0]
-        dict set tasks $name [list [list split::simulate $deck $place ron_$corner] [list split::finish $place ron_$corner]]
+        set deck [deck $kind $cell $header $netlist]
+        dict set tasks $name [list [list split::simulate $deck $place ${kind}_$corner] \
+            [list split::finish $kind $place ${kind}_$corner]]
     }
     return [batch $tasks]
 }
@@ -361,15 +414,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {[catch {
         set figures [split::run $cell $corner]
-        set shares [split::shares $figures]
+        set lines {}
+        foreach figure [dict keys [dict get $figures base]] {
+            set values [dict map {variant values} $figures {dict get $values $figure}]
+            dict for {name value} $values {
+                lappend lines "split $figure $name = $value"
+            }
+            dict for {name value} [split::shares $values] {
+                lappend lines [format "share %s %s = %.6g" $figure $name $value]
+            }
+        }
     } message]} {
         puts stderr $message
         exit 1
     }
-    dict for {name value} $figures {
-        puts "split $name = $value"
-    }
-    dict for {name value} $shares {
-        puts [format "share %s = %.6g" $name $value]
-    }
+    puts [join $lines \n]
 }

@@ -17,7 +17,7 @@
 # 13.46 fF for small and 56.47 fF for large, and 30.60 fF for vco, on the
 # extraction of the sets below.
 return {
-    vco   {array vco l 0.15 finger_width 6.5 fingers {3 9 16 32} hold hold lsb_ff 30 tolerance 25 axis x=0 ring ptap}
-    small {array small l 0.15 finger_width 3 fingers {2 10 17 34} hold hold lsb_ff 13.5 tolerance 25 axis x=0 ring ptap}
-    large {array large l 0.15 finger_width 6 fingers {5 12 26 48} hold hold lsb_ff 56.5 tolerance 25 axis x=0 ring ptap}
+    vco   {array vco l 0.15 finger_width 3.25 fingers {6 17 33 54} hold hold lsb_ff 30 tolerance 25 axis x=0 ring ptap}
+    small {array small l 0.15 finger_width 3 fingers {3 13 23 41} hold hold lsb_ff 13.5 tolerance 25 axis x=0 ring ptap}
+    large {array large l 0.15 finger_width 3 fingers {10 24 47 78} hold hold lsb_ff 56.5 tolerance 25 axis x=0 ring ptap}
 }

@@ -30,8 +30,8 @@ case split_variant_base_unchanged {
     expr {[split::variant $tech {}] eq $tech}
 } 1
 rejects split_variant_rejects_unknown_group {
-    split::variant $tech poly
-} "*no group poly*"
+    split::variant $tech rdl
+} "*no group rdl*"
 rejects split_variant_rejects_missing_line {
     split::variant $tech via4
 } "*group via4*no line 'contact via4'"
@@ -81,10 +81,10 @@ case split_header_tt {
 
 # unreadable runs and missing files
 rejects split_rejects_garbled_line {
-    split::finish $folder garbled [open |[list printf "ron_p = 3.0e+0x\nron_n = 3.0e+00\n"] r]
+    split::finish ron $folder garbled [open |[list printf "ron_p = 3.0e+0x\nron_n = 3.0e+00\n"] r]
 } "*ron_p is '3.0e+0x', not a positive resistance*"
 rejects split_rejects_ngspice_error {
-    split::finish $folder failed [open |[list printf "Error: no such vector ron_p\n"] r]
+    split::finish ron $folder failed [open |[list printf "Error: no such vector ron_p\n"] r]
 } "*ngspice reported 'Error: no such vector ron_p'*"
 rejects split_rejects_missing_gds {
     exec env TILCO_BUILD=[file join $folder empty] tclsh [file join $root benches split.tcl] tilco_modesw_sz
@@ -123,8 +123,13 @@ proc strap_hand {r3} {
     expr {$r2 * $r3 / ($r2 + $r3) * $length \
         + 2 * $lambda * tanh($length / (2 * $lambda)) * $r3 * $r3 / ($r2 + $r3) + 1.1 * $r3}
 }
+# The bus is bus 3 of tilco_mimbank_vco, 3.2 um of met3 40 um long, labelled
+# over its first 1 um (label point x = 0.5 um) and drained by a via2 area
+# centred at x = 39 um: 38.5 / 3.2 = 12.03 squares, 0.5534 ohm at 0.046 ohm
+# per square.
 set hand [dict create \
     strap_met3 [expr {19 * (0.047 - 0.001)}] \
+    strap_bus [expr {(39 - 0.5) / 3.2 * (0.047 - 0.001)}] \
     strap_track [expr {[strap_hand 0.0235] - [strap_hand 0.0005]}]]
 
 proc strap_draw {folder} {
@@ -199,7 +204,7 @@ for path in sys.argv[1:]:
     exec $python -c $code [file join $strap strap_met3.gds] $stripped
 } "4 4\n0 4"
 
-foreach cell {strap_met3 strap_track} {
+foreach cell {strap_met3 strap_track strap_bus} {
     case split_matches_hand_$cell {
         if {[string match error:* $strap_header]} {
             error $strap_header

@@ -4,7 +4,11 @@
 # around both halves. Top plates join on a met4 mesh (top_p, top_n), and the
 # bottom plates of each group reach a met3 bus below the array (bot_p0 to
 # bot_p3, bot_n0 to bot_n3) through met2 tracks in a channel right of each
-# column. Dummies have their plates shorted and tied to b.
+# column. A group of fewer than four units keeps a narrow track, whose small
+# capacitance keeps its bit in step with the others, and the wide tracks carry
+# met1 beneath. Dummies have their plates shorted and tied to b. A met5 stripe
+# over each active column, joined by a met5 bar above the active rows, feeds
+# the spine beneath through via4 in every row gap.
 
 namespace eval tilco {
     # generator geometry of one unit: met3 beyond the capm at the left, top
@@ -14,18 +18,19 @@ namespace eval tilco {
 
     # array clearances in um; capm_metal3 is rule capm.11, the space from a
     # capm to met3 of another net
-    variable mim_array [dict create row_gap 1.8 track 0.4 track_space 0.4 track_margin 0.4 \
-        capm_metal3 1.34 stub 0.6 axis_gap 1.0 bar_near 0.3 bar 0.8 bar_far 1.5 bar_clear 0.25 spine 1.0 \
-        bus 0.8 bus_space 0.6 bus_clear 1.5 label 0.4]
+    variable mim_array [dict create row_gap 1.8 track_space 0.4 track_margin 0.4 \
+        capm_metal3 1.34 stub 1.2 axis_gap 1.0 bar_near 0.3 bar 0.8 bar_far 1.5 bar_clear 0.25 spine 1.6 \
+        bus 0.8 bus_unit 0.4 bus_space 0.6 bus_clear 1.5 label 0.4 met5_clear 0.1 bar5 2.6 via1_clear 0.1 \
+        narrow 0.4]
 }
 
 proc tilco::mimarray_defaults {} {
-    return {unit 6 rows 4 columns 4 groups {1 2 4 8} unit_ff 75.645 tolerance 30 axis x=0 ring none}
+    return {unit 6 rows 4 columns 4 groups {1 2 4 8} unit_ff 75.645 tolerance 30 track 0.8 axis x=0 ring none}
 }
 
 proc tilco::mimarray_check {params} {
     set name mimarray
-    require $name $params {unit rows columns groups unit_ff tolerance axis ring}
+    require $name $params {unit rows columns groups unit_ff tolerance track axis ring}
     # Below 4 um the fixed coupling between neighbouring groups, about
     # 0.2 fF, passes 1 % of a unit at the ff corner.
     set unit [check_number $name $params unit 4.0]
@@ -35,6 +40,7 @@ proc tilco::mimarray_check {params} {
     if {[iu $unit] % 2} {
         error "$name: parameter unit is $unit um, not a multiple of 10 nm, so a unit does not centre on the grid"
     }
+    check_number $name $params track 0.4
     set rows [check_count $name $params rows 1]
     set columns [check_count $name $params columns 1]
     set groups [dict get $params groups]
@@ -147,7 +153,9 @@ proc tilco::mimarray_draw {params} {
 # Draws the array with its bottom dummy row at y. Returns its extent, the
 # shapes to label, the buses, the met2 track span of each channel, the row
 # gap above the lower dummy row, and the x span of the dummy column of half p.
-proc tilco::mimarray_body {params y} {
+# Each track of half p is listed with its group and x span. With trim set,
+# each bus ends at its outermost tracks and not at the axis.
+proc tilco::mimarray_body {params y {trim 0}} {
     variable mim_unit
     variable mim_array
     foreach key [dict keys $mim_array] {
@@ -157,6 +165,7 @@ proc tilco::mimarray_body {params y} {
         set unit_$key [iu [dict get $mim_unit $key]]
     }
     set unit [iu [dict get $params unit]]
+    set track [iu [dict get $params track]]
     set rows [dict get $params rows]
     set columns [dict get $params columns]
     set placement [dict get $params placement]
@@ -268,40 +277,92 @@ proc tilco::mimarray_body {params y} {
     }
     set gap [list [expr {$centre_y(-1) + $half_height + $bar_near}] [expr {$centre_y(0) - $half_height - $bar_near}]]
 
-    # buses below the array, group 0 on top
+    # Met5 feed: a bar over the met4 bar and a stripe over every spine, which
+    # meets it through via4 in the row gaps, since via4 over the unit's own
+    # met4 would take the place of its mimcc. Both are as narrow as met5
+    # allows, to add little top plate capacitance.
+    set top5 [expr {$bar_top + $bar_near}]
+    set bottom5 [expr {$top5 - $bar5}]
+    set inner5 [expr {$inner - $met5_clear}]
+    foreach side {1 -1} {
+        mirrored_rect $side metal5 [expr {$centre_x(0) + $top_left}] $bottom5 $inner5 $top5
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        foreach side {1 -1} {
+            mirrored_rect $side metal5 [expr {$centre_x($column) + $spine_middle - $half_spine}] $spine_bottom \
+                [expr {$centre_x($column) + $spine_middle + $half_spine}] $top5
+        }
+        for {set row 0} {$row < $rows} {incr row} {
+            set gap_bottom [expr {$centre_y($row) + $half_height}]
+            set gap_top [expr {$row + 1 < $rows ? $centre_y([expr {$row + 1}]) - $half_height : $bar_top}]
+            foreach side {1 -1} {
+                mirrored_via $side via4 [expr {$centre_x($column) + $spine_middle - $half_spine}] $gap_bottom \
+                    [expr {$centre_x($column) + $spine_middle + $half_spine}] $gap_top
+            }
+        }
+    }
+
+    # Buses below the array, each as tall as its units need. The largest
+    # group is on top, so that its tracks are the shortest and the single
+    # unit of bit 0 meets its switch without crossing the other buses.
     set array_bottom [expr {$centre_y(-1) - $half_height}]
     set buses {}
-    for {set group 0} {$group < $groups} {incr group} {
-        set top [expr {$array_bottom - $bus_clear - $group * ($bus + $bus_space)}]
-        set bus_y($group) [list [expr {$top - $bus}] $top]
+    set top [expr {$array_bottom - $bus_clear}]
+    for {set group [expr {$groups - 1}]} {$group >= 0} {incr group -1} {
+        set height [expr {max($bus, [lindex [dict get $params groups] $group] * $bus_unit)}]
+        set bus_y($group) [list [expr {$top - $height}] $top]
         set bus_left($group) {}
+        set top [expr {$top - $height - $bus_space}]
     }
 
     # tracks and stubs
     set channels {}
+    set tracks {}
     for {set column 0} {$column < $columns} {incr column} {
         set channel_left [expr {$centre_x($column) + $half_plate}]
         set index 0
         foreach group $column_groups($column) {
             set tx0 [expr {$channel_left + $track_margin + $index * ($track + $track_space)}]
-            set tx1 [expr {$tx0 + $track}]
+            set wide [expr {[lindex [dict get $params groups] $group] >= 4 && $track > $narrow}]
+            set tx1 [expr {$tx0 + ($wide ? $track : $narrow)}]
             set highest {}
+            lassign $bus_y($group) by0 by1
+            set landings [list $by1]
             for {set row 0} {$row < $rows} {incr row} {
                 if {[dict get $placement $row,$column] ne $group} continue
                 set sy0 [expr {$centre_y($row) - $stub / 2}]
                 set sy1 [expr {$sy0 + $stub}]
                 foreach side {1 -1} {
                     mirrored_rect $side metal3 [expr {$channel_left - [iu 0.1]}] $sy0 $tx1 $sy1
-                    mirrored_rect $side via2 $tx0 $sy0 $tx1 $sy1
+                    mirrored_via $side via2 $tx0 $sy0 $tx1 $sy1
                 }
+                lappend landings $sy0 $sy1
                 set highest $sy1
             }
-            lassign $bus_y($group) by0 by1
             foreach side {1 -1} {
                 mirrored_rect $side metal2 $tx0 $by0 $tx1 $highest
-                mirrored_rect $side via2 $tx0 $by0 $tx1 $by1
+                mirrored_via $side via2 $tx0 $by0 $tx1 $by1
+            }
+
+            # met1 under the track, joined by via1 between the via2 landings,
+            # which hold the met2 plane there
+            if {!$wide} {
+                lappend bus_left($group) $tx0
+                lappend tracks [list $group $tx0 $tx1]
+                incr index
+                continue
+            }
+            foreach side {1 -1} {
+                mirrored_rect $side metal1 $tx0 $by0 $tx1 $highest
+            }
+            foreach {low high} [lrange $landings 0 end-1] {
+                if {$high - $low < 2 * $via1_clear + [iu 0.5]} continue
+                foreach side {1 -1} {
+                    mirrored_via $side via1 $tx0 [expr {$low + $via1_clear}] $tx1 [expr {$high - $via1_clear}]
+                }
             }
             lappend bus_left($group) $tx0
+            lappend tracks [list $group $tx0 $tx1]
             incr index
         }
         if {$index > 0} {
@@ -313,23 +374,25 @@ proc tilco::mimarray_body {params y} {
     for {set group 0} {$group < $groups} {incr group} {
         lassign $bus_y($group) by0 by1
         set bx0 [tcl::mathfunc::min {*}$bus_left($group)]
+        set bx1 [expr {$trim ? [tcl::mathfunc::max {*}$bus_left($group)] + $track : $inner}]
         foreach side {1 -1} half {p n} {
-            mirrored_rect $side metal3 $bx0 $by0 $inner $by1
-            dict set buses bot_$half$group [mirrored_box $side [list $bx0 $by0 $inner $by1]]
+            mirrored_rect $side metal3 $bx0 $by0 $bx1 $by1
+            dict set buses bot_$half$group [mirrored_box $side [list $bx0 $by0 $bx1 $by1]]
             lappend ports bot_$half$group [list metal3 {*}[mirrored_box $side \
-                [list [expr {$inner - $label}] $by0 $inner $by1]]]
+                [list [expr {$bx1 - $label}] $by0 $bx1 $by1]]]
         }
     }
 
+    # Signoff drives a port at the centre of its label, the middle of the bar.
     foreach side {1 -1} half {p n} {
-        lappend ports top_$half [list metal4 {*}[mirrored_box $side [list [expr {$inner - $label}] $bar_bottom $inner $bar_top]]]
+        lappend ports top_$half [list metal5 {*}[mirrored_box $side [list [expr {$centre_x(0) + $top_left}] $bottom5 $inner5 $top5]]]
     }
     lappend ports b [list metal3 [expr {-$label / 2}] [expr {$centre_y(-1) - $label / 2}] [expr {$label / 2}] \
         [expr {$centre_y(-1) + $label / 2}]]
 
-    set extent [list $full [lindex $bus_y([expr {$groups - 1}]) 0] [expr {-$full}] \
+    set extent [list $full [lindex $bus_y(0) 0] [expr {-$full}] \
         [expr {$centre_y($rows) + $half_height}]]
-    return [dict create extent $extent ports $ports buses $buses channels $channels gap $gap \
+    return [dict create extent $extent ports $ports buses $buses channels $channels tracks $tracks gap $gap \
         dummy [list $full [expr {$centre_x(-1) + $half_plate}]] inner $inner]
 }
 
@@ -355,6 +418,11 @@ proc tilco::mim_unit {unit} {
 # a rectangle drawn as is (side 1) or mirrored about x = 0 (side -1)
 proc tilco::mirrored_rect {side layer x0 y0 x1 y1} {
     rect $layer {*}[mirrored_box $side [list $x0 $y0 $x1 $y1]]
+}
+
+# a via area, mirrored as mirrored_rect does, whose cuts mirror exactly
+proc tilco::mirrored_via {side layer x0 y0 x1 y1} {
+    via_area $layer {*}[mirrored_box $side [list $x0 $y0 $x1 $y1]]
 }
 
 proc tilco::mirrored_box {side box} {

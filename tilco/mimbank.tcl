@@ -3,13 +3,16 @@
 # ck turns both halves on. When a bit is off, a res_high_po divider from vl
 # to b holds its switch drain at half of vl, so the drain swings about 0.9 V
 # and not about 1.8 V, where the tank swing would take it past the rating.
+# The widest switch, bit 3, sits next to the axis and its gate bar lowest,
+# so the largest currents take the shortest paths across the axis. The
+# sources return through a met3 plate over the tap strip and the dividers.
 
 namespace eval tilco {
     # switch and divider rows in um; the implant of a res_high_po head
     # reaches 0.29 beyond its segment, which the divider gap covers
     variable mim_bank [dict create axis_gap 1.5 strip_gap 1.2 bus_clear 1.0 tap_clear 0.6 tap 0.6 \
-        connector 0.4 channel_clear 0.3 via 0.6 divider_gap 1.2 divider_clear 1.0 pad 0.4 pad_drop 1.0 \
-        vl 0.6]
+        connector 0.4 channel_clear 0.2 via 0.6 divider_gap 1.2 divider_clear 1.0 pad 0.4 pad_drop 1.0 \
+        vl 0.6 source_tap 2.0 source_via 0.8 tap_inset 0.12 via_inset 0.1 drop_clear 0.3 riser_clear 0.34 connector_wide 0.6]
 }
 
 proc tilco::mimbank_defaults {} {
@@ -69,10 +72,10 @@ proc tilco::mimbank_draw {params} {
     set hold [dict get $params hold_params]
     set groups [dict get $array groups]
 
-    set body [mimarray_body $array 0]
+    set body [mimarray_body $array 0 1]
     set buses [dict get $body buses]
 
-    # Switch row under the buses, bit 0 next to the axis. Switch k and
+    # Switch row under the buses, bit 3 next to the axis. Switch k and
     # divider k share a centre, so one met2 connector joins the bus, the
     # drain track and the divider tap; a place is as wide as the wider.
     set lowest [tcl::mathfunc::min {*}[lmap {net box} $buses {lindex $box 1}]]
@@ -86,8 +89,9 @@ proc tilco::mimbank_draw {params} {
     set drains {}
     set bars {}
     set centres {}
-    set index 0
-    foreach fingers [dict get $params fingers] {
+    set order {3 2 1 0}
+    foreach index $order {
+        set fingers [lindex [dict get $params fingers] $index]
         set span [expr {2 * [rule diff_licon] + [rule licon] + $fingers * $pitch}]
         set place [expr {max($span, 2 * $reach + $divider_gap)}]
         set x0 [expr {$right - ($place + $span) / 2}]
@@ -110,13 +114,39 @@ proc tilco::mimbank_draw {params} {
         lappend drains d_p$index d_n$index
         lappend bars c$index
         set right [expr {$right - $place - $strip_gap}]
-        incr index
     }
     set points [row_wiring $strips [list $drains] $bars]
 
+    # drain tracks past their end columns, to enclose the via1 there
+    foreach point $points {
+        lassign $point net layer xa xb ty0 ty1
+        if {$layer ne "metal2"} continue
+        set track_reach [expr {[rule met1_column] / 2 + $via_inset}]
+        rect metal2 [expr {$xa - $track_reach}] $ty0 [expr {$xb + $track_reach}] $ty1
+    }
+
+    # A gate is fed by a li riser from every contact of its strap, not by the
+    # one at its middle alone, so the gate current of an off switch meets
+    # no long li run.
+    foreach strip $strips {
+        lassign [lindex [dict get $strip groups] 0] net middle top
+        lassign [lsearch -inline -index 0 $points $net] net layer bx0 bx1 by0 by1
+        set bar_reach [expr {[rule licon] / 2 + [iu 0.035]}]
+        rect metal1 [expr {[lindex [dict get $strip columns] 0 1] - $bar_reach}] $by0 \
+            [expr {[lindex [dict get $strip columns] end 1] + $bar_reach}] $by1
+        set half [expr {[rule licon] / 2}]
+        set my0 [expr {($by0 + $by1 - [rule licon]) / 2}]
+        foreach column [lrange [dict get $strip columns] 1 end-1] {
+            set xc [lindex $column 1]
+            if {abs($xc - $middle) < $riser_clear} continue
+            rect locali [expr {$xc - $half}] [expr {$top - [rule licon]}] [expr {$xc + $half}] [expr {$my0 + [rule licon]}]
+            rect mcon [expr {$xc - $half}] $my0 [expr {$xc + $half}] [expr {$my0 + [rule licon]}]
+        }
+    }
+
     # dividers under the tap that takes the switch sources
     set tap_top [expr {$ybot - [rule poly_endcap] - $tap_clear}]
-    set tap_bottom [expr {$tap_top - $tap}]
+    set tap_bottom [expr {$tap_top - $source_tap}]
     set divider_top [expr {$tap_bottom - $divider_clear}]
     set dividers {}
     foreach centre $centres {
@@ -124,47 +154,66 @@ proc tilco::mimbank_draw {params} {
     }
     lassign [dict get [lindex $dividers 0] extent] dummy divider_bottom
 
-    # connectors: a drain column clear of the array's channel tracks up to
-    # the bus, and a drop from the drain track to the divider tap
+    # connectors: up to 1, 2, 8 and 32 drain columns of bits 0 to 3 nearest
+    # their centres and
+    # clear of the tracks that reach its bus or pass it on their way to lower
+    # buses rise to that bus, and the nearest also drops from the drain track
+    # to the divider tap
     set half_connector [expr {$connector / 2}]
-    set index 0
-    foreach {strip_p strip_n} $strips centre $centres divider $dividers {
+    set connectors {1 2 8 32}
+    set drops {}
+    foreach {strip_p strip_n} $strips centre $centres divider $dividers index $order {
         lassign [lsearch -inline -index 0 $points d_p$index] net layer tx0 tx1 ty0 ty1
-        set choice {}
+        lassign [dict get $buses bot_p$index] bx0 by0 bx1 by1
+        set chosen {}
         set columns [lmap column [dict get $strip_p columns] {
             expr {[lindex $column 0] eq "d_p$index" ? [lindex $column 1] : [continue]}
         }]
         foreach column [lsort -command [list tilco::nearer $centre] $columns] {
             set clear 1
-            foreach channel [dict get $body channels] {
-                lassign $channel cx0 cx1
-                if {$column + $half_connector + $channel_clear > $cx0 && $column - $half_connector - $channel_clear < $cx1} {
+            foreach track [dict get $body tracks] {
+                lassign $track group cx0 cx1
+                set track_bottom [lindex [dict get $buses bot_p$group] 1]
+                if {$track_bottom <= $by1 && $column + $connector_wide / 2 + $channel_clear > $cx0 \
+                    && $column - $connector_wide / 2 - $channel_clear < $cx1} {
                     set clear 0
                 }
             }
-            if {$clear} {
-                set choice $column
-                break
+            if {$clear && [llength $chosen] < [lindex $connectors $index]} {
+                lappend chosen $column
             }
         }
-        if {$choice eq ""} {
-            error "mimbank: every drain column of bit $index lies under a channel of the array"
+        if {$chosen eq ""} {
+            error "mimbank: every drain column of bit $index lies under a track of the array (columns [lmap c $columns {um $c}], tracks [lmap t [dict get $body tracks] {list [lindex $t 0] [um [lindex $t 1]] [um [lindex $t 2]]}])"
         }
         lassign [dict get $buses bot_p$index] bx0 by0 bx1 by1
         lassign [lindex [dict get $divider c] 0] px0 py0 px1 py1
+        set half_wide [expr {$connector_wide / 2}]
+        foreach choice $chosen {
+            set cx0 [expr {$choice - $half_wide}]
+            set cx1 [expr {$choice + $half_wide}]
+            foreach side {1 -1} {
+                mirrored_rect $side metal2 $cx0 $ty0 $cx1 $by1
+                mirrored_via $side via2 $cx0 $by0 $cx1 $by1
+                if {$cx0 < $bx0} {
+                    mirrored_rect $side metal3 $cx0 $by0 $bx0 $by1
+                }
+                if {$cx1 > $bx1} {
+                    mirrored_rect $side metal3 $bx1 $by0 $cx1 $by1
+                }
+            }
+        }
+        set choice [lindex $chosen 0]
         set cx0 [expr {$choice - $half_connector}]
         set cx1 [expr {$choice + $half_connector}]
+        set margin [iu 0.05]
+        set drop [list [expr {min($cx0, $centre - $half_connector - $margin)}] \
+            [expr {max($cx1, $centre + $half_connector + $margin)}]]
+        lappend drops $drop
         foreach side {1 -1} {
-            mirrored_rect $side metal2 $cx0 $ty0 $cx1 $by1
-            mirrored_rect $side via2 $cx0 $by0 $cx1 $by1
-            if {$cx0 < $bx0} {
-                mirrored_rect $side metal3 $cx0 $by0 $bx0 $by1
-            }
-            mirrored_rect $side metal2 [expr {min($cx0, $centre - $half_connector)}] $py0 \
-                [expr {max($cx1, $centre + $half_connector)}] $ty1
+            mirrored_rect $side metal2 [lindex $drop 0] $py0 [lindex $drop 1] $ty1
             mirrored_rect $side via1 [expr {$centre - $half_connector}] $py0 [expr {$centre + $half_connector}] $py1
         }
-        incr index
     }
 
     # divider ends: vl through a via to its bus below, b on met1 to a tap
@@ -209,7 +258,7 @@ proc tilco::mimbank_draw {params} {
     set ring [ring_around ptap $ex0 [expr {min($ey0, $lower_bottom)}] $ex1 $ey1 b]
     lassign $ring rx0 ry0 rx1 ry1
     set inner_left [expr {$rx0 + [rule ring_width]}]
-    tap_strip $inner_left $tap_bottom [expr {-$inner_left}] $tap_top
+    tap_strip $inner_left $tap_bottom [expr {-$inner_left}] $tap_top $tap_inset $source_via
     tap_strip $inner_left $lower_bottom [expr {-$inner_left}] $lower_top
     rect metal2 $inner_left $vl_bottom [expr {-$inner_left}] $vl_top
     port_label vl metal2 [expr {-$half_connector}] $vl_bottom $half_connector $vl_top
@@ -219,6 +268,36 @@ proc tilco::mimbank_draw {params} {
             if {$net ne "b"} continue
             set half [expr {[rule met1_column] / 2}]
             rect metal1 [expr {$xc - $half}] $tap_bottom [expr {$xc + $half}] $ybot
+        }
+    }
+
+    # Sources return across the axis on met3 over the tap strip, which meets
+    # it through via1 and via2 wherever the drops leave room. Met3 over the
+    # dividers and drops would couple each drain to b, the most for bit 0.
+    # Magic keeps one contact per place on the met2 plane, so via1 takes the
+    # lower edge of the strip and via2 the upper.
+    set slot_bottom $tap_bottom
+    set edges [list $inner_left]
+    foreach drop [lsort -integer -index 0 $drops] {
+        lassign $drop dx0 dx1
+        lappend edges [expr {$dx0 - $drop_clear}] [expr {$dx1 + $drop_clear}]
+    }
+    lappend edges [expr {-$axis_gap / 2}]
+    foreach {sx0 sx1} $edges {
+        if {$sx1 - $sx0 < [iu 1.0]} continue
+        foreach side {1 -1} {
+            if {$sx1 < -$axis_gap / 2} {
+                mirrored_rect $side metal3 $sx0 $slot_bottom $sx1 $tap_top
+            } else {
+                mirrored_rect $side metal3 $sx0 $slot_bottom [expr {-$sx0}] $tap_top
+            }
+        }
+        foreach side {1 -1} {
+            mirrored_rect $side metal2 $sx0 $tap_bottom $sx1 $tap_top
+            mirrored_via $side via1 [expr {$sx0 + $via_inset}] $tap_bottom [expr {$sx1 - $via_inset}] \
+                [expr {$tap_bottom + $source_via}]
+            mirrored_via $side via2 [expr {$sx0 + $via_inset}] [expr {$tap_top - $source_via}] \
+                [expr {$sx1 - $via_inset}] $tap_top
         }
     }
 
@@ -249,16 +328,19 @@ proc tilco::nearer {middle a b} {
     expr {abs($a - $middle) < abs($b - $middle) ? -1 : (abs($a - $middle) > abs($b - $middle) ? 1 : 0)}
 }
 
-# a horizontal p-tap with its contacts, li and met1
-proc tilco::tap_strip {x0 y0 x1 y1} {
+# A horizontal p-tap with its contacts, li and met1: one row of contacts, or
+# contacts inset by the given amount with mcon kept clear of the lower edge,
+# where via1 lands.
+proc tilco::tap_strip {x0 y0 x1 y1 {inset {}} {lower 0}} {
     set contact [rule licon]
-    set inset [expr {($y1 - $y0 - $contact) / 2}]
+    if {$inset eq ""} {
+        set inset [expr {($y1 - $y0 - $contact) / 2}]
+    }
     foreach layer {psd locali metal1} {
         rect $layer $x0 $y0 $x1 $y1
     }
-    foreach layer {psc mcon} {
-        rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    }
+    rect psc [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    rect mcon [expr {$x0 + $inset}] [expr {$y0 + max($inset, $lower + [iu 0.1])}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
 }
 
 proc tilco::mimbank_symbol {params} {

@@ -13,7 +13,7 @@ namespace eval tilco {
 
     # cut border, size and space of the kit's via layers in the GDS output,
     # in internal units
-    variable via_cuts [dict create via2 {8 40 40} via3 {12 40 40} via4 {38 160 160}]
+    variable via_cuts [dict create mcon {0 34 38} via1 {11 30 34} via2 {8 40 40} via3 {12 40 40} via4 {38 160 160}]
 }
 
 # grid and units

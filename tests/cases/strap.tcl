@@ -1,5 +1,5 @@
-# Magic script of the straps that tests/test_split.tcl extracts; each cell is
-# written to NAME.gds in the current folder.
+# Magic script of the straps and the bus that tests/test_split.tcl extracts;
+# each cell is written to NAME.gds in the current folder.
 #
 # Magic shorts two ports on one net, and its resistance extraction crashes on
 # such a net and on the resistor devices (rm3) that could part it. Each strap
@@ -11,7 +11,7 @@ proc strap_rect {layer x0 y0 x1 y1} {
     tilco::rect $layer [tilco::iu $x0] [tilco::iu $y0] [tilco::iu $x1] [tilco::iu $y1]
 }
 
-proc strap_cell {name track} {
+proc strap_cell {name track {width 2} {label 2}} {
     tilco::new_cell $name
 
     # two 5 um fingers at x = 41 um, drain a between two sources
@@ -33,9 +33,10 @@ proc strap_cell {name track} {
         }
     }
 
-    # strap and its via2 down to a met2 lead into the drain track
-    strap_rect metal3 0 0 40 2
-    strap_rect via2 38.86 0.025 39.14 1.975
+    # strap and its via2 down to a met2 lead into the drain track, which
+    # stays 2 um tall to keep clear of the source track
+    strap_rect metal3 0 0 40 $width
+    strap_rect via2 38.86 0.025 39.14 [expr {$width - 0.025}]
     tilco::rect metal2 [tilco::iu 38.86] 0 $drain [tilco::iu 2]
 
     # The met2 of the track ends at x = 37.9 um, so that the current both
@@ -50,7 +51,7 @@ proc strap_cell {name track} {
             strap_rect via2 [expr {$centre - 0.14}] 0.025 [expr {$centre + 0.14}] 1.975
         }
     }
-    tilco::port_label a metal3 0 0 [tilco::iu 2] [tilco::iu 2]
+    tilco::port_label a metal3 0 0 [tilco::iu $label] [tilco::iu $width]
 
     lassign [tilco::extent] x0 y0 x1 y1
     tilco::ring_around ptap $x0 $y0 $x1 $y1 b
@@ -60,3 +61,6 @@ proc strap_cell {name track} {
 
 strap_cell strap_met3 0
 strap_cell strap_track 1
+
+# bus 3 of tilco_mimbank_vco, 3.2 um of met3
+strap_cell strap_bus 0 3.2 1
