@@ -124,16 +124,16 @@ rejects bank_rejects_other_cell {
 # switch_coff_vco.sp each plus the extracted capacitance from its drain to b,
 # vl and the gates. The sum leaves out the dividers, the coupling between the
 # drains of two bits and the on-resistance at code 15; they took 1.3 % off
-# the bench's figure (30.21 against 30.60 fF) when the fingers of each bit
-# were last changed.
+# the bench's figure (29.96 against 30.35 fF) on the capacitance-only
+# extraction of the 3.25 um fingers.
 case bank_matches_hand_vco {
     set params [tilco::resolve mimbank vco]
     set array [dict get $params array_params]
     set drawn [list [dict get $array unit] [dict get $array groups] [dict get $params finger_width] \
         [dict get $params fingers]]
-    if {$drawn ne {6 {1 2 4 8} 6.5 {3 9 16 32}}} {
-        error "the netlist in tests/cases is drawn for 6 um units, groups 1 2 4 8 and 3, 9, 16 and 32 fingers\
-            of 6.5 um, vco now resolves to $drawn"
+    if {$drawn ne {6 {1 2 4 8} 3.25 {6 17 33 54}}} {
+        error "the netlist in tests/cases is drawn for 6 um units, groups 1 2 4 8 and 6, 17, 33 and 54 fingers\
+            of 3.25 um, vco now resolves to $drawn"
     }
     set header [file join $folder header.spice]
     set models [kit_section [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt]
@@ -154,7 +154,7 @@ case bank_matches_hand_vco {
 
     set text [bench::read_text bank $netlist netlist]
     set total 0.0
-    foreach bit {0 1 2 3} count {1 2 4 8} fingers {3 9 16 32} {
+    foreach bit {0 1 2 3} count {1 2 4 8} fingers {6 17 33 54} {
         set coupling 0.0
         set wiring 0.0
         foreach line [split $text \n] {

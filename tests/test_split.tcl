@@ -86,6 +86,37 @@ rejects split_rejects_garbled_line {
 rejects split_rejects_ngspice_error {
     split::finish ron $folder failed [open |[list printf "Error: no such vector ron_p\n"] r]
 } "*ngspice reported 'Error: no such vector ron_p'*"
+# bank series resistance: cap_0 = 150 fF and q_0 = 20 give B = 2 pi 2.6e9
+# 150e-15 = 2.45044e-3 S, G = B / 20, and G / (G^2 + B^2) = 0.05 / (B *
+# 1.0025) = 20.354 ohm; cap_15 = 600 fF and q_15 = 5 give B = 9.80177e-3 S
+# and 0.2 / (B * 1.04) = 19.620 ohm, a lower resistance at a lower Q
+proc bank_text {cap0 q0 cap15 q15} {
+    return "cap_0 = $cap0\nq_0 = $q0\ncap_15 = $cap15\nq_15 = $q15\n"
+}
+case split_bank_matches_hand {
+    set figures [split::figures bank [bank_text 150 20 600 5]]
+    list [format %.3f [dict get $figures r0_ohm]] [format %.3f [dict get $figures r15_ohm]]
+} {20.354 19.620}
+case split_bank_codes_in_both_orders {
+    set figures [split::figures bank [bank_text 600 5 150 20]]
+    list [format %.3f [dict get $figures r0_ohm]] [format %.3f [dict get $figures r15_ohm]]
+} {19.620 20.354}
+rejects split_bank_rejects_garbled_line {
+    split::figures bank [bank_text 150 2O 600 5]
+} "*q_0 is '2O', not a number*"
+rejects split_bank_rejects_missing_code {
+    split::figures bank "cap_0 = 150\nq_0 = 20\ncap_15 = 600\n"
+} "*q_15 was printed 0 times*"
+rejects split_bank_rejects_negative_q {
+    split::figures bank [bank_text 150 20 600 -5]
+} "*code 15 gives C = 600.0 fF and Q = -5.0, not a lossy capacitor*"
+case split_kind_of_cells {
+    list [split::kind tilco_modesw_sz] [split::kind tilco_mimbank_small]
+} {ron bank}
+rejects split_kind_rejects_other_cell {
+    split::kind tilco_varactor_vco
+} "*no figure for tilco_varactor_vco*"
+
 rejects split_rejects_missing_gds {
     exec env TILCO_BUILD=[file join $folder empty] tclsh [file join $root benches split.tcl] tilco_modesw_sz
 } "*layout*tilco_modesw_sz.gds does not exist*"

@@ -39,15 +39,17 @@ On a fresh machine these two commands do all set-up and work:
 `make signoff` runs `signoff run signoff/prims.toml`, the library sign-off: DRC, LVS, extraction and LEF
 of every cell, the characterisation rows at tt, ss and ff (on-resistance of the mode switches with their
 wiring resistance, resistance of the bias networks, unit capacitance of the MIM arrays, LSB, bit ratios,
-DNL and drain hold voltage of the banks, capacitance, ratio and span of the varactors, resistance and
+DNL, drain hold voltage and Q at codes 0 and 15 of the banks, capacitance, ratio and span of the
+varactors, resistance and
 capacitance of the routes, inductance and Q of each spiral branch at 1.6, 2.6 and 3.9 GHz), and the
-planted faults of tests/faults/. The mode switches, pairs and tail switches are extracted with their
-wiring resistance, every other cell with capacitance only. Only a run whose last line is SIGNOFF PASS is
+planted faults of tests/faults/. The mode switches, pairs, tail switches and banks are extracted with
+their wiring resistance, every other cell with capacitance only. Only a run whose last line is SIGNOFF PASS is
 signed off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
 
-`make split`, which CI does not run, prints the on-resistance of tilco_modesw_sz at tt and ss as signoff
-extracts it, again with each layer or via in turn and with all of them at 1 milliohm per square or per
-cut, and the share of each of them and of the kit's nfet_01v8 model (`benches/split.tcl`, results in
+`make split`, which CI does not run, prints the on-resistance of tilco_modesw_sz at tt and ss, and the
+differential series resistance of tilco_mimbank_vco at codes 0 and 15 at tt, as signoff extracts them,
+again with each layer or contact in turn and with all of them at 1 milliohm per square or per cut, and
+the share of each of them and of the kit's nfet_01v8 model (`benches/split.tcl`, results in
 build/split/).
 
 ## Symmetry check
