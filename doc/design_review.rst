@@ -213,17 +213,33 @@ simulation can show it.
      - The rows ``ratio_SET`` and ``dnl_SET`` of the tilco_mimbank sets in signoff/prims.toml.
 
    * - L4
-     - The wiring resistance of the bank is not in its rows, which use the capacitance-only extraction.
-       A probe with parasitics "rc" on the three bank cells, run outside sign-off on the layout of commit
-       ec72d19, kept every row of tilco_mimbank_vco but failed ratio_small at ss (3.96 %) and ratio_large
-       at every corner (5.3 to 9.5 %). The bank's own Q at code 15 and 2.6 GHz fell to 4.8 (vco) and
-       2.9 (large) at ss, where the tank needs well above 10.
+     - The wiring resistance of the bank was not in its rows, which used the capacitance-only extraction.
+       A probe with parasitics "rc" on the layout of commit ec72d19 kept every row of tilco_mimbank_vco but
+       failed ratio_small at ss (3.96 %) and ratio_large at every corner (5.3 to 9.5 %). At commit edb1baf
+       the Q of tilco_mimbank_vco fell from 64.3 to 19.7 at code 0 and from 26.5 to 5.95 at code 15 at tt.
+       ``make split`` on that layout put 12.1 of the 18.6 ohm of differential series resistance at code 0
+       in the wiring, 4.8 ohm of it in the li of the gate straps and risers, 1.9 ohm in the met4 bar and
+       spines and 1.8 ohm in the met2 tracks and single via2 cuts.
      - major
-     - None yet. The bottom plates reach the switches through single via2 cuts, 0.4 um met2 tracks and
-       0.8 um met3 buses, and the top plates through a 1 um met4 spine. Part of the added resistance may
-       be the diffusion path that Magic counts and the PDK model already holds, as in L1, and the split
-       was not measured. The routing must be widened and the bank rows signed off with "rc".
-     - Not covered. The bank rows of signoff/prims.toml remain on the capacitance-only extraction.
+     - The bank was redrawn (doc/primitives.rst) in three steps, each signed off with "rc" at tt, ss and
+       ff. First, a met5 feed of the top plates, via2 arrays, buses sized by their units, a connector at
+       every clear drain column, bit 3 next to the axis and a met3 source return: Q at code 0 rose to 41.2
+       and at code 15 to 14.4 at tt. Second, fingers of half the width and a li riser at every gate contact,
+       which cut the gate current's path: 53.0 and 14.6 before the ratio trim. Third, met1 under the wide
+       tracks, narrow tracks for the small groups, buses trimmed and stacked with the largest group on top,
+       and the fingers trimmed on the "rc" extraction, which holds every ratio, LSB and DNL row: 48.0 and
+       11.8 at tt at commit 280f7aa. The rows q0_SET and q15_SET, at 90 % of the capacitance-only figure of
+       each corner at commit edb1baf, stay open except q0_small. At code 15 Magic adds the licon and
+       diffusion of every switch finger, 1.43 ohm of 7.62 ohm at tt, of which the kit's model already
+       holds 0.64 ohm through its default nrd and nrs, while 90 % of the capacitance-only Q leaves 0.43 ohm
+       for all wiring. Only wider switches could meet those rows, and they would raise the off capacitance
+       and cut the tuning range, which the design code must weigh against the tank.
+     - Every tilco_mimbank set is extracted with parasitics "rc" in signoff/prims.toml, with the rows
+       ``lsb_*``, ``ratio_SET``, ``dnl_SET`` and ``hold_*`` met on it, and the rows ``q0_SET_CORNER`` and
+       ``q15_SET_CORNER``, open under signoff/pending with their best figures. Tests
+       ``split_matches_hand_strap_bus`` (the met3 share of a bus of bus 3's width against sheet resistance)
+       and ``split_bank_matches_hand`` (the series resistance from the printed C and Q). The split is
+       recorded by ``make split``.
 
    * - L5
      - With the varactor gates on the tank nodes at 0.3 V and the wells on vtune, the small-signal span

@@ -236,7 +236,7 @@ n, and every instance is flattened.
    * - Port
      - Net
    * - top_p, top_n
-     - top plates of half p and half n, joined on met4
+     - top plates of half p and half n, joined on met4 and met5
    * - bot_p0 to bot_p3, bot_n0 to bot_n3
      - bottom plates of group k of each half, on a met3 bus below the array
    * - b
@@ -251,13 +251,23 @@ and 8) the bit-0 unit is half a pitch from the centre in each direction and the 
 centred.
 
 A met2 channel right of every column carries one track for each group that the column holds. Each unit
-reaches its track with a met3 stub and a via2, and each track runs down to the bus of its group. The
-channel keeps the stubs 1.34 um from the capm of the next column (rule capm.11). The top plates join on
-a met4 spine down every column, 1 um wide, and one met4 bar above the active rows, 0.3 um from the upper
-dummy row and 1.5 um from the active units. Top-plate metal beside an active plate or over a track adds
-to the capacitance of that one group, so the bar keeps clear of the active rows, the tracks, which run
-down, never pass under it, and every spine runs half a row gap past the lowest active plate, so that each
-unit sees the spine cross both of its edges.
+reaches its track with a met3 stub 1.2 um tall and a via2 array, and each track runs down to the bus of
+its group, where a second via2 array lands it. A group of four units or more has a track of ``track``
+width (0.8 um in the vco and large sets) with met1 beneath, joined by via1 between the via2 landings.
+Smaller groups, and every group of the small set, keep a 0.4 um track of met2 alone, because their
+current is small and their drain capacitance sets the bank's ratio. The channel keeps the stubs 1.34 um
+from the capm of the next column (rule capm.11). The buses are as tall as 0.4 um per unit, at least
+0.8 um, with the largest group on top, so that its tracks are the shortest.
+
+The top plates join on a met4 spine down every column, 1.6 um wide, and one met4 bar above the active
+rows, 0.3 um from the upper dummy row and 1.5 um from the active units. A met5 stripe over every spine and
+a met5 bar, 2.6 um tall, that fills the gap above the active rows carry the current, and each stripe
+meets its spine through a via4 in every row gap. Via4 cannot sit on a unit's own met4, because Magic would
+put it in place of the unit's mimcc. The port is labelled on the met5 bar, whose middle is where signoff
+drives it. Top-plate metal beside an active plate or over a track adds to the capacitance of that one
+group, so the bars keep clear of the active rows, the tracks, which run down, never pass under them, and
+every spine runs half a row gap past the lowest active plate, so that each unit sees the spine cross both
+of its edges.
 
 Magic extracts the met4 over the met3 plate through the capm as coupling between the plates. A lone unit
 from the kit's generator carries 4.9 % (6 um), 5.5 % (2 um) and 4.7 % (8 um) of its model capacitance in
@@ -287,6 +297,9 @@ remains, which is 1 % of a unit at ff below 4 um, so units must be at least 4 um
    * - tolerance
      - percentage by which the extracted unit may stray from unit_ff at any corner
      - positive
+   * - track
+     - width of the track of a group of four units or more, with met1 beneath when above 0.4 um
+     - at least 0.4 um
    * - axis, ring
      - mirror axis (``x=0``) and guard ring (``none``)
      -
@@ -306,7 +319,7 @@ a drain held at 1.8 V would reach about 2.4 V (design review R5).
    * - Port
      - Net
    * - top_p, top_n
-     - tank nodes on the top plates, met4
+     - tank nodes on the top plates, met5 bar of each half
    * - c0 to c3
      - code bits, the switch gates of both halves, met1 on the axis
    * - vl
@@ -314,24 +327,34 @@ a drain held at 1.8 V would reach about 2.4 V (design review R5).
    * - b
      - ground, the p-tap ring and the switch sources
 
-The array sits at the top, with its buses below it. Under the buses is one row of switches, bit 0 next
-to the axis. Switch k has the k-th count of ``fingers`` of ``finger_width``, with drain and source
-alternating from a source at the outer end, and half n runs in the mirror order. The switch drains join on a met2
-track inside the finger width, and the gates on met1 bars above the row that cross the axis to the
-mirror switch. The sources run down on met1 to a p-tap strip below the row. Under that strip lies one
-biasnet pair for every drain, centred on its switch, with ``c`` on the drain, one end on ``vl`` and
-the other on ``b``. A switch place is as wide as the wider of the switch and the pair, so one met2
-connector joins the bus, the drain track and the divider tap. Below the dividers run the ``vl`` bus on
-met2 and a second p-tap strip, which takes the divider ends on ``b``. Both strips reach the p-tap ring
-at its sides, and the dummies of the array reach the ring through a met2 bridge beside the lower bar.
-The connector of each bit leaves from the drain column nearest the switch centre that is clear of the
-array's channel tracks.
+The array sits at the top, with its buses below it and each bus ending at its outermost tracks. Under
+the buses is one row of switches, bit 3 next to the axis and bit 0 outermost, so that the largest
+currents take the shortest paths across the axis. Switch k has the k-th count of ``fingers`` of
+``finger_width``, with drain and source alternating from a source at the outer end, and half n runs in
+the mirror order. The switch drains join on a met2 track inside the finger width. Up to 1, 2, 8 and 32
+drain columns of bits 0 to 3, those nearest the switch centre that keep clear of the tracks reaching or
+passing the bit's bus, rise on 0.6 um of met2 to the bus, each with a via2 array. The gates join on met1
+bars above the row, bit 3 lowest, that cross the axis to the mirror switch. Every poly contact of a gate
+strap has its own li riser to the bar, because a single riser and the li strap along a wide switch put
+hundreds of ohms in the path of the gate current of an off switch.
 
-Every drain carries 9 to 18 fF of fixed capacitance to ground in the divider, the bus and the connector.
-That is a larger share of the off capacitance of bit 0 than of the other bits, and with the switches
-scaled by their units bit 0 stepped 5 % short of its share. The fingers of each bit are therefore set
-one by one, bit 0 below its share and the others a little above, until every bit steps within 2 % of
-its units of bit 0 at tt, ss and ff (rows ``ratio_SET``).
+The sources run down on met1 to a p-tap strip 2 um tall below the row, with contacts over its whole area.
+Met2 and met3 lie over the strip, joined to it by via1 along its lower edge and via2 along its upper edge,
+and the met3 carries the source current across the axis. Magic keeps one contact type per place on the
+met2 plane, so the two via arrays cannot overlap. Under that strip lies one biasnet pair for every drain,
+centred on its switch, with ``c`` on the drain, one end on ``vl`` and the other on ``b``. The drain
+column nearest the switch centre also drops on met2 to the divider tap, and the met3 over the strip is
+cut around every drop. Below the dividers run the ``vl`` bus on met2 and a second p-tap strip, which
+takes the divider ends on ``b``. Both strips reach the p-tap ring at its sides, and the dummies of the
+array reach the ring through a met2 bridge beside the lower bar.
+
+Every drain carries fixed capacitance in its divider, drop, connector and bus, a larger share of the off
+capacitance of bit 0 than of the other bits, so the fingers of each bit are set one by one until every
+bit steps within 2 % of its units of bit 0 at tt, ss and ff (rows ``ratio_SET``), on the extraction
+with wiring resistance. Bit 0 must keep enough fingers for its on-resistance to stay small against its
+unit at ss. With 2 fingers of 3 um, the small bank's bit 0 stepped 2.6 % shorter at ss than at tt, and
+the ratio could not be held at every corner. The fingers of bits 1 to 3 also fix the LSB, which
+the small set holds with 0.7 % to spare at ff.
 
 .. list-table::
    :header-rows: 1
@@ -970,7 +993,10 @@ PDK unit in the same deck gives the reference at the corner. The unit is the cap
 its units, the largest of the eight groups in the table. Coupling is the largest over the groups, in
 percent of the lone unit. Match is the drawn MIM against the lone unit, and spread the largest over the
 smallest unit of the eight groups. The rows hold the unit within unit_ff and its tolerance (30 %),
-match within 1 %, coupling within 12 % and spread within 1 %.
+match within 1 %, coupling within 12 % and spread within 1 %. The array and bank figures come from
+``signoff run signoff/prims.toml`` at commit 280f7aa, which ended SIGNOFF OPEN with the bank's Q rows
+below, the LVS of the ring cells and the DRC of the varactor cells as its open items. The met5 feed and the
+wider spines raised the coupling of each unit by 0.3 to 0.7 %.
 
 .. list-table::
    :header-rows: 1
@@ -983,22 +1009,22 @@ match within 1 %, coupling within 12 % and spread within 1 %.
      - Spread (%)
    * - tilco_mimarray_vco
      - tt / ss / ff
-     - 79.88 / 91.21 / 69.50
-     - 5.60 / 4.87 / 6.49
+     - 80.11 / 91.44 / 69.73
+     - 5.91 / 5.14 / 6.85
      - 0 / 0 / 0
-     - 0.34 / 0.29 / 0.39
+     - 0.38 / 0.34 / 0.44
    * - tilco_mimarray_small
      - tt / ss / ff
-     - 36.67 / 42.40 / 31.49
-     - 6.45 / 5.52 / 7.59
+     - 36.89 / 42.63 / 31.72
+     - 7.11 / 6.09 / 8.36
      - 0 / 0 / 0
-     - 0.54 / 0.47 / 0.63
+     - 0.64 / 0.55 / 0.75
    * - tilco_mimarray_large
      - tt / ss / ff
-     - 139.87 / 158.62 / 122.52
-     - 5.29 / 4.63 / 6.08
+     - 140.2 / 159.0 / 122.9
+     - 5.57 / 4.88 / 6.41
      - 0 / 0 / 0
-     - 0.21 / 0.18 / 0.24
+     - 0.38 / 0.34 / 0.44
 
 The testbench ``benches/bank.tcl`` holds the top plates at 0.3 V, drives them differentially at 2.6 GHz,
 the highest band in which the bank of port A is used, and steps the code from 0 to 15 with ``vl`` at
@@ -1006,9 +1032,11 @@ the highest band in which the bank of port A is used, and steps the code from 0 
 of bits 1 to 3 against bit 0 scaled by their units, and DNL the largest error of the 15 steps against
 the LSB. Hold is the lowest and highest DC voltage of the eight switch drains at code 0. The rows hold
 the LSB within lsb_ff and 25 %, the ratio within 2 %, DNL within 0.5 LSB and hold between 0.6 and 1.1 V.
-The figures come from the capacitance-only extraction and leave out the wiring resistance. With it, the
-small and large banks miss their ratio rows and the bank's Q falls well below the tank's (finding L4 of
-the design review).
+Every bank set is extracted with its wiring resistance (parasitics "rc"). Q is the imaginary over the
+real part of the differential admittance at code 0 (no switch on) and code 15 (every switch on). Rows
+``q0_SET_CORNER`` and ``q15_SET_CORNER`` hold it at 90 % of the capacitance-only figure of the same set
+and corner on the layout of commit edb1baf, from ``signoff sim signoff/prims.toml bank_SET --corner
+CORNER`` at that commit.
 
 .. list-table::
    :header-rows: 1
@@ -1021,30 +1049,163 @@ the design review).
      - Hold (V)
    * - tilco_mimbank_vco
      - tt / ss / ff
-     - 30.21 / 35.10 / 25.72
-     - 1.37 / 1.67 / 1.23
-     - 0.169 / 0.162 / 0.177
+     - 29.67 / 34.26 / 25.30
+     - 0.48 / 0.93 / 0.40
+     - 0.248 / 0.239 / 0.253
      - 0.900 / 0.900 / 0.900
    * - tilco_mimbank_small
      - tt / ss / ff
-     - 13.19 / 15.62 / 10.98
-     - 1.10 / 1.36 / 1.72
-     - 0.220 / 0.220 / 0.231
+     - 12.29 / 14.60 / 10.20
+     - 0.95 / 1.13 / 1.28
+     - 0.350 / 0.342 / 0.363
      - 0.900 / 0.900 / 0.900
    * - tilco_mimbank_large
      - tt / ss / ff
-     - 55.95 / 64.13 / 48.29
-     - 1.04 / 1.23 / 0.98
-     - 0.132 / 0.123 / 0.143
+     - 54.45 / 61.48 / 47.30
+     - 1.16 / 1.68 / 0.97
+     - 0.258 / 0.259 / 0.255
      - 0.900 / 0.900 / 0.900
 
-The cells have these areas in um2: tilco_ring_ptap 549.9, tilco_ring_nwell 625.0, tilco_ring_small
-40.6, tilco_ring_large 6825, tilco_xpair_vco 249.8, tilco_xpair_small 129.9, tilco_xpair_large 416.9,
-tilco_tailsw_vco 140.2, tilco_tailsw_small 101.6, tilco_tailsw_large 250.7, tilco_modesw_sz 2457,
-tilco_modesw_sxy 764.8, tilco_modesw_small 304.0, tilco_biasnet_gate 250.9, tilco_biasnet_hold 357.6,
-tilco_biasnet_small 60.7, tilco_biasnet_large 1185, tilco_mimarray_vco 6345, tilco_mimarray_small 4099,
-tilco_mimarray_large 10872, tilco_mimbank_vco 12266, tilco_mimbank_small 8671 and tilco_mimbank_large
-19007.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Q at code 0, capacitance only at edb1baf
+     - Q at code 0, rc
+     - Q at code 15, capacitance only at edb1baf
+     - Q at code 15, rc
+   * - tilco_mimbank_vco
+     - tt / ss / ff
+     - 64.26 / 66.47 / 62.17
+     - 48.00 / 47.55 / 48.40
+     - 26.48 / 16.61 / 52.01
+     - 11.83 / 8.53 / 15.57
+   * - tilco_mimbank_small
+     - tt / ss / ff
+     - 37.24 / 38.02 / 36.68
+     - 42.07 / 41.62 / 42.62
+     - 26.92 / 15.99 / 43.04
+     - 18.22 / 12.70 / 24.83
+   * - tilco_mimbank_large
+     - tt / ss / ff
+     - 81.21 / 84.14 / 78.48
+     - 52.93 / 52.06 / 53.60
+     - 21.27 / 13.47 / 40.14
+     - 7.62 / 5.66 / 9.81
+
+On the layout of commit edb1baf the rc extraction gave tilco_mimbank_vco a Q of 19.7 at code 0 and 5.95
+at code 15 at tt. Only q0_small meets its rows. The others stand in signoff/pending with their best
+figures (finding L4 of the design review).
+
+Where the resistance sits was measured by ``make split`` on tilco_mimbank_vco at tt: the differential
+series resistance G / (G^2 + B^2) from the testbench's C and Q at codes 0 and 15, as signoff extracts the
+cell, and again with one layer or contact type at 1 milliohm per square or per cut. A share is the fall
+that one such variant gives. Shares overlap where two paths run in parallel, as the tap diffusion does
+with the met1 of the tap strip, so they do not add up to the wiring share, which sets every group at 1
+milliohm at once. The model share sets nrd and nrs to zero on every switch. The split of the layout of
+commit edb1baf was run with the tool of commit 280f7aa on that layout's GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share (ohm)
+     - Code 0, edb1baf
+     - Code 0, 280f7aa
+     - Code 15, edb1baf
+     - Code 15, 280f7aa
+   * - whole extraction
+     - 18.60
+     - 6.95
+     - 15.81
+     - 7.62
+   * - all wiring
+     - 12.06
+     - 1.75
+     - 12.27
+     - 3.89
+   * - li (gate straps, risers, columns)
+     - 4.77
+     - 0.16
+     - 3.63
+     - 0.39
+   * - poly and its contacts (gates)
+     - 1.30
+     - 0.47
+     - 0.00
+     - 0.00
+   * - met4 (top-plate bar and spines)
+     - 1.91
+     - 0.03
+     - 2.02
+     - 0.03
+   * - met5 and via4 (top-plate feed)
+     - 0
+     - 0.17
+     - 0
+     - 0.20
+   * - met2 (tracks, connectors, drain tracks)
+     - 1.04
+     - 0.32
+     - 2.67
+     - 0.84
+   * - via2 (stubs, landings, connectors)
+     - 0.74
+     - 0.10
+     - 2.01
+     - 0.28
+   * - met3 (plates, stubs, buses)
+     - 0.16
+     - 0.04
+     - 0.45
+     - 0.18
+   * - met1 (columns, tap strip, gate bars)
+     - 0.27
+     - 0.26
+     - 3.84
+     - 1.12
+   * - p-tap diffusion and contacts
+     - 1.01
+     - 0.47
+     - 3.45
+     - 0.24
+   * - mcon and via1
+     - 0.12
+     - 0.02
+     - 0.14
+     - 0.12
+   * - switch licon and diffusion
+     - 0.16
+     - 0.13
+     - 1.26
+     - 1.43
+   * - MIM contacts (mimcc) and via3
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - held by the kit's model (nrd, nrs)
+     - 0.07
+     - 0.06
+     - 0.57
+     - 0.64
+
+The licon and diffusion of the switch fingers are the floor at code 15. They are 1.43 ohm of the
+differential 7.62 ohm, and the kit's model already holds 0.64 ohm of them through its default nrd and
+nrs, which Magic does not write. Ninety percent of the capacitance-only Q at tt leaves 0.43 ohm for all
+wiring (3.83 ohm at Q 26.48 and 602.9 fF), so the q15 rows cannot be met by wiring while the switches keep
+the widths that set the tuning range. At code 0 the rest of the wiring lies in the gate poly of the off
+switches, whose Cgd current it carries, the p-tap contacts, which Magic puts between each switch body and
+the tap strips and ring, and the met1 and met2 of the drain and source paths.
+
+The cells have these areas in um2 at commit 280f7aa: tilco_ring_ptap 549.9, tilco_ring_nwell 625.0,
+tilco_ring_small 40.6, tilco_ring_large 6825, tilco_xpair_vco 249.8, tilco_xpair_small 129.9,
+tilco_xpair_large 416.9, tilco_tailsw_vco 140.2, tilco_tailsw_small 101.6, tilco_tailsw_large 250.7,
+tilco_modesw_sz 2783, tilco_modesw_sxy 787.9, tilco_modesw_small 248.3, tilco_biasnet_gate 250.9,
+tilco_biasnet_hold 357.6, tilco_biasnet_small 60.7, tilco_biasnet_large 1185, tilco_mimarray_vco 7411,
+tilco_mimarray_small 4406, tilco_mimarray_large 12400, tilco_mimbank_vco 13676, tilco_mimbank_small 9594
+and tilco_mimbank_large 20941. The bank redraw added 11.5, 10.6 and 10.2 % to the three bank sets
+(12266, 8671 and 19007 um2 at commit edb1baf).
 
 The varactor figures come from ``signoff run signoff/prims.toml`` on the sources of commit 21c0d84, and
 the run at commit 00a0e20 gave the same figures. The first run ended SIGNOFF OPEN with the ring cells' LVS and the varactor cells' DRC (licon.16 from Magic, see
