@@ -5,14 +5,15 @@
 # and not about 1.8 V, where the tank swing would take it past the rating.
 # The widest switch, bit 3, sits next to the axis and its gate bar lowest,
 # so the largest currents take the shortest paths across the axis. The
-# sources return through a met3 plate over the tap strip and the dividers.
+# sources return across the axis on met3 over their tap strip.
 
 namespace eval tilco {
     # switch and divider rows in um; the implant of a res_high_po head
     # reaches 0.29 beyond its segment, which the divider gap covers
     variable mim_bank [dict create axis_gap 1.5 strip_gap 1.2 bus_clear 1.0 tap_clear 0.6 tap 0.6 \
         connector 0.4 channel_clear 0.2 via 0.6 divider_gap 1.2 divider_clear 1.0 pad 0.4 pad_drop 1.0 \
-        vl 0.6 source_tap 2.0 source_via 0.8 tap_inset 0.12 via_inset 0.1 drop_clear 0.3 riser_clear 0.34 connector_wide 0.6]
+        vl 0.6 source_tap 2.0 source_via 0.8 tap_inset 0.12 via_inset 0.1 drop_clear 0.3 riser_clear 0.34 \
+        connector_wide 0.6]
 }
 
 proc tilco::mimbank_defaults {} {
@@ -154,10 +155,9 @@ proc tilco::mimbank_draw {params} {
     }
     lassign [dict get [lindex $dividers 0] extent] dummy divider_bottom
 
-    # connectors: up to 1, 2, 8 and 32 drain columns of bits 0 to 3 nearest
-    # their centres and
-    # clear of the tracks that reach its bus or pass it on their way to lower
-    # buses rise to that bus, and the nearest also drops from the drain track
+    # connectors: up to 1, 2, 8 and 32 drain columns of bits 0 to 3, those
+    # nearest the centre that clear the tracks reaching or passing the bit's
+    # bus, rise to that bus, and the nearest also drops from the drain track
     # to the divider tap
     set half_connector [expr {$connector / 2}]
     set connectors {1 2 8 32}
@@ -184,9 +184,8 @@ proc tilco::mimbank_draw {params} {
             }
         }
         if {$chosen eq ""} {
-            error "mimbank: every drain column of bit $index lies under a track of the array (columns [lmap c $columns {um $c}], tracks [lmap t [dict get $body tracks] {list [lindex $t 0] [um [lindex $t 1]] [um [lindex $t 2]]}])"
+            error "mimbank: every drain column of bit $index lies under a track of the array"
         }
-        lassign [dict get $buses bot_p$index] bx0 by0 bx1 by1
         lassign [lindex [dict get $divider c] 0] px0 py0 px1 py1
         set half_wide [expr {$connector_wide / 2}]
         foreach choice $chosen {
@@ -276,7 +275,6 @@ proc tilco::mimbank_draw {params} {
     # dividers and drops would couple each drain to b, the most for bit 0.
     # Magic keeps one contact per place on the met2 plane, so via1 takes the
     # lower edge of the strip and via2 the upper.
-    set slot_bottom $tap_bottom
     set edges [list $inner_left]
     foreach drop [lsort -integer -index 0 $drops] {
         lassign $drop dx0 dx1
@@ -287,9 +285,9 @@ proc tilco::mimbank_draw {params} {
         if {$sx1 - $sx0 < [iu 1.0]} continue
         foreach side {1 -1} {
             if {$sx1 < -$axis_gap / 2} {
-                mirrored_rect $side metal3 $sx0 $slot_bottom $sx1 $tap_top
+                mirrored_rect $side metal3 $sx0 $tap_bottom $sx1 $tap_top
             } else {
-                mirrored_rect $side metal3 $sx0 $slot_bottom [expr {-$sx0}] $tap_top
+                mirrored_rect $side metal3 $sx0 $tap_bottom [expr {-$sx0}] $tap_top
             }
         }
         foreach side {1 -1} {
