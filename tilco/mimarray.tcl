@@ -277,10 +277,11 @@ proc tilco::mimarray_body {params y {trim 0}} {
     }
     set gap [list [expr {$centre_y(-1) + $half_height + $bar_near}] [expr {$centre_y(0) - $half_height - $bar_near}]]
 
-    # Met5 feed: a bar over the met4 bar and a stripe over every spine, which
-    # meets it through via4 in the row gaps, since via4 over the unit's own
-    # met4 would take the place of its mimcc. Both are as narrow as met5
-    # allows, to add little top plate capacitance.
+    # Met5 feed: a bar that fills the gap above the active rows and a stripe
+    # over every spine, which meets it through via4 in the row gaps, since
+    # via4 over the unit's own met4 would take the place of its mimcc. The
+    # stripes are no wider than the spines, to add little top plate
+    # capacitance.
     set top5 [expr {$bar_top + $bar_near}]
     set bottom5 [expr {$top5 - $bar5}]
     set inner5 [expr {$inner - $met5_clear}]
@@ -344,21 +345,17 @@ proc tilco::mimarray_body {params y {trim 0}} {
                 mirrored_via $side via2 $tx0 $by0 $tx1 $by1
             }
 
-            # met1 under the track, joined by via1 between the via2 landings,
-            # which hold the met2 plane there
-            if {!$wide} {
-                lappend bus_left($group) $tx0
-                lappend tracks [list $group $tx0 $tx1]
-                incr index
-                continue
-            }
-            foreach side {1 -1} {
-                mirrored_rect $side metal1 $tx0 $by0 $tx1 $highest
-            }
-            foreach {low high} [lrange $landings 0 end-1] {
-                if {$high - $low < 2 * $via1_clear + [iu 0.5]} continue
+            # met1 under a wide track, joined by via1 between the via2
+            # landings, which hold the met2 plane there
+            if {$wide} {
                 foreach side {1 -1} {
-                    mirrored_via $side via1 $tx0 [expr {$low + $via1_clear}] $tx1 [expr {$high - $via1_clear}]
+                    mirrored_rect $side metal1 $tx0 $by0 $tx1 $highest
+                }
+                foreach {low high} [lrange $landings 0 end-1] {
+                    if {$high - $low < 2 * $via1_clear + [iu 0.5]} continue
+                    foreach side {1 -1} {
+                        mirrored_via $side via1 $tx0 [expr {$low + $via1_clear}] $tx1 [expr {$high - $via1_clear}]
+                    }
                 }
             }
             lappend bus_left($group) $tx0
