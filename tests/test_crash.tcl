@@ -15,23 +15,8 @@ set layouts {
 
 # Both cells are drawn in one Magic run with the kit's generators.
 proc crash_draw {folder} {
-    global root cases env layouts
-    set lines [list [list lappend auto_path $root] [list cd $folder]]
-    foreach {cell script ports device} $layouts {
-        lappend lines "if {\[catch {source [list [file join $cases $script]]} message\]} {puts \"crash error: $cell: \$message\"}"
-    }
-    lappend lines "quit -noprompt"
-    set script [file join $folder draw.tcl]
-    bench::write_text $script [join $lines \n]\n
-    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {![file isfile $magicrc]} {
-        error "no Magic start-up file $magicrc"
-    }
-    set text [exec env HOME=$folder magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1]
-    bench::write_text [file join $folder draw.log] $text
-    if {[regexp -line {^crash error: .*} $text line]} {
-        error $line
-    }
+    global layouts
+    draw_cases $folder [lmap {cell script ports device} $layouts {set script}]
     foreach {cell script ports device} $layouts {
         if {![file isfile [file join $folder $cell.gds]]} {
             error "Magic wrote no $cell.gds; see [file join $folder draw.log]"

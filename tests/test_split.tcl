@@ -164,23 +164,12 @@ set hand [dict create \
     strap_track [expr {[strap_hand 0.0235] - [strap_hand 0.0005]}]]
 
 proc strap_draw {folder} {
-    global root cases env
+    global env
     set text [bench::read_text split [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech] "Magic tech file"]
     foreach {name groups} {base {} met3 met3} {
         bench::write_text [file join $folder $name.tech] [split::variant $text $groups]
     }
-    set script [file join $folder draw.tcl]
-    bench::write_text $script [join [list \
-        [list lappend auto_path $root] \
-        [list cd $folder] \
-        "if {\[catch {source [list [file join $cases strap.tcl]]} message\]} {puts \"strap error: \$message\"}" \
-        "quit -noprompt" \
-    ] \n]\n
-    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set text [exec env HOME=$folder magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1]
-    if {[regexp -line {^strap error: .*} $text line]} {
-        error $line
-    }
+    draw_cases $folder strap.tcl
     return [split::header tt [file join $folder header.spice]]
 }
 

@@ -151,10 +151,10 @@ proc tilco::mimarray_draw {params} {
 }
 
 # Draws the array with its bottom dummy row at y. Returns its extent, the
-# shapes to label, the buses, the met2 track span of each channel, the row
-# gap above the lower dummy row, and the x span of the dummy column of half p.
-# Each track of half p is listed with its group and x span. With trim set,
-# each bus ends at its outermost tracks and not at the axis.
+# shapes to label, the buses, each track of half p with its group and x span,
+# the row gap above the lower dummy row, and the x span of the dummy column of
+# half p. With trim set, each bus ends at its outermost tracks and not at the
+# axis.
 proc tilco::mimarray_body {params y {trim 0}} {
     variable mim_unit
     variable mim_array
@@ -317,7 +317,6 @@ proc tilco::mimarray_body {params y {trim 0}} {
     }
 
     # tracks and stubs
-    set channels {}
     set tracks {}
     for {set column 0} {$column < $columns} {incr column} {
         set channel_left [expr {$centre_x($column) + $half_plate}]
@@ -362,10 +361,6 @@ proc tilco::mimarray_body {params y {trim 0}} {
             lappend tracks [list $group $tx0 $tx1]
             incr index
         }
-        if {$index > 0} {
-            lappend channels [list [expr {$channel_left + $track_margin}] [expr {$channel_left + $track_margin \
-                + $index * ($track + $track_space) - $track_space}]]
-        }
     }
     set ports {}
     for {set group 0} {$group < $groups} {incr group} {
@@ -389,7 +384,7 @@ proc tilco::mimarray_body {params y {trim 0}} {
 
     set extent [list $full [lindex $bus_y(0) 0] [expr {-$full}] \
         [expr {$centre_y($rows) + $half_height}]]
-    return [dict create extent $extent ports $ports buses $buses channels $channels tracks $tracks gap $gap \
+    return [dict create extent $extent ports $ports buses $buses tracks $tracks gap $gap \
         dummy [list $full [expr {$centre_x(-1) + $half_plate}]] inner $inner]
 }
 

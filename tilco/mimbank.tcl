@@ -11,7 +11,7 @@ namespace eval tilco {
     # switch and divider rows in um; the implant of a res_high_po head
     # reaches 0.29 beyond its segment, which the divider gap covers
     variable mim_bank [dict create axis_gap 1.5 strip_gap 1.2 bus_clear 1.0 tap_clear 0.6 tap 0.6 \
-        connector 0.4 channel_clear 0.2 via 0.6 divider_gap 1.2 divider_clear 1.0 pad 0.4 pad_drop 1.0 \
+        connector 0.4 track_clear 0.2 via 0.6 divider_gap 1.2 divider_clear 1.0 pad 0.4 pad_drop 1.0 \
         vl 0.6 source_tap 2.0 source_via 0.8 tap_inset 0.12 via_inset 0.1 drop_clear 0.3 riser_clear 0.34 \
         connector_wide 0.6]
 }
@@ -174,8 +174,8 @@ proc tilco::mimbank_draw {params} {
             foreach track [dict get $body tracks] {
                 lassign $track group cx0 cx1
                 set track_bottom [lindex [dict get $buses bot_p$group] 1]
-                if {$track_bottom <= $by1 && $column + $connector_wide / 2 + $channel_clear > $cx0 \
-                    && $column - $connector_wide / 2 - $channel_clear < $cx1} {
+                if {$track_bottom <= $by1 && $column + $connector_wide / 2 + $track_clear > $cx0 \
+                    && $column - $connector_wide / 2 - $track_clear < $cx1} {
                     set clear 0
                 }
             }
