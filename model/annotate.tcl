@@ -313,12 +313,17 @@ proc annotate::pieces {points layer width} {
 }
 
 # The annotated netlist text. substrate is the node that Magic's capacitors
-# to the substrate end on.
-proc annotate::netlist {text geometry frequency {substrate b} {prefix {}}} {
+# to the substrate end on. With shield 1 a grounded shield on that node lies
+# under the segments, so a body's capacitance to it ends on the shield and no
+# substrate resistance carries it.
+proc annotate::netlist {text geometry frequency {substrate b} {prefix {}} {shield 0}} {
     variable layers
     variable resistivity
     if {![string is double -strict $frequency] || $frequency <= 0} {
         error "annotate: the frequency must be a positive number in Hz, not '$frequency'"
+    }
+    if {$shield ni {0 1}} {
+        error "annotate: shield must be 0 or 1, not '$shield'"
     }
     set lines [parse_netlist $text]
     set segments {}
@@ -383,6 +388,16 @@ proc annotate::netlist {text geometry frequency {substrate b} {prefix {}}} {
     foreach line $lines {
         if {[lindex $line 0] ne "capacitor"} continue
         lassign $line kind name a b value
+        # Twins, one over the other between the same two nodes, face each
+        # other point by point at nearly one potential, so the capacitance
+        # between their bodies joins matching ends and carries no current.
+        if {[dict exists $bodies $a] && [dict exists $bodies $b]} {
+            set one [dict get $segment_data [dict get $bodies $a]]
+            set two [dict get $segment_data [dict get $bodies $b]]
+            if {[lsort [list [dict get $one one] [dict get $one two]]] eq [lsort [list [dict get $two one] [dict get $two two]]]} {
+                continue
+            }
+        }
         set sides {}
         foreach node [list $a $b] {
             if {[dict exists $bodies $node]} {
@@ -420,7 +435,7 @@ proc annotate::netlist {text geometry frequency {substrate b} {prefix {}}} {
         switch -- [lindex $line 0] {
             text {
                 if {[regexp -nocase {^\s*\.ends} [lindex $line 1]]} {
-                    lappend out {*}[added $names $segment_data $matrix $capacitors $grounded $substrate $prefix]
+                    lappend out {*}[added $names $segment_data $matrix $capacitors $grounded $substrate $prefix $shield]
                     set placed 1
                 }
                 lappend out [lindex $line 1]
@@ -443,12 +458,12 @@ proc annotate::netlist {text geometry frequency {substrate b} {prefix {}}} {
         }
     }
     if {!$placed} {
-        lappend out {*}[added $names $segment_data $matrix $capacitors $grounded $substrate $prefix]
+        lappend out {*}[added $names $segment_data $matrix $capacitors $grounded $substrate $prefix $shield]
     }
     return [join $out \n]\n
 }
 
-proc annotate::added {names data matrix capacitors grounded substrate prefix} {
+proc annotate::added {names data matrix capacitors grounded substrate prefix shield} {
     set out {}
     set count [llength $names]
     for {set i 0} {$i < $count} {incr i} {
@@ -468,6 +483,10 @@ proc annotate::added {names data matrix capacitors grounded substrate prefix} {
     foreach key [lsort [dict keys $grounded]] {
         lassign $key segment node
         set end [expr {$node eq [dict get $data $segment one] ? 1 : 2}]
+        if {$shield} {
+            lappend out [format "Coxide%s_%d %s %s %.6e" $segment $end $node $substrate [dict get $grounded $key]]
+            continue
+        }
         set oxide ${segment}_oxide$end
         lappend out [format "Coxide%s_%d %s %s %.6e" $segment $end $node $oxide [dict get $grounded $key]]
         lappend out [format "Rsubstrate%s_%d %s %s %.4f" $segment $end $oxide $substrate \

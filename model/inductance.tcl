@@ -120,6 +120,25 @@ proc inductance::side_gmd {distance width} {
     return [expr {$distance * exp(-$sum)}]
 }
 
+# Geometric mean distance of two parallel thin strips of widths wa and wb
+# whose planes are a height apart and whose centres are offset by lateral
+# across the strips: the mean of ln r over both widths, from the primitive
+# F(u) = (u^2 - h^2) ln(u^2 + h^2) / 4 - 3 u^2 / 4 + h u atan(u / h), whose
+# second derivative is ln(u^2 + h^2) / 2.
+proc inductance::stacked_gmd {height lateral width_a width_b} {
+    set sum [expr {[strip_primitive [expr {$lateral + ($width_a + $width_b) / 2.0}] $height]
+        + [strip_primitive [expr {$lateral - ($width_a + $width_b) / 2.0}] $height]
+        - [strip_primitive [expr {$lateral + ($width_a - $width_b) / 2.0}] $height]
+        - [strip_primitive [expr {$lateral - ($width_a - $width_b) / 2.0}] $height]}]
+    return [expr {exp($sum / ($width_a * $width_b))}]
+}
+
+proc inductance::strip_primitive {u height} {
+    set square [expr {$u * $u + $height * $height}]
+    return [expr {($u * $u - $height * $height) * log($square) / 4.0 - 0.75 * $u * $u
+        + $height * $u * atan2($u, $height)}]
+}
+
 proc inductance::pair {procedure first second} {
     variable mu0_over_4pi
     variable section_gmd
@@ -142,6 +161,10 @@ proc inductance::pair {procedure first second} {
         || abs($vertical) >= ($thickness_a + $thickness_b) / 2.0}]
     if {$apart && $vertical == 0 && $width_a == $width_b} {
         set distance [side_gmd [expr {abs($lateral)}] $width_a]
+    } elseif {$apart && abs($lateral) < ($width_a + $width_b) / 2.0} {
+        # one over the other: the strips' own mean distance, which a
+        # filament pair at the centres would undercut
+        set distance [stacked_gmd [expr {abs($vertical)}] $lateral $width_a $width_b]
     } elseif {$apart} {
         set distance [expr {hypot($lateral, $vertical)}]
     } else {

@@ -90,6 +90,93 @@ case annotate_segment_follows_kit_temperature {
     near [expr {[lindex $hot 0] / [lindex $cool 0]}] [expr {[lindex $hot 1] / [lindex $cool 1]}] 0.01
 } ok
 
+# A met5 segment over its met4 twin. The 1 pF between the two bodies joins
+# matching ends and is dropped; the met5 body's 4 fF to a is split as before
+# (half to b). The twins couple through Greenhouse's self terms of 110 um bars,
+# 77.1536 pH (met5) and 77.9521 pH (met4, w + t = 10.845 um), and the strips'
+# mean distance of 3.35463 um (test inductance_stacked_gmd_hand):
+# 2e-13 * (110 asinh(110 / 3.35463) - 110.051141 + 3.35463) = 70.6981 pH, so
+# k = 70.6981 / sqrt(77.1536 * 77.9521) = 0.911624.
+set twin [annotate::netlist [read_case spiral_twin.spice] [annotate::parse_geometry [read_case spiral_twin.geo]] 2.6e9 s]
+case annotate_twin_body_capacitance_dropped {
+    list [regexp -all -line {^Csplit\d+ (a b|b a) } $twin] [regexp -all -line {^Csplit\d+ b a 2\.000000e-15$} $twin] \
+        [regexp -all -line {^CoxideR1_[12] [ab] R1_oxide[12] 1\.000000e-14$} $twin]
+} {1 1 2}
+case annotate_twin_coupling_hand {
+    regexp -line {^KR0_R1 LR0 LR1 (\S+)$} $twin -> k
+    near $k 0.911624 1e-5
+} ok
+case annotate_twin_other_body_kept {
+    set text [string map {"C2 net_0_0_m5 net_0_0_m4 1e-12" "C2 net_0_0_m4 a 1e-12"} [read_case spiral_twin.spice]]
+    set other [annotate::netlist $text [annotate::parse_geometry [read_case spiral_twin.geo]] 2.6e9 s]
+    regexp -all -line {^Csplit\d+ b a 5\.000000e-13$} $other
+} 1
+
+# One shielded segment: its 20 fF body ends on the shield s, 10 fF at each end
+# with no substrate resistor. Driven at a at 2.6 GHz with s grounded and b
+# left open (1 Tohm to ground), the capacitors carry the current: a sees its
+# 1 fF pad and 10 fF in parallel with R + jwL in series with the 10 fF at b
+# (and the 1 Tohm tie beside it).
+# Unshielded, each 10 fF goes through 1907.14 ohm to s. Both are worked by
+# hand with L = 77.1536 pH and R from the kit's device of the scaled length (a
+# second simulation, at dc), and each Q is held within 0.5 %; the two differ
+# by four orders of magnitude (Q near -30000 and -3.4).
+set shielded [annotate::netlist [read_case spiral_segment.spice] $segment_geometry 2.6e9 s {} 1]
+case annotate_shield_oxide_direct {
+    list [regexp -all -line {^CoxideR0_[12] [ab] s 1\.000000e-14$} $shielded] [regexp -all -line {^Rsubstrate} $shielded]
+} {2 0}
+rejects annotate_shield_garbled {annotate::netlist [read_case spiral_segment.spice] $segment_geometry 2.6e9 s {} yes} \
+    "annotate: shield must be 0 or 1, not 'yes'"
+
+proc segment_q {text} {
+    set header [file join $::folder header_tt.spice]
+    set netlist [file join $::folder shield_segment.spice]
+    bench::write_text $netlist $text
+    set length [expr {110 * 1.381778}]
+    set deck [join [list "* one segment against a hand calculation" ".include \"$header\"" ".include \"$netlist\"" \
+        "x1 a b 0 segment" "rtie b 0 1e12" "i1 0 a dc 0 ac 1" "r2 c 0 sky130_fd_pr__res_generic_m5 w=10 l=$length" "i2 0 c dc 1m" \
+        .control "set num_threads=1" "set numdgt=10" op "let r = v(c) / 1m" "print r" \
+        "ac lin 1 2.6e9 2.6e9" "let q = imag(v(a)) / real(v(a))" "print q" .endc .end] \n]\n
+    set log [bench::simulate annotate $deck $::folder shield_segment]
+    return [list [bench::printed annotate $log r] [bench::printed annotate $log q]]
+}
+# complex numbers as {re im}
+proc c_add {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
+proc c_inv {a} {
+    lassign $a x y
+    set d [expr {$x * $x + $y * $y}]
+    list [expr {$x / $d}] [expr {-$y / $d}]
+}
+proc hand_q {resistance shield} {
+    set w [expr {2 * acos(-1) * 2.6e9}]
+    set l 7.71536e-11
+    set oxide [list 0 [expr {-1 / ($w * 1e-14)}]]
+    if {!$shield} {
+        set oxide [c_add $oxide {1907.14 0}]
+    }
+    set far [c_inv [c_add [c_inv $oxide] {1e-12 0}]]
+    set branch [c_add [list $resistance [expr {$w * $l}]] $far]
+    set y [c_add [c_add [list 0 [expr {$w * 1e-15}]] [c_inv $oxide]] [c_inv $branch]]
+    lassign [c_inv $y] re im
+    return [expr {$im / $re}]
+}
+if {[catch {
+    file mkdir $folder
+    bench::write_text [file join $folder header_tt.spice] [join [concat [kit_section [file join $combined sky130.lib.spice] tt] \
+        [list ".temp 27"]] \n]\n
+    list [segment_q $shielded] [segment_q $segment]
+} shield_runs]} {
+    set shield_runs [list [list error $shield_runs] {}]
+}
+case annotate_shield_segment_q_hand {
+    lassign [lindex $shield_runs 0] resistance q
+    near $q [hand_q $resistance 1] 0.005
+} ok
+case annotate_unshielded_segment_q_hand {
+    lassign [lindex $shield_runs 1] resistance q
+    near $q [hand_q $resistance 0] 0.005
+} ok
+
 # refusals
 set plain_text [read_case tilco_spiral_plain.spice]
 set gds [file join $build gds tilco_spiral_plain.gds]

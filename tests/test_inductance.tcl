@@ -94,13 +94,47 @@ case inductance_mutual_hand_offset_apart_swapped {
     near [inductance::mutual [filament 150 200 12] [filament 0 100 0]] 4.28566e-12 1e-3
 } ok
 
-# met4 under met5, 100 um, both 10 um wide: d = 6.0011 - 4.4436 = 1.5575 um,
-# asinh(100 / 1.5575) = 4.855296, sqrt(100^2 + 1.5575^2) = 100.012128, so
-# 2e-13 * (485.529603 - 100.012128 + 1.5575) = 77.4150 pH.
+# met4 under met5, 100 um, both 10 um wide, one over the other: the strips'
+# mean distance at h = 6.0011 - 4.4436 = 1.5575 um is
+# ln g = (1 - h^2/a^2) ln(a^2 + h^2) / 2 + (h^2/a^2) ln h + 2 (h/a) atan(a/h) - 3/2
+#      = 2.258420 + 0.010748 + 0.441171 - 1.5 = 1.210339, g = 3.35463 um;
+# asinh(100 / 3.35463) = 4.088263, sqrt(100^2 + 3.35463^2) = 100.056251, so
+# 2e-13 * (408.826300 - 100.056251 + 3.35463) = 62.4249 pH. Filaments at the
+# centres (d = 1.5575 um) would give 77.4150 pH, above either self term.
 case inductance_mutual_hand_met4_under_met5 {
     lassign $met5 z5 t5
     lassign $met4 z4 t4
-    near [inductance::mutual [list 0 0 100 0 $z5 10 $t5] [list 0 0 100 0 $z4 10 $t4]] 77.4150e-12 1e-3
+    near [inductance::mutual [list 0 0 100 0 $z5 10 $t5] [list 0 0 100 0 $z4 10 $t4]] 62.4249e-12 1e-3
+} ok
+case inductance_stacked_gmd_hand {
+    near [inductance::stacked_gmd 1.5575 0 10 10] 3.35463 1e-4
+} ok
+# the strips' mean distance tends to the line's own, 0.22313 w, as h goes to 0,
+# and to the centre distance far apart
+case inductance_stacked_gmd_touching {
+    near [inductance::stacked_gmd 1e-9 0 24 24] [expr {24 * exp(-1.5)}] 1e-6
+} ok
+case inductance_stacked_gmd_far {
+    near [inductance::stacked_gmd 1000 3 10 4] [expr {hypot(1000, 3)}] 1e-5
+} ok
+# a stacked pair couples below one, so the pair's matrix is positive definite
+case inductance_stacked_twins_below_unity {
+    lassign $met5 z5 t5
+    lassign $met4 z4 t4
+    set upper [list 0 0 400 0 $z5 24 $t5]
+    set lower [list 0 0 400 0 $z4 24 $t4]
+    set k [expr {[inductance::mutual $upper $lower]
+        / sqrt([inductance::self_piece 400 24 $t5] * [inductance::self_piece 400 24 $t4])}]
+    expr {$k > 0.9 && $k < 1.0}
+} 1
+# a met4 strip beside a met5 strip, apart in plan, keeps the centre distance:
+# d = hypot(20, 1.5575) = 20.060553, asinh(100 / d) = 2.309474,
+# sqrt(100^2 + d^2) = 101.992283, so 2e-13 * (230.947412 - 101.992283 +
+# 20.060553) = 29.8031 pH
+case inductance_mutual_offset_layers_centre_distance {
+    lassign $met5 z5 t5
+    lassign $met4 z4 t4
+    near [inductance::mutual [list 0 0 100 0 $z5 10 $t5] [list 0 20 100 20 $z4 10 $t4]] 29.8031e-12 1e-4
 } ok
 
 case inductance_mutual_antiparallel_negative {

@@ -289,6 +289,31 @@ rejects spiral_size_odd {checked spiral size 200.005} "spiral: parameter size is
 case spiral_size_at_minimum {dict get [checked spiral size 101.2] size} 101.2
 rejects spiral_size_below_minimum {checked spiral size 101.19} "spiral: the innermost turn has a half size of * too small for its pads*"
 case spiral_crossover_strip {dict get [checked spiral width 10 branch_width 10] crossover} 17.0
+# met4 twins: b and v of a star, and up to every turn of the A winding
+set star_targets {kind star l_nh {a {2 2 2} b {1 1 1} v {1 1 1}} q_min {a {1 1 1} b {1 1 1} v {1 1 1}} size 300}
+case spiral_stack_short_branches {dict get [checked spiral {*}$star_targets stack {v b}] stack} {v b}
+rejects spiral_stack_a {checked spiral {*}$star_targets stack {a}} "spiral: parameter stack names 'a', not a short branch of a star spiral (b, v)"
+rejects spiral_stack_plain {checked spiral stack {b}} "spiral: parameter stack names 'b', not a short branch of a plain spiral ()"
+rejects spiral_stack_twice {checked spiral {*}$star_targets stack {b b}} "spiral: parameter stack must list branches once each, not 'b b'"
+case spiral_stack_turns_all {dict get [checked spiral turns 2 stack_turns 2] stack_turns} 2
+rejects spiral_stack_turns_past {checked spiral turns 2 stack_turns 3} "spiral: parameter stack_turns is 3, more than the 2 turns of the A winding"
+rejects spiral_stack_turns_negative {checked spiral stack_turns -1} "spiral: parameter stack_turns is -1, below the minimum of 0"
+case spiral_q_tt {dict get [checked spiral q_tt {a {2g6 5}}] q_tt} {a {2g6 5}}
+rejects spiral_q_tt_band {checked spiral q_tt {a {2g7 5}}} "spiral: parameter q_tt must give branch a a band (1g6, 2g6 or 3g9) and a positive Q, not '2g7 5'"
+rejects spiral_q_tt_branch {checked spiral q_tt {b {2g6 5}}} "spiral: parameter q_tt names 'b', not a branch of a plain spiral"
+rejects spiral_q_tt_zero {checked spiral q_tt {a {2g6 0}}} "spiral: parameter q_tt must give branch a a band*"
+# a twin doubles each stacked wire on met4 between the same two nodes
+case spiral_twins {
+    set plan [tilco::spiral_plan [checked spiral {*}$star_targets stack {b} stack_turns 1]]
+    set found {}
+    foreach wire [dict get $plan wires] {
+        lassign $wire layer width points one two part
+        if {$layer eq "metal4" && $part ne "jog"} {
+            lappend found [list $part $one $two]
+        }
+    }
+    lsort $found
+} {{a0 c_n x0a_n} {a0 c_p x0a_p} {b c_n b_n} {b c_p b_p}}
 rejects spiral_targets_branches {checked spiral kind star} "spiral: parameter l_nh must give the branches a, b, v of a star spiral*"
 rejects spiral_targets_two {checked spiral l_nh {a {2 2}}} "spiral: parameter l_nh must list 3 values for branch a*"
 rejects spiral_targets_zero {checked spiral q_min {a {1 0 1}}} "spiral: parameter q_min holds '0' for branch a, not a positive number"
@@ -320,5 +345,12 @@ foreach params [tilco::cells] {
                 regexp "name = \"spiral_q_${branch}_${band}_$set\"\nfigure = \"spiral_$set.q_${branch}_$band\"\nmin = $least\n" $config
             } 1
         }
+    }
+    # a tt target is a row of its own at tt alone
+    dict for {branch target} [dict get $params q_tt] {
+        lassign $target band least
+        case "signoff_spiral_q_${branch}_${band}_${set}_tt" {
+            regexp "name = \"spiral_q_${branch}_${band}_${set}_tt\"\nfigure = \"spiral_$set.q_${branch}_$band\"\nmin = $least\ncorners = \\\[\"tt\"\\\]\n" $config
+        } 1
     }
 }

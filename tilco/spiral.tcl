@@ -25,11 +25,16 @@ namespace eval tilco {
     # extraction style, aF per um2 and per um of edge, for the schematic's
     # model, which has no extraction
     variable spiral_substrate [dict create metal5 {6.32 38.85} metal4 {8.42 36.68}]
+
+    # the same to a met1 plane under the wire (the overlap and side overlap
+    # of the style), for the lever study of a ground shield, which no cell
+    # draws
+    variable spiral_shield [dict create metal5 {9.48 43.19} metal4 {15.03 42.56}]
 }
 
 proc tilco::spiral_defaults {} {
     return {kind plain turns 2 width 10 branch_width 10 spacing 2 size 200 clearance 20 \
-        l_nh {a {2 2 2}} l_tolerance 5 q_min {a {1 1 1}} axis x=0 ring ptap}
+        stack {} stack_turns 0 l_nh {a {2 2 2}} l_tolerance 5 q_min {a {1 1 1}} q_tt {} axis x=0 ring ptap}
 }
 
 # the branches of a kind, measured from port a, b and c of the bench
@@ -39,7 +44,7 @@ proc tilco::spiral_branches {kind} {
 
 proc tilco::spiral_check {params} {
     set name spiral
-    require $name $params {kind turns width branch_width spacing size clearance l_nh l_tolerance q_min axis ring}
+    require $name $params {kind turns width branch_width spacing size stack stack_turns clearance l_nh l_tolerance q_min q_tt axis ring}
     set params [spiral_shape $params]
     set kind [dict get $params kind]
 
@@ -58,6 +63,20 @@ proc tilco::spiral_check {params} {
                     error "$name: parameter $key holds '$value' for branch $branch, not a positive number"
                 }
             }
+        }
+    }
+    # the tt targets, a band and a least Q for some branches
+    set targets [dict get $params q_tt]
+    if {[catch {dict size $targets}]} {
+        error "$name: parameter q_tt must map branches to a band and a Q, not '$targets'"
+    }
+    dict for {branch target} $targets {
+        if {$branch ni [spiral_branches $kind]} {
+            error "$name: parameter q_tt names '$branch', not a branch of a $kind spiral"
+        }
+        lassign $target band value
+        if {[llength $target] != 2 || $band ni {1g6 2g6 3g9} || ![string is double -strict $value] || $value <= 0} {
+            error "$name: parameter q_tt must give branch $branch a band (1g6, 2g6 or 3g9) and a positive Q, not '$target'"
         }
     }
     set tolerance [dict get $params l_tolerance]
@@ -85,6 +104,20 @@ proc tilco::spiral_shape {params} {
         }
     }
     check_number $name $params spacing [dict get $spiral_rule space]
+    set stack [dict get $params stack]
+    if {[catch {llength $stack}] || [llength [lsort -unique $stack]] != [llength $stack]} {
+        error "$name: parameter stack must list branches once each, not '$stack'"
+    }
+    foreach part $stack {
+        if {$part ni [lrange [spiral_branches [dict get $params kind]] 1 end]} {
+            error "$name: parameter stack names '$part', not a short branch of a [dict get $params kind] spiral\
+                ([join [lrange [spiral_branches [dict get $params kind]] 1 end] {, }])"
+        }
+    }
+    set turns [check_count $name $params stack_turns 0]
+    if {$turns > [dict get $params turns]} {
+        error "$name: parameter stack_turns is $turns, more than the [dict get $params turns] turns of the A winding"
+    }
     set size [check_number $name $params size]
     if {[iu $size] % 2} {
         error "$name: parameter size is $size um, not a multiple of 10 nm"
@@ -154,10 +187,10 @@ proc tilco::spiral_plan {params} {
             lappend pads [list c_$path metal5 [list [expr {min($side * $gap, $column)}] [expr {-$loop - $branch / 2}] \
                 [expr {max($side * $gap, $column)}] [expr {-$radius + $width / 2}]] 0]
             lappend wires [list metal5 $branch [list [list $column -$loop] [list [expr {$side * $loop}] -$loop] \
-                [list [expr {$side * $loop}] $loop] [list [expr {$side * ($gap + $branch)}] $loop]] c_$path b_$path]
+                [list [expr {$side * $loop}] $loop] [list [expr {$side * ($gap + $branch)}] $loop]] c_$path b_$path b]
             lappend pads [list b_$path metal5 [spiral_pad $side $gap $branch $loop] 0]
             lappend wires [list metal5 $branch [list [list $column -$trunk] [list [expr {$side * $trunk}] -$trunk] \
-                [list [expr {$side * $trunk}] $trunk] [list [expr {$side * $branch / 2}] $trunk]] c_$path v]
+                [list [expr {$side * $trunk}] $trunk] [list [expr {$side * $branch / 2}] $trunk]] c_$path v v]
             set node c_$path
             set points [list [list $column [expr {-$radius}]]]
         } else {
@@ -183,10 +216,10 @@ proc tilco::spiral_plan {params} {
                 set via [expr {$jog eq "metal4"}]
                 set cross x[expr {$turn - $first}]
                 lappend points [list [expr {$side * ($gap + $width)}] $to]
-                lappend wires [list $layer $width $points $node ${cross}a_$path]
+                lappend wires [list $layer $width $points $node ${cross}a_$path a[expr {$turn - $first}]]
                 lappend pads [list ${cross}a_$path $jog [spiral_pad $side $gap $width $to] $via]
                 lappend wires [list $jog $width [list [list [expr {$side * $gap}] $to] [list 0 $to] \
-                    [list 0 $next] [list [expr {-$side * $gap}] $next]] ${cross}a_$path ${cross}b_$path]
+                    [list 0 $next] [list [expr {-$side * $gap}] $next]] ${cross}a_$path ${cross}b_$path jog]
                 lappend pads [list ${cross}b_$path $jog [spiral_pad [expr {-$side}] $gap $width $next] $via]
                 set node ${cross}b_$path
                 set points [list [list [expr {-$side * ($gap + $width)}] $next]]
@@ -195,7 +228,7 @@ proc tilco::spiral_plan {params} {
 
             if {$star} {
                 lappend points [list [expr {$side * ($gap + $width)}] $to]
-                lappend wires [list $layer $width $points $node a_$path]
+                lappend wires [list $layer $width $points $node a_$path a[expr {$turn - $first}]]
                 lappend pads [list a_$path metal5 [spiral_pad $side $gap $width $to] 0]
             } else {
                 # the innermost turn closes across the axis
@@ -214,9 +247,37 @@ proc tilco::spiral_plan {params} {
         lassign $ends(p) layer width points node
         set tail [lrange [lreverse [lindex $ends(n) 2]] 1 end]
         set points [lreplace $points end end]
-        lappend wires [list $layer $width [concat $points $tail] $node [lindex $ends(n) 3]]
+        lappend wires [list $layer $width [concat $points $tail] $node [lindex $ends(n) 3] a$last]
     }
-    return [dict create wires [spiral_straight $wires] pads $pads gap $gap tracks $tracks]
+
+    # a met4 twin under each met5 wire of a stacked part, and met4 and via4
+    # in the pads at its ends
+    set stack [spiral_stacked $params]
+    set twins {}
+    set joined {}
+    foreach wire $wires {
+        lassign $wire layer width points one two part
+        if {$layer eq "metal5" && $part in $stack} {
+            lappend twins [list metal4 $width $points $one $two $part]
+            lappend joined $one $two
+        }
+    }
+    set drawn {}
+    foreach pad $pads {
+        lassign $pad node layer box via
+        lappend drawn [list $node $layer $box [expr {$via || $node in $joined}]]
+    }
+    return [dict create wires [spiral_straight [concat $wires $twins]] pads $drawn gap $gap tracks $tracks]
+}
+
+# the parts with a met4 twin under their met5: the short branches b and v
+# named by stack, and a0 to aN-1 for the outer stack_turns of the A winding
+proc tilco::spiral_stacked {params} {
+    set stack [dict get $params stack]
+    for {set turn 0} {$turn < [dict get $params stack_turns]} {incr turn} {
+        lappend stack a$turn
+    }
+    return $stack
 }
 
 # square pad of a turn's width at its end beside the gap
@@ -230,7 +291,7 @@ proc tilco::spiral_pad {side gap width y} {
 proc tilco::spiral_straight {wires} {
     set result {}
     foreach wire $wires {
-        lassign $wire layer width points one two
+        lassign $wire layer width points one two part
         set kept {}
         foreach point $points {
             if {[llength $kept] && [lindex $kept end] eq $point} continue
@@ -244,7 +305,7 @@ proc tilco::spiral_straight {wires} {
             }
             lappend kept $point
         }
-        lappend result [list $layer $width $kept $one $two]
+        lappend result [list $layer $width $kept $one $two $part]
     }
     return $result
 }
@@ -331,6 +392,8 @@ proc tilco::spiral_symbol {params} {
     foreach key {kind turns width branch_width spacing size} {
         dict set values $key [dict get $params $key]
     }
+    dict set values stack \"[dict get $params stack]\"
+    dict set values stack_turns [dict get $params stack_turns]
     return $values
 }
 
@@ -388,9 +451,13 @@ proc tilco::spiral_netlist {mode name nets args} {
 
 # The lumped model of the drawn plan, for simulation of the schematic: the
 # annotator applied to the generator's own wires, with the body capacitance
-# to the substrate from Magic's coefficients.
-proc tilco::spiral_model {params name map frequency} {
+# to the substrate from Magic's coefficients. With shield 1 the bodies face
+# a grounded met1 shield on the substrate node instead, as in the lever study
+# of doc/primitives.rst; no cell draws that shield.
+proc tilco::spiral_model {params name map frequency {shield 0}} {
     variable spiral_substrate
+    variable spiral_shield
+    set coefficients [expr {$shield ? $spiral_shield : $spiral_substrate}]
     if {![namespace exists ::annotate]} {
         uplevel #0 [list source [file join [root] model annotate.tcl]]
     }
@@ -434,12 +501,16 @@ proc tilco::spiral_model {params name map frequency} {
         lassign [lindex $centre 1] xb yb
         set body [format "net_%s_%s_%s" [spiral_coordinate [expr {($xa + $xb) / 2.0}]] \
             [spiral_coordinate [expr {($ya + $yb) / 2.0}]] [expr {$layer eq "metal5" ? "m5" : "m4"}]]
-        lassign [dict get $spiral_substrate $layer] area edge
+        # a met5 wire over its met4 twin sees the substrate by its edges only
+        lassign [dict get $coefficients $layer] area edge
+        if {$layer eq "metal5" && [lindex $wire 5] in [spiral_stacked $params]} {
+            set area 0
+        }
         set capacitance [expr {([um $width] * $length * $area + 2 * $length * $edge) * 1e-18}]
         lappend lines "C${name}_body$index $body $substrate $capacitance" "Rfloat${name}_$index $body 0 1e15"
     }
     set geometry [dict create nodes $nodes wires $wires]
-    return [string trimright [annotate::netlist [join $lines \n] $geometry $frequency $substrate ${name}_] \n]
+    return [string trimright [annotate::netlist [join $lines \n] $geometry $frequency $substrate ${name}_ $shield] \n]
 }
 
 # a coordinate in um as signoff writes it in a node name

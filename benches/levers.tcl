@@ -1,0 +1,134 @@
+# usage: tclsh benches/levers.tcl [FOLDER]
+#
+# The lever study of the vco spiral (doc/primitives.rst, Spiral levers): the
+# inductance and Q of every branch of each variant below, at tt and ss, from
+# the lumped model of the schematic (tilco::spiral_model), which needs no
+# layout. Each variant is the vco set with some parameters changed. The
+# shielded variants put a grounded met1 plane under the whole spiral in the
+# model only; no cell draws it. The last part repeats the substrate sweep of
+# finding L10 on the chosen set. make levers runs it; CI does not.
+
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+source [file join [file dirname [file normalize [info script]]] spiral.tcl]
+
+namespace eval levers {
+    # name, parameters over the vco set, shield
+    variable variants {
+        start       {width 12 spacing 2 branch_width 24 stack {} stack_turns 0} 0
+        branch_28   {width 12 spacing 2 branch_width 28 stack {} stack_turns 0} 0
+        branch_32   {width 12 spacing 2 branch_width 32 stack {} stack_turns 0} 0
+        stack_bv    {width 12 spacing 2 branch_width 24 stack {b v} stack_turns 0} 0
+        stack_bv_a2 {width 12 spacing 2 branch_width 24 stack {b v} stack_turns 2} 0
+        stack_all   {width 12 spacing 2 branch_width 24 stack {b v} stack_turns 4} 0
+        shield      {width 12 spacing 2 branch_width 24 stack {} stack_turns 0} 1
+        shield_bv   {width 12 spacing 2 branch_width 24 stack {b v} stack_turns 0} 1
+        a_3_turns   {turns 3 width 16 spacing 2 branch_width 24 stack {} stack_turns 0} 0
+        a_3_wide    {turns 3 width 20 spacing 2 branch_width 24 stack {} stack_turns 0} 0
+        a_3_size_600 {turns 3 width 16 spacing 2 branch_width 24 size 600 stack {} stack_turns 0} 0
+        chosen      {} 0
+        chosen_shield {} 1
+    }
+
+    # the kit's corner sections, with the resistor and capacitor corners and
+    # temperature of signoff's corners of the same name
+    variable corners {tt {tt nom typical 27} ss {ss high high 125}}
+
+    # substrate resistivities of the sweep in ohm cm
+    variable resistivities {1 10 100 1e5}
+
+    variable figures {l_a_1g6_nh q_a_1g6 l_a_2g6_nh q_a_2g6 l_a_3g9_nh l_b_2g6_nh q_b_2g6 l_v_2g6_nh q_v_2g6}
+}
+
+proc levers::header {corner path} {
+    variable corners
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "levers: PDK_ROOT is not set"
+    }
+    lassign [dict get $corners $corner] section level rescap temperature
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lines {}
+    foreach line [bench::kit_section $library $section] {
+        set line [string map [list parameters_res_nom parameters_res_$level parameters_cap_nom parameters_cap_$level \
+            res_typical__cap_typical res_${rescap}__cap_$rescap] $line]
+        lappend lines $line
+    }
+    lappend lines ".temp $temperature"
+    bench::write_text $path [join $lines \n]\n
+    return $path
+}
+
+# the figures of one variant at one corner
+proc levers::measure {params shield header folder} {
+    set kind [dict get $params kind]
+    set pins [tilco::spiral_pins $kind]
+    set map {}
+    foreach pin $pins {
+        dict set map $pin $pin
+    }
+    set params [tilco::spiral_shape $params]
+    set cell tilco_spiral_lever
+    set netlists {}
+    foreach {tag frequency} $spiral::bands {
+        set path [file join $folder model_$tag.spice]
+        set body [tilco::spiral_model $params x $map $frequency $shield]
+        bench::write_text $path ".subckt ${cell}_$tag [join $pins]\n$body\n.ends ${cell}_$tag\n"
+        lappend netlists $path
+    }
+    set log [bench::simulate levers [spiral::deck $cell $kind $pins $header $netlists] $folder spiral]
+    return [spiral::figures $log $kind]
+}
+
+proc levers::row {name corner values} {
+    variable figures
+    set printed {}
+    foreach figure $figures {
+        lappend printed [format %.3f [dict get $values $figure]]
+    }
+    return [format "%-14s %-3s %s" $name $corner [join $printed "  "]]
+}
+
+proc levers::main {arguments} {
+    variable variants
+    variable corners
+    variable resistivities
+    variable figures
+    set folder [expr {[llength $arguments] ? [lindex $arguments 0] : [file join [tilco::root] build levers]}]
+    file delete -force $folder
+    file mkdir $folder
+    set base [tilco::resolve spiral vco]
+
+    set lines [list "variant        cor [join $figures {  }]"]
+    foreach {name over shield} $variants {
+        foreach corner [dict keys $corners] {
+            set run [file join $folder $name $corner]
+            file mkdir $run
+            set header [header $corner [file join $run header.spice]]
+            lappend lines [row $name $corner [measure [dict merge $base $over] $shield $header $run]]
+            puts [lindex $lines end]
+        }
+    }
+
+    # finding L10: the chosen set at tt over the substrate resistivity,
+    # then shielded, where no substrate resistance is left
+    set saved $annotate::resistivity
+    foreach rho $resistivities {
+        # ohm cm to ohm um
+        set annotate::resistivity [expr {$rho * 1e4}]
+        set run [file join $folder rho_$rho]
+        file mkdir $run
+        set header [header tt [file join $run header.spice]]
+        lappend lines [row "rho_$rho" tt [measure $base 0 $header $run]]
+        puts [lindex $lines end]
+    }
+    set annotate::resistivity $saved
+    bench::write_text [file join $folder levers.txt] [join $lines \n]\n
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+    package require tilco
+    if {[catch {levers::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
