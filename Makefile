@@ -10,7 +10,7 @@ SYMMETRIC := $(shell tclsh scripts/cells.tcl axis crossover | awk '$$2 ~ /^[xy]=
 RINGED := $(shell tclsh scripts/cells.tcl ring | awk '$$2 == "ptap" || $$2 == "nwell" {print $$1 ":" $$2}')
 VARACTORS := $(filter tilco_varactor_%,$(CELLS))
 
-.PHONY: all layout netlists test symmetry guardring tapcontact signoff split clean
+.PHONY: all layout netlists test symmetry guardring tapcontact signoff split levers clean
 
 all: layout netlists
 
@@ -65,6 +65,9 @@ split: layout
 	done
 	@echo "tilco_mimbank_vco tt"
 	@tclsh benches/split.tcl tilco_mimbank_vco tt
+
+levers:
+	tclsh benches/levers.tcl $(BUILD)/levers
 
 clean:
 	rm -rf $(BUILD)

@@ -369,7 +369,8 @@ def devices(params):
     for line in result.stdout.splitlines():
         name, model, one, two, width, length = line.split()
         layer = {"res_generic_m5": "metal5", "res_generic_m4": "metal4"}[model]
-        found[(layer, float(width), float(length))] += 1
+        # on the 5 nm grid; the plan's um conversion leaves float noise (442.40000000000003)
+        found[(layer, round(float(width), 4), round(float(length), 4))] += 1
     assert found, f"no devices for {params}"
     return found
 
@@ -381,7 +382,7 @@ def built(params, ports):
     code, output, errors = run(path, cell)
     assert code == 0, f"exit {code}: {errors.strip()}"
     nodes, wires = parse(output)
-    found = collections.Counter((wire["layer"], wire["width"], wire["length"]) for wire in wires)
+    found = collections.Counter((wire["layer"], round(wire["width"], 4), round(wire["length"], 4)) for wire in wires)
     meant = devices(params)
     assert found == meant, f"from the GDS {sorted(found.elements())}, meant {sorted(meant.elements())}"
     for port in ports:
