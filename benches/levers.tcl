@@ -41,6 +41,9 @@ namespace eval levers {
 
 proc levers::header {corner path} {
     variable corners
+    if {![dict exists $corners $corner]} {
+        error "levers: no corner '$corner' (corners: [join [dict keys $corners] {, }])"
+    }
     if {![info exists ::env(PDK_ROOT)]} {
         error "levers: PDK_ROOT is not set"
     }
@@ -67,6 +70,7 @@ proc levers::measure {params shield header folder} {
     }
     set params [tilco::spiral_shape $params]
     set cell tilco_spiral_lever
+    file mkdir $folder
     set netlists {}
     foreach {tag frequency} $spiral::bands {
         set path [file join $folder model_$tag.spice]
@@ -109,16 +113,18 @@ proc levers::main {arguments} {
     }
 
     # finding L10: the chosen set at tt over the substrate resistivity,
-    # then shielded, where no substrate resistance is left
+    # bare and shielded, where no substrate resistance is left
     set saved $annotate::resistivity
-    foreach rho $resistivities {
-        # ohm cm to ohm um
-        set annotate::resistivity [expr {$rho * 1e4}]
-        set run [file join $folder rho_$rho]
-        file mkdir $run
-        set header [header tt [file join $run header.spice]]
-        lappend lines [row "rho_$rho" tt [measure $base 0 $header $run]]
-        puts [lindex $lines end]
+    foreach shield {0 1} suffix {{} _shield} {
+        foreach rho $resistivities {
+            # ohm cm to ohm um
+            set annotate::resistivity [expr {$rho * 1e4}]
+            set run [file join $folder rho_$rho$suffix]
+            file mkdir $run
+            set header [header tt [file join $run header.spice]]
+            lappend lines [row "rho_$rho$suffix" tt [measure $base $shield $header $run]]
+            puts [lindex $lines end]
+        }
     }
     set annotate::resistivity $saved
     bench::write_text [file join $folder levers.txt] [join $lines \n]\n
