@@ -296,10 +296,25 @@ simulation can show it.
        8 that the Risks section of the architecture asks for. Branch A has a Q of 5.3 at 1.6 GHz. A
        24 um track already takes a fifth of the spiral's half width.
      - major
-     - None in the primitive yet. Wider short branches, a larger La and a lower vdd_core in the mid band
-       are the levers of the design code, which sizes the spiral from the power and amplitude rows.
-     - The ``spiral_q_*_vco`` rows record the figures. The sizing is open under the pending rows
-       ``tilco:design:resonance`` and ``vco:*``.
+     - Targets: b and v at least 8 at tt and 5.2 at ss at 2.6 GHz, a at least 6.5 at tt and 4.2 at ss at
+       1.6 GHz, every branch inductance within 3 % of the figures before and the outer size at most
+       420 um. The levers were studied on the lumped model (``make levers``, doc/primitives.rst, Spiral
+       levers): wider short branches, met4 twins under the short branches and under the A winding, a
+       grounded met1 shield and fewer, wider turns of A. The vco set now has met4 twins, each a
+       ``res_generic_m4`` under rm4 in parallel with its met5 wire, under b, v and the outer three turns
+       of A, whose track is 11.6 um at a spacing of 2.4 um. It reaches 10.88 / 7.13 (b) and 9.68 / 6.46
+       (v) at 2.6 GHz and 7.03 / 4.53 (a) at 1.6 GHz, tt / ss, with every inductance within 1.93 % of the
+       figures before (run at 0bc90ca). The inductance sum takes the strips' own mean distance for a
+       stacked pair, and the annotator drops the capacitance between twin bodies
+       (doc/spiral_model.rst). A shield and fewer turns were not taken: the shield's capacitance raises
+       L_a at 3.9 GHz by 12 % and three turns lose 44 % of L_a inside 420 um. The design code may choose
+       other inductances later.
+     - The rows ``spiral_q_a_1g6_vco``, ``spiral_q_b_2g6_vco`` and ``spiral_q_v_2g6_vco`` at every
+       corner (4.2, 5.2 and 5.2) and ``spiral_q_a_1g6_vco_tt``, ``spiral_q_b_2g6_vco_tt`` and
+       ``spiral_q_v_2g6_vco_tt`` at tt (6.5, 8 and 8) of signoff/prims.toml; the tests
+       ``inductance_stacked_gmd_hand``, ``inductance_stacked_twins_below_unity``,
+       ``annotate_twin_coupling_hand``, ``annotate_twin_body_capacitance_dropped``, ``spiral_twins``
+       and ``spiral_vco_matches_devices``.
 
    * - L10
      - The lumped model rests on two stated assumptions that no run on this machine can check: the
@@ -310,7 +325,12 @@ simulation can show it.
      - The assumptions are stated in doc/spiral_model.rst. The inductance does not depend on them. With
        the resistivity set to 1, 10, 100 and 1e5 ohm cm in the annotator, the vco set at tt gives a Q of
        branch a at 2.6 GHz of 6.9, 6.4, 6.5 and 7.5, and the short branches move by less than 0.4, so
-       10 ohm cm sits near the worst case.
+       10 ohm cm sits near the worst case. Repeated on the repaired vco set in the lumped model
+       (``make levers`` at 0bc90ca), 10 ohm cm still gives the least Q at 2.6 GHz on every branch
+       (branch a 8.51 against 9.25 to 11.99), and at 1.6 GHz branch a is 1.8 % lower at 100 ohm cm.
+       Under a grounded shield the body capacitance ends on the shield, no substrate resistance is left
+       and the Q does not depend on the resistivity (test ``levers_shield_ignores_resistivity``); no
+       cell draws a shield, because its capacitance moves L_a at 3.9 GHz by 12 %.
      - The listed miss ``inductance_skin_met5_1mhz_unity``. The inductance of the plain set is held
        against Mohan's expression within 5 % (test ``spiral_plain_matches_mohan``).
 

@@ -602,6 +602,18 @@ the gap, where the A winding also starts, and the A winding ends in the pads ``a
 end of its innermost turn, inside the spiral. The supply can leave through the gap of the B loop at the
 top.
 
+A twin is a met4 wire under rm4 drawn under a met5 wire along the same centre line and between the same
+two pads, so that the two carry the current in parallel. ``stack`` names the short branches of a star
+(``b``, ``v``) whose met5 has a twin, and ``stack_turns`` counts the turns of the A winding, from the
+outside, that have one. The pads at both ends of a twin hold met4 and a via4 array, and the crossover
+underpasses and their met5 counterparts have none. Each twin is a ``res_generic_m4`` device of the same w
+and l as its met5 wire, extracted and compared by LVS like every other segment, and the model couples
+it to its met5 wire through the strips' own mean distance and drops the capacitance between the two
+bodies (doc/spiral_model.rst). The outer turns of the A winding lie next to the common node, near ground
+in every mode, and the inner turns carry the largest voltage, so twins on the outer turns lower the
+resistance of branch a with the least rise of its capacitance and of its inductance near self
+resonance.
+
 .. list-table::
    :header-rows: 1
 
@@ -667,12 +679,183 @@ coupling coefficients k_ab, k_av and k_bv come from the mutual terms of the same
      - inductance of each branch at the three bands in nH, from the tt run, and the percent it may
        stray at any corner
      - three positive values for each branch
+   * - stack
+     - short branches of a star (``b``, ``v``) with a met4 twin under their met5
+     - each once, none for a plain spiral
+   * - stack_turns
+     - turns of the A winding, from the outside, with a met4 twin
+     - 0 to turns
    * - q_min
-     - least Q of each branch at the three bands, 95 % of the ss figure
+     - least Q of each branch at the three bands at every corner, 95 % of the ss figure unless a target
+       sets it
      - three positive values for each branch
+   * - q_tt
+     - targets at tt alone: a band (``1g6``, ``2g6``, ``3g9``) and a least Q for some branches, each a
+       row of prims.toml with ``corners = ["tt"]``
+     - a branch of the kind, a band and a positive value
    * - axis, ring
      - mirror axis (``x=0``) and guard ring (``ptap``)
      -
+
+Spiral levers
+~~~~~~~~~~~~~
+
+Finding L9 of the design review asks the vco spiral for a Q of at least 8 at tt and 5.2 at ss on the
+short branches b and v at 2.6 GHz, and 6.5 at tt and 4.2 at ss on branch a at 1.6 GHz, with every branch
+inductance within 3 % of the figures before the repair (the ``l_nh`` of the set) and the outer size at
+most 420 um. The levers were studied on the lumped model of the schematic (``tilco::spiral_model``,
+doc/spiral_model.rst) before drawing, with ``make levers`` (``tclsh benches/levers.tcl``, results in
+build/levers/levers.txt) at commit 0bc90ca. Each variant is the vco set with the parameters
+named, at signoff's tt and ss corners. The lumped model has no capacitance between turns, so its
+inductance of branch a at 3.9 GHz, near the winding's self resonance, lies well below the extracted
+figure (8.27 against 10.69 nH for the starting set), and its Q figures lie within a few percent of the
+extraction below that (test ``levers_plain_q_matches_extraction``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Change from the starting set
+     - a at 1.6 GHz: L (nH), Q tt / ss
+     - L of a at 3.9 GHz (nH)
+     - b at 2.6 GHz: L, Q tt / ss
+     - v at 2.6 GHz: L, Q tt / ss
+   * - ``start``
+     - none: 4 turns of 12 um, spacing 2 um, branches 24 um, no twin
+     - 7.603, 5.54 / 3.54
+     - 8.267
+     - 1.003, 6.78 / 4.37
+     - 0.889, 6.25 / 4.08
+   * - ``branch_28``
+     - branch_width 28
+     - 6.883, 5.42 / 3.46
+     - 7.407
+     - 0.931, 7.51 / 4.86
+     - 0.803, 6.88 / 4.51
+   * - ``branch_32``
+     - branch_width 32
+     - 6.184, 5.28 / 3.37
+     - 6.589
+     - 0.868, 8.19 / 5.30
+     - 0.726, 7.46 / 4.89
+   * - ``stack_bv``
+     - stack {b v}
+     - 7.610, 5.53 / 3.54
+     - 8.299
+     - 0.986, 10.70 / 7.05
+     - 0.878, 9.42 / 6.37
+   * - ``stack_bv_a2``
+     - stack {b v}, stack_turns 2
+     - 7.543, 6.79 / 4.39
+     - 8.289
+     - 0.987, 10.67 / 7.04
+     - 0.881, 9.26 / 6.28
+   * - ``stack_all``
+     - stack {b v}, stack_turns 4
+     - 7.571, 8.02 / 5.25
+     - 8.726
+     - 0.988, 10.64 / 7.03
+     - 0.882, 9.29 / 6.31
+   * - ``shield``
+     - met1 shield, model only
+     - 7.686, 5.63 / 3.57
+     - 9.269
+     - 1.009, 6.98 / 4.46
+     - 0.904, 6.58 / 4.20
+   * - ``shield_bv``
+     - stack {b v}, met1 shield
+     - 7.700, 5.64 / 3.57
+     - 9.371
+     - 0.997, 11.41 / 7.35
+     - 0.903, 10.55 / 6.79
+   * - ``a_3_turns``
+     - turns 3, width 16
+     - 4.269, 5.78 / 3.70
+     - 4.428
+     - 1.002, 6.78 / 4.38
+     - 0.888, 6.18 / 4.04
+   * - ``a_3_wide``
+     - turns 3, width 20
+     - 3.648, 6.45 / 4.14
+     - 3.769
+     - 1.002, 6.78 / 4.38
+     - 0.889, 6.13 / 4.01
+   * - ``a_3_size_600``
+     - turns 3, width 16, size 600
+     - 9.129, 6.53 / 4.26
+     - 10.177
+     - 1.694, 7.07 / 4.68
+     - 1.596, 5.84 / 3.99
+   * - ``chosen``
+     - width 11.6, spacing 2.4, stack {b v}, stack_turns 3
+     - 7.504, 7.22 / 4.69
+     - 8.374
+     - 0.987, 10.67 / 7.04
+     - 0.878, 9.28 / 6.29
+   * - ``chosen_shield``
+     - the chosen set with a met1 shield
+     - 7.614, 7.45 / 4.76
+     - 9.792
+     - 0.999, 11.43 / 7.37
+     - 0.906, 10.45 / 6.72
+
+- Wider short branches (``branch_28``, ``branch_32``) raise the Q of b and v by 10 to 11 % and 19 to
+  21 %, short of 8, and lower their inductance by 7 to 10 % and 14 to 18 %, because the wider tracks move
+  the centre lines inward; the A winding then shrinks and loses 9 % and 19 % of its inductance.
+- A met4 twin under b and v (``stack_bv``) raises their Q by 58 % and 51 % at 1.7 % and 1.2 % less
+  inductance. It leaves branch a as it was.
+- Twins under the A winding raise Q_a most, but those of the inner turns, which carry the largest
+  voltage, add capacitance where it counts: with all four turns (``stack_all``) L_a at 3.9 GHz rises
+  5.6 % in the model and 21 % in the extraction (10.69 to 12.92 nH). With the outer two turns
+  (``stack_bv_a2``) it stays within 0.3 % in the model.
+- A grounded met1 shield (``shield``, ``shield_bv``) removes the substrate resistance and raises Q by
+  2 to 5 %, but its capacitance, 50 % above that of met5 to the substrate, raises L_a at 3.9 GHz by 12 %
+  in the model.
+- Fewer turns of the A winding (``a_3_turns``, ``a_3_wide``) inside the same 420 um lose 44 to 52 % of
+  L_a. Three turns of 16 um reach the inductance only at a larger size; at 600 um (``a_3_size_600``)
+  L_a is 9.1 nH and Q_a 6.5, with b and v stretched to 1.7 and 1.6 nH.
+- The chosen set (``chosen``) has twins under b, v and the outer three turns of the A winding, whose
+  track is narrowed to 11.6 um and whose spacing is widened to 2.4 um, so that the capacitance between
+  turns falls back and L_a stays within 3 % at all three bands on the extraction.
+
+The extracted figures of the chosen set, from signoff, are in the table of the sign-off results below.
+The last rows of the study repeat the sweep of finding L10 on the chosen set at tt: with the substrate
+resistivity at 1, 10, 100 and 1e5 ohm cm, and again with the shield, under which the figures do not
+move with the resistivity (test ``levers_shield_ignores_resistivity``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistivity (ohm cm)
+     - Q_a at 1.6 GHz, bare / shielded
+     - Q_a at 2.6 GHz, bare / shielded
+     - Q_b at 2.6 GHz, bare / shielded
+     - Q_v at 2.6 GHz, bare / shielded
+   * - 1
+     - 7.52 / 7.45
+     - 10.48 / 10.40
+     - 11.32 / 11.43
+     - 10.48 / 10.45
+   * - 10
+     - 7.22 / 7.45
+     - 8.51 / 10.40
+     - 10.67 / 11.43
+     - 9.28 / 10.45
+   * - 100
+     - 7.09 / 7.45
+     - 9.25 / 10.40
+     - 10.89 / 11.43
+     - 9.99 / 10.45
+   * - 1e5
+     - 7.84 / 7.45
+     - 11.99 / 10.40
+     - 11.41 / 11.43
+     - 11.19 / 10.45
+
+Bare, the assumed 10 ohm cm gives the least Q at 2.6 GHz on every branch, and at 1.6 GHz branch a is
+1.8 % lower at 100 ohm cm (7.09 against 7.22). The same 1.8 % off the extracted 4.53 at ss leaves 4.45
+against the row's 4.2. Shielded, the figures are one set for every resistivity, at the price of the
+shield's capacitance (L_a at 3.9 GHz 9.79 against 8.37 nH in the model).
 
 Parameter sets
 --------------
@@ -772,8 +955,10 @@ Parameter sets
      - length 300, width 15, spacing 5, budgets 1.5 ohm, 1560 and 19 aF/um
      - larger route
    * - tilco_spiral_vco
-     - star, 4 turns of 12 um, branches 24 um, spacing 2 um, 420 um
-     - the tank inductor of tilco_vco at the starting point (Ls_a 7.6 nH, Ls_b and Ls_v 0.9 nH)
+     - star, 4 turns of 11.6 um, branches 24 um, spacing 2.4 um, 420 um, twins under b, v and the outer
+       3 turns of A
+     - the tank inductor of tilco_vco at the starting point (Ls_a 7.6 nH, Ls_b and Ls_v 0.9 nH), with
+       the Q that finding L9 asks for
    * - tilco_spiral_plain
      - plain, 3 turns of 10 um, spacing 2 um, 200 um
      - two-port spiral, compared with Mohan's expression
@@ -1326,13 +1511,21 @@ serves them all. The route cells have areas of 3400 (vco), 200 (small) and 11700
      - 1432.8
      - 16.88
 
-The spiral figures come from the CI run of ``signoff run signoff/prims.toml`` on a clean clone at commit
-87b683c, which ended SIGNOFF OPEN with only the two ``tool:`` items above open. The three spiral cells
-passed DRC, LVS, extraction and LEF, and the 42 spiral rows passed at tt, ss and ff. make test ran the
-symmetry check with the crossover strip and the guard-ring check on every spiral set, and all passed. The
-inductance moves by less than 3.5 % between corners, so the table gives it at tt. Q falls at ss, where the
-kit's sheet resistance is high and the metal is at 125 C. The spiral cells have areas of 212940 (vco),
-58298 (plain) and 293170 um2 (large), the p-tap ring included.
+The spiral figures come from ``signoff run signoff/prims.toml`` at commit 0bc90ca, run by .ci/run on a
+clean clone, which ended SIGNOFF OPEN with the two ``tool:`` items and the 15 bank Q rows of the pending
+list open. The three spiral cells passed DRC, LVS, extraction and LEF, and the 45 spiral rows passed at
+tt, ss and ff, the three tt targets of finding L9 among them. make test ran the symmetry check with the
+crossover strip and the guard-ring check on every spiral set, and all passed. The inductance moves by
+less than 2.2 % between corners, so the table gives it at tt. Q falls at ss, where the kit's sheet
+resistance is high and the metal is at 125 C. The spiral cells have areas of 212936 (vco), 58298 (plain)
+and 293168 um2 (large), the p-tap ring included.
+
+The vco set before the repair of finding L9 (run at 87b683c) had Q 5.31 / 3.38 on branch a at 1.6 GHz,
+6.85 / 4.40 on b and 6.37 / 4.12 on v at 2.6 GHz (tt / ss). Its twins keep every branch inductance within
+3 % of its ``l_nh`` at tt: a -1.25, -0.40 and +1.93 %, b -1.79, -1.57 and -1.11 %, v -1.82, -1.21 and
+-0.21 % at 1.6, 2.6 and 3.9 GHz. The plain and large sets have no twin; their figures moved by at most
+0.5 % with the stacked-strip distance of the inductance sum, which the met4 underpasses under their met5
+neighbours now take.
 
 .. list-table::
    :header-rows: 1
@@ -1347,44 +1540,44 @@ kit's sheet resistance is high and the metal is at 125 C. The spiral cells have 
      - Q tt / ss / ff
    * - tilco_spiral_vco
      - a
-     - 7.821
-     - 5.31 / 3.38 / 8.73
-     - 8.585
-     - 6.40 / 4.17 / 10.09
-     - 10.69
-     - 4.76 / 3.33 / 6.75
+     - 7.723
+     - 7.03 / 4.53 / 11.22
+     - 8.550
+     - 8.10 / 5.45 / 12.04
+     - 10.896
+     - 5.26 / 3.93 / 6.81
    * -
      - b
-     - 0.999
-     - 4.57 / 2.92 / 7.54
-     - 1.008
-     - 6.85 / 4.40 / 11.17
-     - 1.025
-     - 9.01 / 5.93 / 14.14
+     - 0.981
+     - 7.38 / 4.77 / 11.79
+     - 0.992
+     - 10.88 / 7.13 / 16.94
+     - 1.014
+     - 13.33 / 9.17 / 19.30
    * -
      - v
-     - 0.880
-     - 4.41 / 2.82 / 7.26
-     - 0.895
-     - 6.37 / 4.12 / 10.26
-     - 0.924
-     - 7.72 / 5.22 / 11.58
+     - 0.864
+     - 7.04 / 4.56 / 11.18
+     - 0.884
+     - 9.68 / 6.46 / 14.64
+     - 0.922
+     - 10.21 / 7.39 / 13.81
    * - tilco_spiral_plain
      - a
-     - 2.718
-     - 3.60 / 2.28 / 5.98
-     - 2.777
-     - 5.29 / 3.36 / 8.71
-     - 2.900
-     - 6.73 / 4.35 / 10.72
+     - 2.721
+     - 3.61 / 2.28 / 5.99
+     - 2.781
+     - 5.30 / 3.37 / 8.72
+     - 2.904
+     - 6.73 / 4.36 / 10.73
    * - tilco_spiral_large
      - a
-     - 4.129
-     - 6.40 / 4.11 / 10.45
-     - 4.297
-     - 8.47 / 5.56 / 13.25
-     - 4.668
-     - 8.13 / 5.72 / 11.47
+     - 4.145
+     - 6.43 / 4.12 / 10.48
+     - 4.314
+     - 8.49 / 5.58 / 13.27
+     - 4.689
+     - 8.13 / 5.72 / 11.46
    * -
      - b
      - 1.068
@@ -1400,10 +1593,10 @@ kit's sheet resistance is high and the metal is at 125 C. The spiral cells have 
      - 0.922
      - 7.80 / 5.18 / 12.05
      - 0.961
-     - 7.70 / 5.53 / 10.63
+     - 7.70 / 5.52 / 10.63
 
-At 2.6 GHz and tt the coupling coefficients of tilco_spiral_vco are k_ab 0.335, k_av -0.488 and k_bv
--0.575 (figures only, no row). Branch a is taken from ``a_p`` to the common node, branch b from ``b_p``
+At 2.6 GHz and tt the coupling coefficients of tilco_spiral_vco are k_ab 0.338, k_av -0.490 and k_bv
+-0.570 (printed by benches/spiral.tcl in the same run; no row). Branch a is taken from ``a_p`` to the common node, branch b from ``b_p``
 to the common node and the trunk from ``c_p`` to ``c_n``, so a negative k means that the currents of two
-branches in these directions circulate in opposite senses. The plain set's 2.718 nH at 1.6 GHz is 3.2 %
+branches in these directions circulate in opposite senses. The plain set's 2.721 nH at 1.6 GHz is 3.1 %
 below Mohan's expression for its geometry (2.808 nH).

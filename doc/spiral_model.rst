@@ -138,6 +138,8 @@ thickness. The distance is then chosen as follows.
      - Distance d
    * - side by side at the same height, equal widths
      - geometric mean distance of the two strips, below
+   * - at different heights, one over the other (lateral offset below the mean width)
+     - geometric mean distance of two thin strips in parallel planes, below
    * - otherwise with cross-sections apart
      - centre-to-centre distance
    * - cross-sections overlap, no common length (collinear pieces)
@@ -158,6 +160,26 @@ and the terms left out then change the GMD by less than 0.35 %. The value 0.2235
 mean distance of a rectangular cross-section from itself, so two collinear pieces that touch end to end
 give the self inductance of the whole bar. With the self formula above, a 200 um met5 bar of width
 10 um cut in two halves is rebuilt within 0.2 %.
+
+A met4 strip under a met5 strip of a stacked pair (a twin, below) lies 1.5575 um below it, less than the
+strip's own mean distance, so filaments at the two centres would couple the pair by more than either
+self term and the matrix would not be positive definite. For two thin strips of widths w_a and w_b in
+parallel planes a height h apart, their centres offset by s across the strips, the geometric mean
+distance g is the mean of ln r over both widths:
+
+.. math::
+
+   \ln g = \frac{F(s + \tfrac{w_a + w_b}{2}) + F(s - \tfrac{w_a + w_b}{2})
+            - F(s + \tfrac{w_a - w_b}{2}) - F(s - \tfrac{w_a - w_b}{2})}{w_a w_b},
+   \qquad F(u) = \frac{u^2 - h^2}{4} \ln(u^2 + h^2) - \frac{3u^2}{4} + h u \arctan\frac{u}{h}
+
+F is a double primitive of ln(u^2 + h^2) / 2. For equal widths and no offset this is Grover's distance of
+two parallel lines face to face, ln g = (1 - h^2/w^2) ln(w^2 + h^2) / 2 + (h^2/w^2) ln h +
+2 (h/w) arctan(w/h) - 3/2, which tends to the line's own 0.22313 w as h goes to 0 and to the centre
+distance far apart. The thickness is left out of this distance, so a twin of 10 um strips couples with
+k = 0.909 over 100 um and of 24 um strips with k = 0.963 over 400 um (``inductance::stacked_gmd``, tests
+``inductance_stacked_gmd_hand`` and ``inductance_stacked_twins_below_unity``). Pieces at different
+heights that are apart in plan keep the centre distance.
 
 Segments and branches
 ---------------------
@@ -334,6 +356,17 @@ Capacitance
    body in two halves, one at each end of the segment. A capacitor between two bodies is split in four.
    Capacitors of the pads stay as extracted.
 
+Twins
+   A twin is a met4 wire under rm4 drawn under a met5 wire along the same centre line and between the
+   same two pads, each pad joining both layers with a via4 array, so that the two marked strips carry
+   the branch current in parallel. Magic extracts each as its own device with its own body, and the
+   annotator gives each its own resistor, inductor and couplings. The capacitance between the two
+   bodies of a twin (68.33 aF/um2 of overlap in Magic's style) joins points that face each other along
+   the same centre line and are at nearly one potential, so split end to matching end it carries no
+   current; the annotator drops it. A capacitor between the bodies of two segments that do not share both end
+   nodes is split in four as before. The schematic model gives a met5 wire over its twin only the edge
+   term to the substrate, since the met4 beneath screens its area.
+
 Substrate
    The share of the body capacitance that ends on the substrate node reaches it through a resistor,
    one at each end of the segment. Each is the spreading resistance of a thin strip of half the
@@ -348,6 +381,20 @@ Substrate
    resistance then matches the reactance of the oxide capacitance in the bands. The substrate
    capacitance under the oxide is left out.
 
+Shield
+   A patterned ground shield under the spiral, slotted across the current so that it carries no loop
+   current, changes the model: the oxide capacitance then ends on the grounded shield, and no
+   substrate resistance carries it. The annotator takes this with its argument ``shield 1``: the share
+   of each body's capacitance that ends on the substrate node (the shield tied to it) is written
+   straight to that node at each end of the segment, with no substrate resistor. The shield's own
+   sheet resistance is left out; a met1 shield at 0.125 ohm per square adds a few ohm along a strip,
+   far below the reactance of the oxide capacitance in the bands. With a shield the Q no longer
+   depends on the assumed substrate resistivity (finding L10 of the design review), but the
+   capacitance of each wire rises, by 50 % for met5 and 78 % for met4 over met1 in Magic's
+   coefficients (met5 9.48 aF/um2 and 43.19 aF/um of edge, met4 15.03 aF/um2 and 42.56 aF/um), which
+   lowers the self resonance. The schematic model takes ``shield 1`` in the lever study of
+   doc/primitives.rst; no cell draws a shield.
+
 Annotator
 ---------
 
@@ -360,7 +407,7 @@ on two.
 
 The annotator refuses a netlist without a metal resistor, a resistor that matches no wire, a line that
 is not a comment, a control line or an element with its nodes, a number it cannot read (SPICE scale
-suffixes are read), and a frequency that is not positive.
+suffixes are read), a frequency that is not positive and a shield argument other than 0 or 1.
 
 Schematic model
 ---------------
@@ -385,7 +432,10 @@ no current crowding at the inner edges of a turn beyond the skin factor. Inside 
 columns of a star, the current between the three branches crosses part of the column, which the
 stretch of each wire to the column's middle covers only in its horizontal part. Near a winding's self
 resonance the branch inductance rises steeply, and the figures there depend on the body capacitance
-that Magic extracts.
+that Magic extracts. In a twin the current divides by the two resistors and the partial inductances
+alone: each strip keeps its own one-sided skin factor, the crowding of current towards the faces of
+the pair (the proximity effect) is left out, and the capacitance between the two bodies is dropped, so
+the model's gain from a twin is an upper figure.
 
 Tests
 -----
@@ -397,5 +447,12 @@ tests/test_annotate.tcl checks one straight segment worked by hand (length, indu
 substrate elements), the annotated segment against the PDK device at ss and 125 C within 1 % and its
 temperature ratio against that of the device (design review R4), the refusals of the annotator, the
 inductance of the plain spiral set against Mohan's expression within 5 %, and its Q at 1.6 GHz against
-omega L over the sheet resistance worked by hand within 10 %.
+omega L over the sheet resistance worked by hand within 10 %. For twins it checks a met5 segment over
+its met4 twin: the capacitance between the bodies dropped, a body's capacitance to a pad still split,
+and the coupling coefficient against the hand figure 0.911624 within 1e-5. For the shield it checks
+one segment annotated with ``shield 1`` (its oxide capacitance straight to the shield, no substrate
+resistor) and, driven at one end with the other end open at 2.6 GHz, the Q of the shielded and the
+unshielded segment, each against a hand calculation within 0.5 % (tests
+``annotate_shield_segment_q_hand`` and ``annotate_unshielded_segment_q_hand``; the two Q differ by four
+orders of magnitude).
 

@@ -17,7 +17,7 @@ with its lumped model.
 | mimbank | 4-bit differential bank: a mimarray with an nfet_01v8 switch and a res_high_po drain divider per bit, p-tap ring | top_p, top_n, c0 to c3, vl, b |
 | varactor | cap_var_lvt pair, gates on the ports, wells on vtune, n-well over deep n-well and a p-tap ring | p, n, vtune, b |
 | route | differential pair of met4 lines, each a res_generic_m4 under the rm4 marker, over a met3 shield | a_p, a_n, b_p, b_n, s |
-| spiral | differential square spiral in met5 under rm5 with met4 underpasses under rm4, plain or star, p-tap ring | a_p, a_n, b (plain), and c_p, c_n, v, b_p, b_n (star) |
+| spiral | differential square spiral in met5 under rm5 with met4 underpasses under rm4, plain or star, met4 twins under chosen branches and turns, p-tap ring | a_p, a_n, b (plain), and c_p, c_n, v, b_p, b_n (star) |
 
 The PDK has no inductor device. Magic extracts every marked stretch of a spiral as a res_generic_m5 or
 res_generic_m4, and `model/annotate.tcl` turns the extraction into the simulation netlist of the stated
@@ -45,6 +45,10 @@ capacitance of the routes, inductance and Q of each spiral branch at 1.6, 2.6 an
 planted faults of tests/faults/. The mode switches, pairs, tail switches and banks are extracted with
 their wiring resistance, every other cell with capacitance only. Only a run whose last line is SIGNOFF PASS is
 signed off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
+
+`make levers`, which CI does not run, prints the lumped-model lever study of the vco spiral
+(inductance and Q of each branch of each variant at tt and ss, and the substrate sweep of finding L10,
+`benches/levers.tcl`, results in build/levers/levers.txt; doc/primitives.rst, Spiral levers).
 
 `make split`, which CI does not run, prints the on-resistance of tilco_modesw_sz at tt and ss, and the
 differential series resistance of tilco_mimbank_vco at codes 0 and 15 at tt, as signoff extracts them,
