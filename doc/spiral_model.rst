@@ -435,7 +435,7 @@ resonance the branch inductance rises steeply, and the figures there depend on t
 that Magic extracts. In a twin the current divides by the two resistors and the partial inductances
 alone: each strip keeps its own one-sided skin factor, the crowding of current towards the faces of
 the pair (the proximity effect) is left out, and the capacitance between the two bodies is dropped, so
-the model's gain from a twin is an upper figure.
+the model may overstate the gain from a twin.
 
 Tests
 -----
