@@ -15,6 +15,11 @@
 # c_p and c_n, two met5 columns at the bottom of the gap, where the A winding
 # also starts, and the A winding ends in the pads a_p and a_n at the end of
 # its innermost turn. A p-tap ring (b) surrounds the spiral at the clearance.
+#
+# A twin is a met4 wire under rm4 along the centre line of a met5 wire and
+# between the same two pads, which then hold met4 and via4, so that the two
+# carry the current in parallel. stack names the short branches of a star
+# that have twins, and stack_turns the outer turns of the A winding.
 
 namespace eval tilco {
     # gap beyond half a turn's width at the axis, via4 area inset in a pad,
