@@ -2,6 +2,10 @@
 # message
 
 namespace eval bench {
+    # signoff's corners (signoff/prims.limits.toml): the kit's library
+    # section, the level of its resistor and capacitor parameters and files,
+    # and the temperature
+    variable corners {tt {tt nom typical 27} ss {ss high high 125} ff {ff low low -40}}
     variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
     variable failures {(?:Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|could not find|cannot open|Too (?:few|many) parameters}
 }
@@ -143,4 +147,27 @@ proc bench::kit_section {path name} {
         }
     }
     error "section $name in $path has no .endl"
+}
+
+# The header of one of signoff's corners at path: the kit's section with its
+# resistor and capacitor corner in place of the typical one, the temperature
+# and vdd. name leads every message.
+proc bench::corner_header {name corner path} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "$name: no corner $corner (corners: [join [dict keys $corners] {, }])"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "$name: PDK_ROOT is not set"
+    }
+    lassign [dict get $corners $corner] section level rescap temperature
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lines {}
+    foreach line [kit_section $library $section] {
+        lappend lines [string map [list parameters_res_nom parameters_res_$level parameters_cap_nom parameters_cap_$level \
+            res_typical__cap_typical res_${rescap}__cap_$rescap] $line]
+    }
+    lappend lines ".temp $temperature" ".param vdd=1.8"
+    write_text $path [join $lines \n]\n
+    return $path
 }

@@ -29,9 +29,8 @@ namespace eval levers {
         chosen_shield {} 1
     }
 
-    # the kit's corner sections, with the resistor and capacitor corners and
-    # temperature of signoff's corners of the same name
-    variable corners {tt {tt nom typical 27} ss {ss high high 125}}
+    # signoff's corners of the study (bench::corner_header)
+    variable corners {tt ss}
 
     # substrate resistivities of the sweep in ohm cm
     variable resistivities {1 10 100 1e5}
@@ -40,24 +39,7 @@ namespace eval levers {
 }
 
 proc levers::header {corner path} {
-    variable corners
-    if {![dict exists $corners $corner]} {
-        error "levers: no corner '$corner' (corners: [join [dict keys $corners] {, }])"
-    }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "levers: PDK_ROOT is not set"
-    }
-    lassign [dict get $corners $corner] section level rescap temperature
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set lines {}
-    foreach line [bench::kit_section $library $section] {
-        set line [string map [list parameters_res_nom parameters_res_$level parameters_cap_nom parameters_cap_$level \
-            res_typical__cap_typical res_${rescap}__cap_$rescap] $line]
-        lappend lines $line
-    }
-    lappend lines ".temp $temperature"
-    bench::write_text $path [join $lines \n]\n
-    return $path
+    return [bench::corner_header levers $corner $path]
 }
 
 # the figures of one variant at one corner
@@ -103,7 +85,7 @@ proc levers::main {arguments} {
 
     set lines [list "variant        cor [join $figures {  }]"]
     foreach {name over shield} $variants {
-        foreach corner [dict keys $corners] {
+        foreach corner $corners {
             set run [file join $folder $name $corner]
             file mkdir $run
             set header [header $corner [file join $run header.spice]]

@@ -36,8 +36,6 @@ namespace eval split {
     # first line of the default extraction style
     variable section "variants (),(orig),(si)"
 
-    # library section and temperature
-    variable corners {tt {tt 27} ss {ss 125}}
 }
 
 # tech text and lines
@@ -217,19 +215,7 @@ proc split::extract {tech gds cell folder} {
 
 
 proc split::header {corner path} {
-    variable corners
-    if {![dict exists $corners $corner]} {
-        error "split: no corner $corner (corners: [dict keys $corners])"
-    }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "split: PDK_ROOT is not set"
-    }
-    lassign [dict get $corners $corner] section temperature
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set lines [bench::kit_section $library $section]
-    lappend lines ".temp $temperature" ".param vdd=1.8"
-    bench::write_text $path [join $lines \n]\n
-    return $path
+    return [bench::corner_header split $corner $path]
 }
 
 # figures

@@ -28,8 +28,13 @@ case levers_header_tt {
     list [regexp -all {parameters_res_nom\.spice} $text] [regexp -all {res_typical__cap_typical\.spice} $text] \
         [regexp -all -line {^\.temp 27$} $text]
 } {1 1 1}
-rejects levers_header_unknown_corner {levers::header ff [file join $folder header_ff.spice]} \
-    "levers: no corner 'ff' (corners: tt, ss)"
+rejects levers_header_unknown_corner {levers::header fast [file join $folder header_fast.spice]} \
+    "levers: no corner fast (corners: tt, ss, ff)"
+case levers_header_ff {
+    set text [header_text ff]
+    list [regexp -all {parameters_res_low\.spice} $text] [regexp -all {res_low__cap_low\.spice} $text] \
+        [regexp -all -line {^\.temp -40$} $text]
+} {1 1 1}
 rejects levers_header_no_pdk {
     set saved $env(PDK_ROOT)
     unset env(PDK_ROOT)

@@ -117,6 +117,12 @@ rejects split_kind_rejects_other_cell {
     split::kind tilco_varactor_vco
 } "*no figure for tilco_varactor_vco*"
 
+# at ss the kit's resistors and capacitors take signoff's high corner
+case split_header_ss {
+    set text [bench::read_text split [split::header ss [file join $folder header_ss.spice]] header]
+    list [regexp -all {parameters_res_high\.spice} $text] [regexp -all {res_high__cap_high\.spice} $text] \
+        [regexp -all {_nom\.spice|res_typical} $text] [regexp -all -line {^\.temp 125$} $text]
+} {1 1 0 1}
 rejects split_rejects_missing_gds {
     exec env TILCO_BUILD=[file join $folder empty] tclsh [file join $root benches split.tcl] tilco_modesw_sz
 } "*layout*tilco_modesw_sz.gds does not exist*"
