@@ -160,10 +160,8 @@ proc hand_q {resistance shield} {
     lassign [c_inv $y] re im
     return [expr {$im / $re}]
 }
+# segment_q reads the tt header that segment_resistance wrote above
 if {[catch {
-    file mkdir $folder
-    bench::write_text [file join $folder header_tt.spice] [join [concat [kit_section [file join $combined sky130.lib.spice] tt] \
-        [list ".temp 27"]] \n]\n
     list [segment_q $shielded] [segment_q $segment]
 } shield_runs]} {
     set shield_runs [list [list error $shield_runs] {}]
