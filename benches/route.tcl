@@ -1,15 +1,19 @@
 # usage: tclsh benches/route.tcl CELL, from signoff
 
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] model annotate.tcl]
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require tilco
 
 # The capacitance is the imaginary part of each current at 1 MHz, where the
-# line resistance of about an ohm does not matter.
+# line resistance of about an ohm does not matter. The loop inductance is
+# taken in the high band.
 namespace eval route {
     variable frequency 1e6
+    variable band 2.6e9
     variable step 0.01
+    variable tie 1e9
     variable ports {a_p a_n b_p b_n s}
     variable device sky130_fd_pr__res_generic_m4
 }
@@ -37,8 +41,10 @@ proc route::side {terminals} {
 # its lower left corner in um, with n for a minus sign and the plane last
 # (net_n15_1_m4 at x = -15 um), so a body left of the axis is that of line p.
 # Each resistor is split into two halves that meet at its body, and the
-# Rfloat line of the body is dropped.
-proc route::with_bodies {text} {
+# Rfloat line of the body is dropped. With inductance, from
+# annotate::route_halves, each half is followed by its inductor, and the K
+# lines go before the end of the cell.
+proc route::with_bodies {text {inductance {}}} {
     variable device
     set number $bench::number
     set text [regsub -all {\n[ \t]*\+} $text " "]
@@ -127,10 +133,33 @@ proc route::with_bodies {text} {
             lappend settings $key=$value
         }
         set name [dict get $resistor name]
-        set halves [list \
-            "${name}a [dict get $resistor one] $body $device [join $settings]" \
-            "${name}b $body [dict get $resistor two] $device [join $settings]"]
+        set ends [list [dict get $resistor one] $body [dict get $resistor two]]
+        set halves {}
+        if {$inductance eq ""} {
+            lappend halves "${name}a [lindex $ends 0] $body $device [join $settings]" \
+                "${name}b $body [lindex $ends 2] $device [join $settings]"
+        } else {
+            if {![dict exists $inductance inductors $name]} {
+                error "route: the inductance holds no halves of $name"
+            }
+            foreach half {a b} value [dict get $inductance inductors $name] from [lrange $ends 0 1] to [lrange $ends 1 2] {
+                lappend halves "$name$half $from $name${half}_l $device [join $settings]" \
+                    [format "L%s %s %s %.6e" $name$half $name${half}_l $to $value]
+            }
+        }
         lset lines [dict get $resistor slot] [join $halves \n]
+    }
+    if {$inductance ne ""} {
+        set couplings {}
+        foreach coupling [dict get $inductance couplings] {
+            lassign $coupling one two k
+            lappend couplings [format "K%s_%s L%s L%s %.6f" $one $two $one $two $k]
+        }
+        set end [lsearch -regexp -nocase $lines {^\s*\.ends\M}]
+        if {$end < 0} {
+            error "route: the netlist has no .ends"
+        }
+        set lines [linsert $lines $end {*}$couplings]
     }
     return [join $lines \n]
 }
@@ -140,9 +169,13 @@ proc route::with_bodies {text} {
 # The end pads carry no marker, so the capacitance-only extraction gives them
 # no resistance, and Magic's resistance extraction stops on these cells. Copy
 # r therefore reaches each end through a res_generic_m4 of the pad's size.
+# Copy l drives a_p against a_n with b_p and b_n joined and the shield at
+# ground, and a_n is tied to ground for the operating point.
 proc route::deck {cell header netlist width pad} {
     variable frequency
+    variable band
     variable step
+    variable tie
     variable ports
     variable device
     set order [bench::subckt_ports route [bench::read_text route $netlist netlist] $cell]
@@ -158,7 +191,7 @@ proc route::deck {cell header netlist width pad} {
         error "route: the header $header does not exist"
     }
 
-    set lines [list "* line resistance and capacitance of $cell" ".include \"$header\"" ".include \"$netlist\""]
+    set lines [list "* line resistance, capacitance and loop inductance of $cell" ".include \"$header\"" ".include \"$netlist\""]
     foreach copy {r p n} {
         set nets {}
         foreach port $order {
@@ -179,6 +212,11 @@ proc route::deck {cell header netlist width pad} {
             lappend lines "v${copy}_$port $node 0 $drive"
         }
     }
+    set nets {}
+    foreach port $order {
+        lappend nets [dict get {a_p l_a_p a_n l_a_n b_p l_b b_n l_b s 0} $port]
+    }
+    lappend lines "xl $nets $cell" "il l_a_n l_a_p dc 0 ac 1" "rtie_l l_a_n 0 $tie"
 
     set scale "/ (2 * pi * $frequency) * 1e15"
     lappend lines .control "set num_threads=1" "set numdgt=10" op \
@@ -190,7 +228,10 @@ proc route::deck {cell header netlist width pad} {
         "let c_n_ff = -imag(i(vn_a_n) + i(vn_b_n)) $scale" \
         "let cc_p_ff = imag(i(vp_a_n) + i(vp_b_n)) $scale" \
         "let cc_n_ff = imag(i(vn_a_p) + i(vn_b_p)) $scale" \
-        "print c_p_ff c_n_ff cc_p_ff cc_n_ff" .endc .end
+        "print c_p_ff c_n_ff cc_p_ff cc_n_ff" \
+        "ac lin 1 $band $band" \
+        "let l_nh = imag(v(l_a_p) - v(l_a_n)) / (2 * pi * $band) * 1e9" \
+        "print l_nh" .endc .end
     return [join $lines \n]\n
 }
 
@@ -205,12 +246,13 @@ proc route::value {text name least} {
 }
 
 # Figures of a run: the larger of the two lines, resistance per mm and
-# capacitance per um of the whole length.
+# capacitance per um of the whole length, and the loop inductance.
 proc route::figures {text length} {
     set figures {}
     # Lines with no coupling capacitor still pass some 1e-19 of the line
-    # capacitance through the 1 mohm tie of the substrate, so a coupling below
-    # 1e-9 of it reads as none.
+    # capacitance through the 1 mohm tie of the substrate, and their mutual
+    # inductance some 1e-11 (vco set), so a coupling below 1e-9 of it reads
+    # as none.
     foreach side {p n} {
         dict set figures r_${side}_ohm [value $text r_$side 1e-9]
         set line [value $text c_${side}_ff 1e-9]
@@ -231,14 +273,32 @@ proc route::figures {text length} {
     dict set figures r_ohm_per_mm [expr {$r / $length * 1000}]
     dict set figures c_af_per_um [expr {$c / $length * 1000}]
     dict set figures cc_af_per_um [expr {$cc / $length * 1000}]
+    dict set figures l_nh [bench::printed route $text l_nh figure]
     return $figures
 }
 
+# the centre lines come from the layout that signoff checked
 proc route::measure {cell header netlist folder} {
+    params $cell
+    if {![file isfile $netlist]} {
+        error "route: the netlist $netlist does not exist"
+    }
+    set gds [file join [tilco::root] build gds $cell.gds]
+    if {[info exists ::env(TILCO_BUILD)]} {
+        set gds [file join $::env(TILCO_BUILD) gds $cell.gds]
+    }
+    if {![file isfile $gds]} {
+        error "route: the layout $gds does not exist"
+    }
+    characterise $cell $header $netlist [annotate::geometry $gds $cell] $folder
+}
+
+proc route::characterise {cell header netlist geometry folder} {
     set params [params $cell]
     file mkdir $folder
+    set text [bench::read_text route $netlist netlist]
     set split [file join $folder split.spice]
-    bench::write_text $split [with_bodies [bench::read_text route $netlist netlist]]
+    bench::write_text $split [with_bodies $text [annotate::route_halves $text $geometry]]
     set pad [dict get $tilco::route_rule pad]
     set log [bench::simulate route [deck $cell $header $split [dict get $params width] $pad] $folder route]
     figures $log [dict get $params length]

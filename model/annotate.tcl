@@ -495,6 +495,92 @@ proc annotate::added {names data matrix capacitors grounded substrate prefix shi
     return $out
 }
 
+# A route keeps Magic's split of each line at its body: the route bench
+# joins two halves of the kit's resistor at the body node, which carries the
+# extracted capacitance. The halves here are the centre line, stretched into
+# the pads, cut at the middle. Returns the {first second} inductance in H of
+# each segment, first from its first node, and the couplings {HALF HALF K},
+# a half being the segment's name with a or b.
+proc annotate::route_halves {text geometry} {
+    set segments {}
+    foreach line [parse_netlist $text] {
+        if {[lindex $line 0] eq "segment"} {
+            lappend segments [lrange $line 1 end]
+        }
+    }
+    if {[llength $segments] == 0} {
+        error "annotate: the netlist holds no metal resistor of a spiral or route segment"
+    }
+    set matched [match $segments $geometry]
+    set nodes [dict get $geometry nodes]
+    set wires [dict get $geometry wires]
+
+    set names {}
+    set all {}
+    foreach segment $segments {
+        lassign $segment name one two layer width length
+        lassign [dict get $matched $name] id forward
+        set points [lindex [centre_line [dict get $wires $id] $nodes] 0]
+        if {!$forward} {
+            set points [lreverse $points]
+        }
+        foreach half {a b} part [halve $points] {
+            lappend names $name$half
+            lappend all [pieces $part $layer $width]
+        }
+    }
+    set matrix [inductance::segment_matrix $all]
+
+    set inductors {}
+    foreach segment $segments {
+        set name [lindex $segment 0]
+        set first [lsearch -exact $names ${name}a]
+        dict set inductors $name [list [lindex $matrix $first $first] [lindex $matrix $first+1 $first+1]]
+    }
+    set couplings {}
+    set count [llength $names]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set mutual [lindex $matrix $i $j]
+            if {$mutual == 0} continue
+            lappend couplings [list [lindex $names $i] [lindex $names $j] \
+                [expr {$mutual / sqrt([lindex $matrix $i $i] * [lindex $matrix $j $j])}]]
+        }
+    }
+    return [dict create inductors $inductors couplings $couplings]
+}
+
+# a centre line cut in two at half its length
+proc annotate::halve {points} {
+    set total 0.0
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        set total [expr {$total + abs([lindex $b 0] - [lindex $a 0]) + abs([lindex $b 1] - [lindex $a 1])}]
+    }
+    if {$total <= 0} {
+        error "annotate: the centre line '$points' has no length"
+    }
+    set left [expr {$total / 2.0}]
+    set first [list [lindex $points 0]]
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points $index-1] xa ya
+        lassign [lindex $points $index] xb yb
+        set step [expr {abs($xb - $xa) + abs($yb - $ya)}]
+        if {$step < $left} {
+            lappend first [list $xb $yb]
+            set left [expr {$left - $step}]
+            continue
+        }
+        set share [expr {$left / $step}]
+        set middle [list [expr {$xa + $share * ($xb - $xa)}] [expr {$ya + $share * ($yb - $ya)}]]
+        lappend first $middle
+        set second [list $middle]
+        if {$share == 1.0} {
+            incr index
+        }
+        return [list $first [concat $second [lrange $points $index end]]]
+    }
+}
+
 proc annotate::main {arguments} {
     if {[llength $arguments] != 4} {
         puts stderr "usage: tclsh model/annotate.tcl NETLIST GDS CELL FREQUENCY"

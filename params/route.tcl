@@ -14,8 +14,19 @@
 # vco, the 100 um link of design review S3: 0.705 ohm, 990 aF/um, 8.9 aF/um
 # small: 0.731 ohm, 346 aF/um, 36.6 aF/um
 # large: 1.405 ohm, 1418 aF/um, 16.9 aF/um
+# l_max is the loop inductance in nH of the pair driven at a with the b ends
+# joined, at 2.6 GHz. It is Grover's figure for two bars of the drawn length,
+# twice the self inductance of one bar (w + t, t = 0.845 um of met4) less
+# their mutual inductance at the strips' geometric mean distance, plus 5 %,
+# rounded up. The margin covers the bench's own departures from that figure:
+# its lines run between the middles of the end pads, and its body
+# capacitance raises the figure at 2.6 GHz by up to 0.2 % (large), so it
+# reads from 4.4 % below (small) to 0.2 % above (large) Grover's figure. The
+# met3 shield carries no current in the figure or in the bench, so both
+# overstate the inductance.
+# vco: 0.07762 nH, small: 0.013444 nH, large: 0.19623 nH
 return {
-    vco   {length 100 width 10 spacing 10 r_max 0.75 c_max 1090 cc_max 10 axis x=0 ring none}
-    small {length 20 width 2 spacing 2 r_max 0.75 c_max 380 cc_max 41 axis x=0 ring none}
-    large {length 300 width 15 spacing 5 r_max 1.5 c_max 1560 cc_max 19 axis x=0 ring none}
+    vco   {length 100 width 10 spacing 10 r_max 0.75 c_max 1090 cc_max 10 l_max 0.0816 axis x=0 ring none}
+    small {length 20 width 2 spacing 2 r_max 0.75 c_max 380 cc_max 41 l_max 0.0142 axis x=0 ring none}
+    large {length 300 width 15 spacing 5 r_max 1.5 c_max 1560 cc_max 19 l_max 0.207 axis x=0 ring none}
 }

@@ -28,10 +28,16 @@ case route_r_max_tiny {dict get [checked r_max 0.001] r_max} 0.001
 rejects route_r_max_zero {checked r_max 0} "route: parameter r_max must be a positive number, not '0'"
 rejects route_c_max_text {checked c_max 1pF} "route: parameter c_max must be a positive number, not '1pF'"
 rejects route_cc_max_negative {checked cc_max -10} "route: parameter cc_max must be a positive number, not '-10'"
+case route_l_max_tiny {dict get [checked l_max 0.001] l_max} 0.001
+rejects route_l_max_zero {checked l_max 0} "route: parameter l_max must be a positive number, not '0'"
+rejects route_l_max_text {checked l_max 0.08nH} "route: parameter l_max must be a positive number, not '0.08nH'"
+rejects route_l_max_missing {
+    tilco::route_check {length 100 width 10 spacing 10 r_max 0.75 c_max 1090 cc_max 10 axis x=0 ring none}
+} "route: parameter l_max is missing"
 rejects route_axis {checked axis x=1} "route: parameter axis is 'x=1', but the route is drawn about x=0"
 rejects route_ring {checked ring ptap} "route: parameter ring is 'ptap', not one of none"
 rejects route_missing_key {
-    tilco::route_check {length 100 width 10 spacing 10 r_max 0.75 c_max 1090 cc_max 10 axis x=0}
+    tilco::route_check {length 100 width 10 spacing 10 r_max 0.75 c_max 1090 cc_max 10 l_max 0.0816 axis x=0}
 } "route: parameter ring is missing"
 rejects route_unknown_key {checked l 98} "route: parameter l is not known"
 
@@ -43,7 +49,7 @@ foreach params [tilco::cells] {
     case "route_bench_$set" {
         regexp "command = \"tclsh benches/route.tcl tilco_route_$set\"" $config
     } 1
-    foreach {row figure key} {r r_ohm r_max c c_af_per_um c_max cc cc_af_per_um cc_max} {
+    foreach {row figure key} {r r_ohm r_max c c_af_per_um c_max cc cc_af_per_um cc_max l l_nh l_max} {
         case "route_row_${row}_$set" {
             if {![regexp "name = \"route_${row}_$set\"\nfigure = \"route_$set.$figure\"\nmax = (\\S+)\n" $config -> limit]} {
                 error "no row route_${row}_$set with a max"
@@ -54,9 +60,9 @@ foreach params [tilco::cells] {
 }
 
 # the lines ngspice prints, in the order of the deck
-proc printed {r_p r_n c_p c_n cc_p cc_n} {
-    format "r_p = %e\nr_n = %e\nc_p_ff = %e\nc_n_ff = %e\ncc_p_ff = %e\ncc_n_ff = %e\n" \
-        $r_p $r_n $c_p $c_n $cc_p $cc_n
+proc printed {r_p r_n c_p c_n cc_p cc_n {l 0.0773}} {
+    format "r_p = %e\nr_n = %e\nc_p_ff = %e\nc_n_ff = %e\ncc_p_ff = %e\ncc_n_ff = %e\nl_nh = %e\n" \
+        $r_p $r_n $c_p $c_n $cc_p $cc_n $l
 }
 
 proc pick {text args} {
@@ -98,6 +104,16 @@ rejects route_rejects_zero_capacitance {
 rejects route_rejects_negative_coupling {
     route::figures [printed 0.5 0.4 100 100 1 -1.01e-7] 100
 } "route: cc_n_ff is -1.01e-7, a negative coupling"
+case route_reads_l_nh {pick [printed 0.5 0.4 100 100 1 1 0.0773] l_nh} 0.0773
+rejects route_rejects_missing_l_nh {
+    route::figures [regsub -line {^l_nh = .*\n} [printed 0.5 0.4 100 100 1 1] ""] 100
+} "route: l_nh was printed 0 times, not once"
+rejects route_rejects_garbled_l_nh {
+    route::figures [string map {"l_nh = 7.730000e-02" "l_nh = nan"} [printed 0.5 0.4 100 100 1 1]] 100
+} "route: l_nh is 'nan', not a positive figure"
+rejects route_rejects_negative_l_nh {
+    route::figures [printed 0.5 0.4 100 100 1 1 -0.0773] 100
+} "route: l_nh is '-7.730000e-02', not a positive figure"
 rejects route_rejects_missing_netlist {
     set env(SIGNOFF_HEADER) [file join $folder header.spice]
     set env(SIGNOFF_NETLIST) [file join $folder missing.spice]
@@ -184,6 +200,96 @@ rejects route_split_garbled_tie {
     route::with_bodies [string map {"Rfloat0 net_1_1_m4 0 1e15" "Rfloat0 net_1_1_m4 1e15"} $extracted]
 } "route: line 7 of the netlist is not a tie 'Rfloat node 0 value': 'Rfloat0 net_1_1_m4 1e15'"
 
+# with inductance, each half followed by its inductor and the K lines last
+set inductance {inductors {R0 {1e-11 2e-11} R1 {3e-11 4e-11}} couplings {{R0a R1a 0.5} {R0b R1b 0.25}}}
+case route_split_inductors {
+    route::with_bodies $extracted $inductance
+} [join {
+    "* tilco_route_small, extracted by Magic"
+    ".subckt tilco_route_small a_p a_n b_p b_n s"
+    "R0a b_n R0a_l sky130_fd_pr__res_generic_m4 w=2 l=9"
+    "LR0a R0a_l net_1_1_m4 1.000000e-11"
+    "R0b net_1_1_m4 R0b_l sky130_fd_pr__res_generic_m4 w=2 l=9"
+    "LR0b R0b_l a_n 2.000000e-11"
+    "R1a b_p R1a_l sky130_fd_pr__res_generic_m4 w=2 l=9"
+    "LR1a R1a_l net_n3_1_m4 3.000000e-11"
+    "R1b net_n3_1_m4 R1b_l sky130_fd_pr__res_generic_m4 w=2 l=9"
+    "LR1b R1b_l a_p 4.000000e-11"
+    "Cw0 net_1_1_m4 s 5.09637e-15"
+    "Cw1 net_n3_1_m4 s 5.09637e-15"
+    "Rfloat2 untied_substrate 0 1e15"
+    "Rsubstrate untied_substrate 0 1m"
+    "KR0a_R1a LR0a LR1a 0.500000"
+    "KR0b_R1b LR0b LR1b 0.250000"
+    ".ends tilco_route_small"
+} \n]
+rejects route_split_inductance_missing_line {
+    route::with_bodies $extracted {inductors {R0 {1e-11 2e-11}} couplings {}}
+} "route: the inductance holds no halves of R1"
+rejects route_split_inductance_no_ends {
+    route::with_bodies [string map {".ends tilco_route_small" ""} $extracted] $inductance
+} "route: the netlist has no .ends"
+
+# centre lines cut in two
+case route_halve_straight {annotate::halve {{0 0} {0 10}}} {{{0 0} {0.0 5.0}} {{0.0 5.0} {0 10}}}
+case route_halve_at_corner {annotate::halve {{0 0} {10 0} {10 10}}} {{{0 0} {10.0 0.0}} {{10.0 0.0} {10 10}}}
+case route_halve_second_leg {annotate::halve {{0 0} {4 0} {4 12}}} {{{0 0} {4 0} {4.0 4.0}} {{4.0 4.0} {4 12}}}
+rejects route_halve_no_length {annotate::halve {{3 3} {3 3}}} "annotate: the centre line '{3 3} {3 3}' has no length"
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) > $tolerance * abs($expected)} {
+        error "[format %.6g $value] against [format %.6g $expected]"
+    }
+    return ok
+}
+
+# The committed extraction of the vco set and the centre lines of its
+# layout, as model/segments.py prints them.
+set vco_fixture [file join $cases route_vco.spice]
+set vco_text [bench::read_text route $vco_fixture netlist]
+set vco_geometry [annotate::parse_geometry [bench::read_text route [file join $cases route_vco.geo] geometry]]
+set small_geometry [annotate::parse_geometry [bench::read_text route [file join $cases route_small.geo] geometry]]
+
+case route_geometry_fixtures_current {
+    foreach set {vco small} {
+        set built [annotate::geometry [file join $build gds tilco_route_$set.gds] tilco_route_$set]
+        if {$built ne [set ${set}_geometry]} {
+            error "tests/cases/route_$set.geo differs from the layout in $build"
+        }
+    }
+    set result ok
+} ok
+
+# Each half of a vco line runs 49.5 um from a pad's middle to the middle of
+# the line. Grover's bar with w + t = 10.845 um: 2e-13 * 49.5 * (ln(99 /
+# 10.845) + 0.50049 + 10.845 / 148.5) = 2e-13 * 49.5 * (2.211416 + 0.50049
+# + 0.073030) = 27.5709 pH. Halves side by side couple at the strips' mean
+# distance of 19.5652 um (below): 2e-13 * (49.5 asinh(49.5 / 19.5652) -
+# sqrt(49.5^2 + 19.5652^2) + 19.5652) = 2e-13 * (49.5 * 1.658316 -
+# 53.226376 + 19.5652) = 9.6851 pH, so k = 0.35128.
+if {[catch {annotate::route_halves $vco_text $vco_geometry} halves]} {
+    set halves [dict create error $halves]
+}
+case route_halves_self_hand {
+    list [near [lindex [dict get $halves inductors R1] 0] 27.5709e-12 1e-4] \
+        [near [lindex [dict get $halves inductors R0] 1] 27.5709e-12 1e-4]
+} {ok ok}
+case route_halves_side_coupling_hand {
+    set found {}
+    foreach coupling [dict get $halves couplings] {
+        lassign $coupling one two k
+        if {[lsort [list $one $two]] in {{R0a R1a} {R0b R1b}}} {
+            lappend found [near $k 0.35128 1e-4]
+        }
+    }
+    set found
+} {ok ok}
+rejects route_halves_other_layout {annotate::route_halves $vco_text $small_geometry} \
+    "annotate: segment R0 * matches no wire of the layout"
+rejects route_halves_no_segment {
+    annotate::route_halves [regsub -all -line {^R[01] .*$} $vco_text ""] $vco_geometry
+} "annotate: the netlist holds no metal resistor of a spiral or route segment"
+
 # The committed extraction of the small set at tt, with a header of the kit's
 # tt section as signoff writes it.
 set fixture [file join $cases tilco_route_small.spice]
@@ -191,7 +297,7 @@ set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
 set header [file join $folder header.spice]
 bench::write_text $header [join [concat [kit_section [file join $combined sky130.lib.spice] tt] \
     {".temp 27" ".param vdd=1.8"}] \n]\n
-if {[catch {route::measure tilco_route_small $header $fixture $folder} measured]} {
+if {[catch {route::characterise tilco_route_small $header $fixture $small_geometry $folder} measured]} {
     set measured [dict create error $measured]
 }
 
@@ -273,6 +379,56 @@ case route_c_matches_extraction_small {
     }
     set result
 } ok
+
+# The vco set at tt. Its loop inductance against Grover's formulas for two
+# bars of 100 um, w 10 um, t 0.845 um at 20 um pitch:
+#   self, 2e-13 * 100 * (ln(200 / 10.845) + 0.50049 + 10.845 / 300)
+#     = 2e-13 * 100 * (2.914613 + 0.50049 + 0.03615) = 69.0251 pH
+#   mean distance of the strips, ln(20 / g) = (1/12) 0.5^2 + (1/60) 0.5^4
+#     + (1/168) 0.5^6 + (1/360) 0.5^8 = 0.0219789, so g = 19.5652 um
+#   mutual, 2e-13 * (100 asinh(100 / g) - sqrt(100^2 + g^2) + g)
+#     = 2e-13 * (233.39994 - 101.89601 + 19.5652) = 30.2138 pH
+#   loop, 2 (69.0251 - 30.2138) = 77.623 pH
+# The bench's lines run 99 um between the pads' middles, and the body
+# capacitance raises the figure at 2.6 GHz.
+set vco_folder [file join $folder vco]
+if {[catch {route::characterise tilco_route_vco $header $vco_fixture $vco_geometry $vco_folder} vco_measured]} {
+    set vco_measured [dict create error $vco_measured]
+}
+case route_l_matches_grover_vco {
+    if {[dict exists $vco_measured error]} {
+        error [dict get $vco_measured error]
+    }
+    near [dict get $vco_measured l_nh] 0.077623 0.05
+} ok
+
+# The inductors leave the figures at dc and 1 MHz: the same deck on the
+# split without them prints the same resistance and capacitance.
+case route_inductors_leave_rc_vco {
+    set plain [file join $vco_folder plain.spice]
+    bench::write_text $plain [route::with_bodies $vco_text]
+    set without [bench::simulate route [route::deck tilco_route_vco $header $plain 10 1.0] $vco_folder plain]
+    set with [bench::read_text route [file join $vco_folder route.log] log]
+    set result {}
+    foreach name {r_p r_n c_p_ff c_n_ff} {
+        lappend result [near [bench::printed route $with $name] [bench::printed route $without $name] 1e-8]
+    }
+    set result
+} {ok ok ok ok}
+
+rejects route_rejects_missing_bodies {
+    set path [file join $vco_folder bodiless.spice]
+    bench::write_text $path [regsub -all -line {^Rfloat[01] .*\n} $vco_text ""]
+    route::characterise tilco_route_vco $header $path $vco_geometry [file join $vco_folder bodiless]
+} "route: line p has no floating body net"
+rejects route_rejects_missing_layout {
+    set saved [array get env TILCO_BUILD]
+    set env(TILCO_BUILD) [file join $folder nothing]
+    catch {route::measure tilco_route_vco $header $vco_fixture [file join $vco_folder nothing]} message
+    unset env(TILCO_BUILD)
+    array set env $saved
+    error $message
+} "route: the layout */nothing/gds/tilco_route_vco.gds does not exist"
 
 # the LVS netlist holds one res_generic_m4 a line and the shield port
 set out [file join $folder netlist]

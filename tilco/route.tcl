@@ -13,14 +13,14 @@ namespace eval tilco {
 }
 
 proc tilco::route_defaults {} {
-    return {length 100 width 10 spacing 10 r_max 0.75 c_max 1090 cc_max 10 axis x=0 ring none}
+    return {length 100 width 10 spacing 10 r_max 0.75 c_max 1090 cc_max 10 l_max 0.0816 axis x=0 ring none}
 }
 
 proc tilco::route_check {params} {
     variable route_rule
     variable route_metal
     set name route
-    require $name $params {length width spacing r_max c_max cc_max axis ring}
+    require $name $params {length width spacing r_max c_max cc_max l_max axis ring}
 
     set pad [dict get $route_rule pad]
     set least [expr {2 * $pad + [dict get $route_rule min_marked]}]
@@ -31,7 +31,7 @@ proc tilco::route_check {params} {
     if {[iu $spacing] % 2} {
         error "$name: parameter spacing is $spacing um, not a multiple of 10 nm, so the lines do not centre on the axis"
     }
-    foreach key {r_max c_max cc_max} {
+    foreach key {r_max c_max cc_max l_max} {
         set value [dict get $params $key]
         if {![string is double -strict $value] || $value <= 0} {
             error "$name: parameter $key must be a positive number, not '$value'"
