@@ -9,10 +9,16 @@ package require tilco
 # Each band is a copy of the cell annotated at its centre frequency. A star
 # is driven at port a, b and c in turn, each in a copy of its own, and its
 # branches come from the differential impedance matrix of the three ports.
+# Its port matrix is that of ports a and b with the supply pad grounded.
 namespace eval spiral {
     variable bands {1g6 1.6e9 2g6 2.6e9 3g9 3.9e9}
     variable ports {plain {a} star {a b c}}
     variable tie 1e9
+
+    # Each mode of a star is measured at its own band in a copy with its
+    # ports wired as the mode switches wire them: low with port B shorted,
+    # high with port A shorted, mid with A joined to B.
+    variable modes {low {1g6 a} mid {2g6 a} high {3g9 b}}
 }
 
 proc spiral::params {cell} {
@@ -30,6 +36,7 @@ proc spiral::band_cell {cell text tag} {
 
 proc spiral::deck {cell kind order header netlists} {
     variable bands
+    variable modes
     variable ports
     variable tie
     set pins [tilco::spiral_pins $kind]
@@ -57,6 +64,9 @@ proc spiral::deck {cell kind order header netlists} {
             }
         }
     }
+    if {$kind eq "star"} {
+        lappend lines {*}[mode_copies $cell $order]
+    }
 
     lappend lines .control "set num_threads=1" "set numdgt=10"
     foreach {tag frequency} $bands {
@@ -83,20 +93,62 @@ proc spiral::deck {cell kind order header netlists} {
             "let k_av_$tag = mav / sqrt(imag(za) * imag(zv))" \
             "let k_bv_$tag = mbv / sqrt(imag(zb) * imag(zv))" \
             "print l_a_${tag}_nh q_a_$tag l_b_${tag}_nh q_b_$tag l_v_${tag}_nh q_v_$tag k_ab_$tag k_av_$tag k_bv_$tag"
+
+        # port matrix with the supply pad grounded and the common nodes free
+        lappend lines "let l_aa_${tag}_nh = imag(z_aa) / w * 1e9" "let l_bb_${tag}_nh = imag(z_bb) / w * 1e9" \
+            "let m_${tag}_nh = imag(z_ba) / w * 1e9" "print l_aa_${tag}_nh l_bb_${tag}_nh m_${tag}_nh"
+        foreach {mode setting} $modes {
+            lassign $setting band drive
+            if {$band ne $tag} continue
+            lappend lines "let z_$mode = v(m${mode}_${drive}_p) - v(m${mode}_${drive}_n)" \
+                "let l_${mode}_nh = imag(z_$mode) / w * 1e9" "let q_$mode = imag(z_$mode) / real(z_$mode)" \
+                "print l_${mode}_nh q_$mode"
+        }
     }
     lappend lines .endc .end
     return [join $lines \n]\n
 }
 
+# the mode copies of a star: the drive at the mode's active port, the other
+# port shorted or joined to it through 0 V sources
+proc spiral::mode_copies {cell order} {
+    variable modes
+    set lines {}
+    foreach {mode setting} $modes {
+        lassign $setting tag drive
+        set copy m$mode
+        set nets {}
+        foreach pin $order {
+            lappend nets [expr {$pin in {b v} ? 0 : "${copy}_$pin"}]
+        }
+        lappend lines "x$copy $nets ${cell}_$tag" "i$copy ${copy}_${drive}_n ${copy}_${drive}_p dc 0 ac 1"
+        switch -- $mode {
+            low {lappend lines "v${copy}_short ${copy}_b_p ${copy}_b_n 0"}
+            high {lappend lines "v${copy}_short ${copy}_a_p ${copy}_a_n 0"}
+            mid {lappend lines "v${copy}_join_p ${copy}_a_p ${copy}_b_p 0" "v${copy}_join_n ${copy}_a_n ${copy}_b_n 0"}
+        }
+    }
+    return $lines
+}
+
 proc spiral::figures {text kind} {
     variable bands
+    variable modes
     set figures {}
     foreach {tag frequency} $bands {
         set names [expr {$kind eq "plain" ? [list l_a_${tag}_nh q_a_$tag] \
-            : [list l_a_${tag}_nh q_a_$tag l_b_${tag}_nh q_b_$tag l_v_${tag}_nh q_v_$tag k_ab_$tag k_av_$tag k_bv_$tag]}]
+            : [list l_a_${tag}_nh q_a_$tag l_b_${tag}_nh q_b_$tag l_v_${tag}_nh q_v_$tag k_ab_$tag k_av_$tag k_bv_$tag \
+                l_aa_${tag}_nh l_bb_${tag}_nh m_${tag}_nh]}]
         foreach name $names {
-            set positive [expr {[string match k_* $name] ? "" : "figure"}]
+            set positive [expr {[string match {[km]_*} $name] ? "" : "figure"}]
             dict set figures $name [bench::printed spiral $text $name $positive]
+        }
+    }
+    if {$kind eq "star"} {
+        foreach mode [dict keys $modes] {
+            foreach name [list l_${mode}_nh q_$mode] {
+                dict set figures $name [bench::printed spiral $text $name figure]
+            }
         }
     }
     return $figures
