@@ -10,9 +10,16 @@ SYMMETRIC := $(shell tclsh scripts/cells.tcl axis crossover | awk '$$2 ~ /^[xy]=
 RINGED := $(shell tclsh scripts/cells.tcl ring | awk '$$2 == "ptap" || $$2 == "nwell" {print $$1 ":" $$2}')
 VARACTORS := $(filter tilco_varactor_%,$(CELLS))
 
-.PHONY: all layout netlists test symmetry guardring tapcontact signoff split levers clean
+DESIGN := $(wildcard design/*.tcl) params/modesw.tcl model/link.tcl model/inductance.tcl model/annotate.tcl
 
-all: layout netlists
+.PHONY: all layout netlists design test symmetry guardring tapcontact signoff split levers parasitics trade clean
+
+all: layout netlists design
+
+design: $(BUILD)/design/tank.tcl
+
+$(BUILD)/design/tank.tcl: $(DESIGN) tilco/modesw.tcl
+	tclsh design/resonance.tcl $(BUILD)/design >$(BUILD)/design.out 2>&1 || { cat $(BUILD)/design.out; exit 1; }
 
 layout: $(BUILD)/layout.done
 
@@ -68,6 +75,15 @@ split: layout
 
 levers:
 	tclsh benches/levers.tcl $(BUILD)/levers
+
+# the parasitic table is recorded from a whole library sign-off run of the
+# sources as they are
+parasitics: all
+	signoff run signoff/prims.toml
+	tclsh design/record.tcl $(BUILD)/signoff/prims design/parasitics.tcl
+
+trade: design
+	tclsh design/trade.tcl $(BUILD)/trade
 
 clean:
 	rm -rf $(BUILD)
