@@ -11,8 +11,10 @@ package require tilco
 
 namespace eval record {
     variable corners {tt ss ff}
-    variable switch_sets {sz sxy small}
-    variable tank_nets {d_p s_p d_n s_n}
+    # the nets of a mode switch's ports in the on deck: device p driven,
+    # device n beside it at the tank's level, gates on, bodies and substrate
+    # at 0 V and a deep n-well at the supply
+    variable switch_nets {d_p d s_p s d_n y s_n y g g vg g vb 0 w w b 0}
 
     # The parts and their states that load each port in each mode. A mode
     # switch loads a tank node with each terminal. In the low and high modes
@@ -59,12 +61,21 @@ proc record::bench_figures {folder bench corner names} {
 # effect of vdd raises above the signed-off figure at 0 V, and the on
 # capacitance with drain and source joined and driven. {ron con}
 proc record::switch_on {folder set corner vdd} {
+    variable switch_nets
     set run [file join $folder spec ron_$set $corner]
     set cell tilco_modesw_$set
+    set cells [file join $run cells.spice]
+    set nets {}
+    foreach port [bench::subckt_ports record [bench::read_text record $cells netlist] $cell] {
+        if {![dict exists $switch_nets $port]} {
+            error "record: the mode switch $cell has a port $port that the on deck does not know"
+        }
+        lappend nets [dict get $switch_nets $port]
+    }
     set drain [expr {$vdd + 0.01}]
     set deck [list "* on-resistance and capacitance of $cell at the tank level" \
-        ".include \"[file join $run header.spice]\"" ".include \"[file join $run cells.spice]\"" \
-        "xdut d s y y g 0 $cell" "vd d 0 dc $drain" "vs s 0 dc $vdd" "vy y 0 dc $vdd" "vg g 0 1.8" \
+        ".include \"[file join $run header.spice]\"" ".include \"$cells\"" \
+        "xdut $nets $cell" "vd d 0 dc $drain" "vs s 0 dc $vdd" "vy y 0 dc $vdd" "vg g 0 1.8" "vw w 0 1.8" \
         .control "set num_threads=1" op "let ron_ohm = 0.01 / i(vs)" "print ron_ohm" \
         "alter vd dc = $vdd" "alter @vd\[acmag\] = 1" "alter @vs\[acmag\] = 1" "ac lin 1 2.6e9 2.6e9" \
         "let con_ff = -imag(i(vd) + i(vs)) / (2 * pi * 2.6e9) * 1e15" "print con_ff" .endc .end]
@@ -117,7 +128,6 @@ proc record::commit {} {
 
 proc record::table {folder} {
     variable corners
-    variable switch_sets
     variable loads
     set targets [source [file join [tilco::root] design targets.tcl]]
     set report [file join $folder report.json]
@@ -127,12 +137,17 @@ proc record::table {folder} {
 
     set parts {}
     foreach corner $corners {
-        foreach set $switch_sets {
-            set width [dict get [tilco::resolve modesw $set] w]
+        foreach set [dict keys [tilco::sets modesw]] {
+            if {![file isdirectory [file join $folder spec ron_$set]]} {
+                error "record: the sign-off run in $folder ran no ron_$set bench for tilco_modesw_$set"
+            }
+            set params [tilco::resolve modesw $set]
+            set width [dict get $params w]
+            set part [expr {[dict get $params well] eq "isolated" ? "isolated" : "switch"}]_$set
             set figures [bench_figures $folder ron_$set $corner {ron_ohm coff_d_ff coff_s_ff}]
             set off [expr {max([dict get $figures coff_d_ff], [dict get $figures coff_s_ff])}]
             lassign [switch_on $folder $set $corner [dict get $targets vdd_v]] ron con
-            dict set parts switch_$set $corner [dict create w_um $width \
+            dict set parts $part $corner [dict create w_um $width \
                 ron_ohm_um [expr {[dict get $figures ron_ohm] * $width}] \
                 ron_tank_ohm_um [expr {$ron * $width}] \
                 coff_ff_per_um [expr {$off / $width}] \

@@ -475,8 +475,8 @@ Shielded differential route. Line p runs along y left of the axis and line n is 
 met4 over one met3 shield that spans the whole length and reaches 2 um beyond the outer edge of each
 line. Each line carries the rm4 marker over its length except a 1 um pad at each end, so Magic extracts
 it as a ``sky130_fd_pr__res_generic_m4`` device with w the line width and l the length less 2 um, and LVS
-compares both. The annotator of the spiral model is to add the inductance of each route beside that
-resistor (design review S3). The schematic holds one res_generic_m4 for each line and brings the shield
+compares both. The testbench places the partial inductance of each line beside that resistor (design
+review S3, below). The schematic holds one res_generic_m4 for each line and brings the shield
 out as a port with no device, which signoff's LVS accepts. Pads and shield stop at the ends of the cell,
 so routes can be abutted end to end.
 
@@ -522,6 +522,26 @@ lines with no coupling capacitor still pass about 1e-19 of it through the 1 mohm
      - capacitance of the larger line over the whole length, coupling to the other line included
    * - cc_af_per_um
      - coupling between the lines over the whole length, the larger of the two directions
+   * - l_nh
+     - loop inductance at 2.6 GHz, line p against line n at ``a`` with the ``b`` ends joined
+
+Magic extracts no inductance. The testbench reads both lines from the GDS through ``model/segments.py``,
+stretches each into its end pads up to their middles and cuts it at its middle
+(``annotate::route_halves``). Each half resistor of the T section takes the partial inductance of its
+half line in series, from the same partial-inductance sum as the spiral (Grover's self term of a bar of
+the line's width and met4 thickness, mutual terms at the strips' geometric mean distance), with K lines
+between all four halves. The resistors keep the kit's model and Magic's width, so the corner and the
+temperature coefficient still apply. A further copy drives line p against line n at ``a`` with both
+``b`` ends joined at 2.6 GHz and prints the loop inductance as ``l_nh``. The inductors change the
+printed resistance and capacitance by less than 1e-8 of their values (test
+``route_inductors_leave_rc_vco``).
+
+The met3 shield carries no current in the model. A solid shield under a differential pair carries eddy
+currents that cancel part of the loop's flux. A probe that split the shield of the vco set into 1 um
+strips gave 0.036 nH with the strip ends shorted and 0.065 nH with one square of sheet between them,
+against the model's 0.0776 nH, and added about 0.4 ohm to the loop. The inductance rows and the link
+figures of the design code are therefore upper bounds, and the loss of a route is understated. The route
+resistors take no skin factor (1.23 for met4 at 2.6 GHz).
 
 The pads carry no marker, so the capacitance-only extraction gives them no resistance, and Magic's
 resistance extraction crashes on every cell that holds a metal resistor (finding L11 of the design
@@ -538,13 +558,17 @@ resistance along the line. With about 102 fF on a vco line, omega R C at 2.6 GHz
 2 pi * 2.6e9 * 0.47 * 102e-15 = 8e-4, and the T section of the testbench already holds that spread.
 
 The targets are budgets that every figure must stay below at every corner (rows ``route_r_SET``,
-``route_c_SET`` and ``route_cc_SET``). r_max is the kit's met4 at ss and 125 C over the whole length, 0.053
+``route_c_SET``, ``route_cc_SET`` and ``route_l_SET``). r_max is the kit's met4 at ss and 125 C over the whole length, 0.053
 ohm per square over w - 0.09 um and 32 % above its value at 30 C, rounded up. c_max is Magic's met4 over met3 in the
 kit's tech file (84.03 aF/um2 over the width and 70.52 aF/um of fringe at each edge) plus the sidewall
 coupling to the other line, 94.0 aF/um over (spacing + 0.57 um), all plus 10 % for the fringe to the
 substrate beyond the shield. cc_max is the sidewall coupling plus 10 %. Magic extracts sidewall coupling
 only within its side halo of 8 um, so the lines of the vco set, 10 um apart, show none, and row
-``route_cc_vco`` cannot fail. The extracted capacitance is the same at every corner.
+``route_cc_vco`` cannot fail. The extracted capacitance is the same at every corner. l_max is Grover's
+loop inductance of two bars of the drawn length, twice the self inductance of one bar less the mutual
+inductance at the strips' geometric mean distance, plus 5 %, which covers the testbench's shorter lines
+(4.4 % below Grover's figure for the small set) and its body capacitance (0.2 % above for the large
+set). The figures by hand are 0.07762 nH (vco), 0.013444 nH (small) and 0.19623 nH (large).
 
 The kit's metal resistor models refer tc1 and tc2 to tref = 30 C. ngspice 45 ignores tref on an r model
 and refers them to tnom, 27 C, so every simulated metal resistance reads high against the kit's intent,
@@ -570,6 +594,9 @@ by 1.0 % at 27 C, 0.7 % at 125 C and 1.4 % at -40 C. The figures below include t
      - positive
    * - c_max, cc_max
      - budgets of c_af_per_um and cc_af_per_um at every corner, in aF/um
+     - positive
+   * - l_max
+     - budget of l_nh at every corner, in nH
      - positive
    * - axis, ring
      - mirror axis (``x=0``) and guard ring (``none``)
@@ -650,6 +677,30 @@ and its branches come from the differential impedances of the three ports. With 
 X with port Y driven by 1 A, branch a is Z_aa - Z_ac - Z_ca + Z_cc, branch b is Z_bb - Z_bc - Z_cb + Z_cc
 and the trunk v is Z_cc. Each figure is L = Im(Z) / omega and Q = Im(Z) / Re(Z) of its branch, and the
 coupling coefficients k_ab, k_av and k_bv come from the mutual terms of the same matrix.
+
+The modes of the tank see the port matrix of a star, not its branches. With the supply pad grounded and
+the common nodes free, ports a and b form a two-port, and the testbench prints its self inductances
+L_AA = Im(Z_aa) / omega and L_BB = Im(Z_bb) / omega and the mutual inductance M = Im(Z_ba) / omega at
+each band. Three more copies are wired as the mode switches wire the ports: the low mode with port b
+shorted and driven at a, the high mode with port a shorted and driven at b, and the mid mode with
+``a_p`` joined to ``b_p`` and ``a_n`` to ``b_n``. Each is measured at its own band (1.6, 3.9 and 2.6 GHz)
+and gives the mode's inductance and Q. For a lossless two-port they are L_AA - M^2 / L_BB, L_BB -
+M^2 / L_AA and (L_AA L_BB - M^2) / (L_AA + L_BB - 2M). A positive M means that a current into ``a_p``
+raises ``b_p`` above ``b_n``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - l_aa_BAND_nh, l_bb_BAND_nh, m_BAND_nh
+     - port matrix at each band (``1g6``, ``2g6``, ``3g9``)
+   * - l_low_nh, q_low
+     - low mode at 1.6 GHz, port b shorted
+   * - l_mid_nh, q_mid
+     - mid mode at 2.6 GHz, ports a and b joined
+   * - l_high_nh, q_high
+     - high mode at 3.9 GHz, port a shorted
 
 .. list-table::
    :header-rows: 1

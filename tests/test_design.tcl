@@ -330,3 +330,44 @@ rejects design_bench_missing_mode {
     append text "l_low_nh = 6.0\nq_low = 4.9\nl_mid_nh = 0.72\nq_mid = 4.2\nl_high_nh = 0.82\n"
     spiral::figures $text star
 } "spiral: q_high was printed 0 times, not once"
+
+# trade: the choice of S_Z, the crossing shift and the width for a
+# resistance
+source [file join $root design trade.tcl]
+proc trade_row {width power c1 c2 {stable 1}} {
+    dict create widths [list sz $width sx 20 sy 20] power [list power_mw $power] c1 $c1 c2 $c2 stable $stable
+}
+case design_trade_least_power_order_one {
+    dict get [trade::choose [list [trade_row 400 5.2 100 100] [trade_row 600 5.0 90 80]] 50] widths sz
+} 600
+case design_trade_least_power_order_two {
+    dict get [trade::choose [list [trade_row 600 5.0 90 80] [trade_row 400 5.2 100 100]] 50] widths sz
+} 600
+case design_trade_reserve_just_missed {
+    dict get [trade::choose [list [trade_row 400 5.2 100 100] [trade_row 600 5.0 90 49.9]] 50] widths sz
+} 400
+case design_trade_reserve_just_kept {
+    dict get [trade::choose [list [trade_row 400 5.2 100 100] [trade_row 600 5.0 90 50.0]] 50] widths sz
+} 600
+case design_trade_unstable_skipped {
+    dict get [trade::choose [list [trade_row 400 5.2 100 100] [trade_row 600 5.0 90 80 0]] 50] widths sz
+} 400
+case design_trade_fallback_most_capacitance {
+    set chosen [trade::choose [list [trade_row 400 5.2 40 30] [trade_row 200 6.0 45 20]] 50]
+    list [dict get $chosen widths sz] [dict get $chosen within]
+} {400 0}
+rejects design_trade_no_tank {trade::choose [list [dict create error none widths {sz 1}]] 50} \
+    "trade: no width of S_Z gives a tank"
+
+# the shift at 2 ohm, halfway in log between rows at 1 and 4 ohm whose
+# crossings are 2.60 and 2.50 GHz against 2.60 at the reference
+case design_trade_shift_hand {
+    set row0 [dict create r_ohm 0.1 ports {ab {count 1 crossing_hz 2.6e9}}]
+    set row1 [dict create r_ohm 1.0 ports {ab {count 1 crossing_hz 2.6e9}}]
+    set row2 [dict create r_ohm 4.0 ports {ab {count 1 crossing_hz 2.5e9}}]
+    near [trade::shift [dict create table [list $row0 $row1 $row2]] 2.0] [expr {100 * 0.05 / 2.6}] 1e-9
+} ok
+case design_trade_width_hand {
+    set per_um [dict get $table parts switch_sxy ss ron_tank_ohm_um]
+    near [expr {[trade::ron $table ss [trade::width_for $table ss 4.0 plain] plain]}] 4.0 1e-6
+} ok

@@ -46,6 +46,20 @@ planted faults of tests/faults/. The mode switches, pairs, tail switches and ban
 their wiring resistance, every other cell with capacitance only. Only a run whose last line is SIGNOFF PASS is
 signed off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
 
+The design code of the tank is in design/ (doc/tank_design.rst). `make` also runs `design/resonance.tcl`,
+which solves the three resonance equations of the triple-mode paper for the spiral's port matrix and the
+fixed capacitors C1 and C2 from `design/targets.tcl` and the committed parasitic table
+`design/parasitics.tcl`, and writes build/design/tank.tcl (the tank for the generators and the sweep),
+build/design/matrix.tcl (the target matrix of the vco spiral), build/design/prediction.tcl (f0 of every
+mode, code and corner) and the report build/design/resonance.txt. Two targets that CI does not run
+feed it:
+
+    make parasitics   # runs the library sign-off and records design/parasitics.tcl from it
+    make trade        # the mode-switch trade and the levers, results in build/trade/trade.txt
+
+`tclsh design/ronsweep.tcl TANKFILE [FOLDER]` sweeps the on-resistance of each mode switch of a tank
+from 0.1 ohm to 100 kohm and prints its stability and sizing limits.
+
 `make levers`, which CI does not run, prints the lumped-model lever study of the vco spiral
 (inductance and Q of each branch of each variant at tt and ss, and the substrate sweep of finding L10,
 `benches/levers.tcl`, results in build/levers/levers.txt; doc/primitives.rst, Spiral levers).
