@@ -7,6 +7,12 @@ namespace eval ron {
     variable drain 0.01
     variable ports {d_p s_p d_n s_n g b}
 
+    # A switch in isolated wells takes its gates from vg and its bodies from
+    # vb, each through its feed resistors, and its deep n-well w sits on the
+    # supply.
+    variable isolated_ports {d_p s_p d_n s_n vg vb w b}
+    variable supply 1.8
+
     # off capacitance at the mid band, gate at 0 V
     variable frequency 2.6e9
 }
@@ -17,18 +23,27 @@ proc ron::deck {cell header netlist {capacitance 1}} {
     variable gate
     variable drain
     variable ports
+    variable isolated_ports
+    variable supply
     variable frequency
     set order [bench::subckt_ports ron [bench::read_text ron $netlist netlist] $cell]
-    foreach port $ports {
+    set isolated [expr {"vg" in $order}]
+    set expected [expr {$isolated ? $isolated_ports : $ports}]
+    foreach port $expected {
         if {$port ni $order} {
             error "ron: the .subckt $cell has no port $port (it has: $order)"
         }
     }
-    if {[llength $order] != [llength $ports]} {
-        error "ron: the .subckt $cell has ports $order, not $ports"
+    if {[llength $order] != [llength $expected]} {
+        error "ron: the .subckt $cell has ports $order, not $expected"
     }
     if {![file isfile $header]} {
         error "ron: the header $header does not exist"
+    }
+    if {$isolated} {
+        set bias [list "vg vg 0 $gate" "vb vb 0 0" "vw w 0 $supply" "vsub b 0 0"]
+    } else {
+        set bias [list "vg g 0 $gate" "vb b 0 0"]
     }
 
     return [join [list \
@@ -36,8 +51,7 @@ proc ron::deck {cell header netlist {capacitance 1}} {
         ".include \"$header\"" \
         ".include \"$netlist\"" \
         "xdut $order $cell" \
-        "vg g 0 $gate" \
-        "vb b 0 0" \
+        {*}$bias \
         "vsp s_p 0 0" \
         "vsn s_n 0 0" \
         "vdp d_p 0 $drain" \
@@ -76,7 +90,8 @@ proc ron::coff_lines {frequency} {
 }
 
 # ron_p and ron_n from the printed lines of a run, and the larger of the two;
-# the off capacitance of each drain and source in fF, and the larger side
+# the off capacitance of each drain and source in fF, the larger side of
+# each, and the larger of those
 proc ron::figures {text {capacitance 1}} {
     set figures {}
     foreach side {p n} {
@@ -93,6 +108,7 @@ proc ron::figures {text {capacitance 1}} {
         }
         dict set figures coff_${terminal}_ff [expr {max([dict get $figures coff_${terminal}_p_ff], [dict get $figures coff_${terminal}_n_ff])}]
     }
+    dict set figures coff_ff [expr {max([dict get $figures coff_d_ff], [dict get $figures coff_s_ff])}]
     return $figures
 }
 

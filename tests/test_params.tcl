@@ -47,6 +47,19 @@ rejects modesw_finger_width_below_minimum {checked modesw finger_width 4.995} "m
 rejects modesw_row_fingers_odd {checked modesw row_fingers 41} "modesw: parameter row_fingers is 41, not a multiple of 2"
 rejects modesw_missing_key {tilco::modesw_check {ron 4 l 0.15 finger_width 5 row_fingers 40 axis x=0}} "modesw: parameter ring is missing"
 
+# modesw wells: the isolated switch is sized by the same rule, and its feed
+# must name a biasnet set of an even segment count (hold 4, large 16, small 1)
+case modesw_isolated_width {dict get [checked modesw ron 1.0 well isolated] w} 1600
+case modesw_isolated_feed {dict get [checked modesw well isolated feed large] feed_params length} 486.24
+rejects modesw_well_text {checked modesw well deep} "modesw: parameter well is 'deep', not one of substrate, isolated"
+rejects modesw_well_missing {tilco::modesw_check {ron 4 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap feed hold}} "modesw: parameter well is missing"
+rejects modesw_feed_unknown {checked modesw well isolated feed hold2} "modesw: parameter feed: biasnet: no parameter set named hold2"
+rejects modesw_feed_odd {checked modesw well isolated feed small} "modesw: parameter feed names a biasnet set of 1 segments*even count"
+case modesw_view_substrate {tilco::modesw_view [checked modesw]} tilco_modesw
+case modesw_view_isolated {tilco::modesw_view [checked modesw well isolated]} tilco_modesw_iso
+case modesw_symbol_isolated {tilco::modesw_symbol [checked modesw ron 1.0 well isolated]} "W 1600 L 0.15 RW 0.35 RL 96.48"
+case modesw_symbol_substrate {tilco::modesw_symbol [checked modesw ron 1.0]} "W 1600 L 0.15"
+
 # biasnet sizing at tt: (20000 / 4 - 345.83 / (0.689 + 0.1558)) * 0.689 / 325 - 0.247 = 9.485 um
 case biasnet_length_from_value {dict get [checked biasnet value 20000 w 0.69 segments 4] l} 9.49
 case biasnet_total_length {dict get [checked biasnet value 20000 w 0.69 segments 4] length} 37.96

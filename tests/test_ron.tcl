@@ -123,3 +123,68 @@ case coff_matches_op_sxy {
 
     within coff_matches_op_sxy $figures {coff_d_p_ff coff_d_n_ff} $estimate 0.05 fF
 } ok
+
+# larger of drain and source, both orders
+case coff_picks_source_larger {dict get [ron::figures $run] coff_ff} 500.0
+case coff_picks_drain_larger {
+    dict get [ron::figures [string map {coff_d_ coff_s_ coff_s_ coff_d_} $run]] coff_ff
+} 500.0
+
+# isolated wells: the gate and body feeds and the deep n-well take their own
+# sources, and every port must be there
+set empty [file join $folder empty.spice]
+bench::write_text $empty "* linear parts need no models\n"
+case ron_deck_isolated_bias {
+    set deck [ron::deck modesw_iso_linear $empty [file join $cases modesw_iso_linear.spice]]
+    lmap line {"vg vg 0 1.8" "vb vb 0 0" "vw w 0 1.8" "vsub b 0 0" "vg g 0 1.8"} {expr {$line in [split $deck \n]}}
+} {1 1 1 1 0}
+rejects ron_rejects_missing_isolated_port {
+    ron::deck modesw_iso_missing $empty [file join $cases modesw_iso_missing.spice]
+} "ron: the .subckt modesw_iso_missing has no port vb (it has: d_p s_p d_n s_n vg w b)"
+rejects ron_rejects_missing_subckt {
+    ron::deck modesw_iso_linear $empty [file join $cases modesw_iso_missing.spice]
+} "ron: the netlist has no .subckt modesw_iso_linear"
+
+# The linear stand-in against the series formula: from d_p, with every other
+# port at AC ground, cds + cgd in series with cgs, and cdb in series with
+# csb + cwell, each inner node tied through 100 kohm; from s_p the same with
+# the roles turned round. Hand figures, ideal ties: 100 + 400 * 600 / 1000 +
+# 800 * 1100 / 1900 = 803.16 fF and 100 + 600 * 400 / 1000 + 1000 * 900 /
+# 1900 = 813.68 fF; the 100 kohm ties move them by less than 0.01 %.
+proc series {omega ca cb} {
+    set g 1e-5
+    set ya [expr {$omega * $ca}]
+    set yb_re $g
+    set yb_im [expr {$omega * $cb}]
+    # ya * yb / (ya + yb) with ya purely imaginary
+    set den [expr {$yb_re * $yb_re + ($ya + $yb_im) * ($ya + $yb_im)}]
+    set num_re [expr {-$ya * $yb_im}]
+    set num_im [expr {$ya * $yb_re}]
+    return [expr {($num_im * $yb_re - $num_re * ($ya + $yb_im)) / $den / $omega}]
+}
+set omega [expr {2 * acos(-1) * 2.6e9}]
+set fF 1e-15
+set hand_d [expr {(100 * $fF + [series $omega [expr {400 * $fF}] [expr {600 * $fF}]] \
+    + [series $omega [expr {800 * $fF}] [expr {1100 * $fF}]]) / $fF}]
+set hand_s [expr {(100 * $fF + [series $omega [expr {600 * $fF}] [expr {400 * $fF}]] \
+    + [series $omega [expr {1000 * $fF}] [expr {900 * $fF}]]) / $fF}]
+puts [format "isolated stand-in by hand: drain %.3f fF, source %.3f fF" $hand_d $hand_s]
+if {[catch {ron::measure modesw_iso_linear $empty [file join $cases modesw_iso_linear.spice] [file join $folder isolated]} linear]} {
+    set linear [dict create error $linear]
+}
+proc linear {name} {
+    if {[dict exists $::linear error]} {
+        error [dict get $::linear error]
+    }
+    return [dict get $::linear $name]
+}
+case ron_isolated_linear {format %.4f [linear ron_ohm]} 2.0000
+case coff_isolated_linear_drain {
+    linear coff_d_p_ff
+    within coff_isolated_linear_drain $linear {coff_d_p_ff coff_d_n_ff} $hand_d 0.001 fF
+} ok
+case coff_isolated_linear_source {
+    linear coff_s_p_ff
+    within coff_isolated_linear_source $linear {coff_s_p_ff coff_s_n_ff} $hand_s 0.001 fF
+} ok
+case coff_isolated_linear_larger {format %.2f [linear coff_ff]} [format %.2f $hand_s]
