@@ -675,6 +675,13 @@ proc resonance::tank {table targets design} {
     }
     dict set tank c1_ff [dict get $fixed c1]
     dict set tank c2_ff [dict get $fixed c2]
+
+    # the bank LSB that steps each band by lsb_pct at its centre, 2 df / f
+    # of the port's total there
+    foreach port {a b} mode {low high} {
+        set total [expr {[dict get $tank modes $mode c_$port] * 1000.0}]
+        dict set tank lsb_${port}_ff [expr {2 * [dict get $targets lsb_pct] / 100.0 * $total}]
+    }
     dict set tank switches [dict get $targets switches]
     dict set tank widths $widths
     return $tank
@@ -737,15 +744,19 @@ proc resonance::main {arguments} {
     set prediction [prediction $table $targets [dict get $design widths] [dict get $design matrices] \
         [dict get $fixed c1] [dict get $fixed c2] [dict get $design link_nh]]
     lassign [dict get $design matrix] l_aa l_bb m
+    set tank [tank $table $targets $design]
 
     write_dict [file join $folder matrix.tcl] "port matrix of the vco spiral, nH, every band and corner" \
         [dict create l_aa_nh $l_aa l_bb_nh $l_bb m_nh $m low_nh [dict get $design modes low] \
             mid_nh [dict get $design modes mid] high_nh [dict get $design modes high] mid_q_tt [dict get $targets mid_q_tt]]
-    write_dict [file join $folder tank.tcl] "tank of tilco_vco: matrix and star in nH, C1 and C2 in fF at tt, port totals in pF" \
-        [tank $table $targets $design]
+    write_dict [file join $folder tank.tcl] "tank of tilco_vco: matrix and star in nH, C1, C2 and LSB in fF at tt, port totals in pF" \
+        $tank
     write_dict [file join $folder prediction.tcl] "f0 in GHz: mode, corner, vtune end, codes 0 to 15" $prediction
 
     set text [report $table $targets $design $prediction]
+    append text "\n" [format "bank LSB for %.1f %% steps at the centres: port A %.2f fF (bank %s), port B %.2f fF (bank %s)" \
+        [dict get $targets lsb_pct] [dict get $tank lsb_a_ff] [dict get $targets banks a] [dict get $tank lsb_b_ff] \
+        [dict get $targets banks b]] "\n"
     set power [mid_power $table $targets $design]
     append text "\n" [format "mid band at code 15, tt: %.4f GHz, S_Z current %.2f mA, S_Z %.3f ohm a device, %.3f mW, links %.3f mW, tank %.1f ohm, power %.2f mW" \
         [dict get $power f_ghz] [dict get $power current_ma] [dict get $power r_sz_ohm] [dict get $power p_sz_mw] \

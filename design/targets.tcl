@@ -71,9 +71,9 @@ return {
     margin_pct 1
     lsb_pct 1.2
     varactor_lsb 1.5
-    mid_l_nh 1.5
+    mid_l_nh 2.0
     mid_q_tt 6.5
-    m_nh 0.9
+    m_nh 0.45
     amplitude_v 0.9
     power_mw 4
     tank_ohm 110
@@ -84,8 +84,8 @@ return {
     vdd_v 0.3
     gate_v 0.6
     link {length 300 width 10 spacing 10}
-    switches {sz sxy sx small sy small}
-    switch_kind {sz plain sx plain sy plain}
+    switches {sz tank_sz sx tank_sx sy tank_sy}
+    switch_kind {sz isolated sx plain sy plain}
     reserve_ff 50
     branch_q {a 8.10 b 10.88 v 9.68}
 }

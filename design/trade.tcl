@@ -11,7 +11,7 @@ source [file join [file dirname [file normalize [info script]]] ronsweep.tcl]
 namespace eval trade {
     variable sz_widths {200 300 400 500 600 800 1000 1200 1600}
     variable xy_floor 20
-    variable mid_inductances {1.2 1.5 1.8 2.1}
+    variable mid_inductances {1.5 1.8 2.0 2.2}
     variable mutuals {0 0.45 0.9}
     variable links {
         {length 300 width 10 spacing 10}
@@ -270,19 +270,21 @@ proc trade::main {arguments} {
     }
 
     # levers: switches in an isolated p-well, where the table holds them
-    lappend lines "" "lever: switches in an isolated p-well over deep n-well"
+    lappend lines "" "lever: switches on the substrate or in an isolated p-well over deep n-well" [concat [format "%-14s" switches] [heading]]
     if {[catch {resonance::switch_per_um $table tt 400 isolated}]} {
         lappend lines "  the parasitic table holds no isolated switch"
     } else {
-        foreach {name over} {{S_Z isolated} {sz isolated} {all isolated} {sz isolated sx isolated sy isolated}} {
+        foreach {name over} {{all plain} {sz plain sx plain sy plain} {S_Z isolated} {sz isolated sx plain sy plain}
+                {all isolated} {sz isolated sx isolated sy isolated}} {
             set variant [dict merge $targets [dict create switch_kind [dict merge $kinds $over]]]
             set result [candidate $table $variant [file join $folder isolated_[string map {" " _} $name]] $reserve \
                 [dict get $variant switch_kind]]
             if {[dict exists $result error]} {
-                lappend lines "  $name: no tank: [dict get $result error]"
+                lappend lines [format "%-14s no tank: %s" $name [dict get $result error]]
             } else {
-                lappend lines "  $name: [row_text [dict get $result chosen]]"
+                lappend lines [format "%-14s %s" $name [row_text [dict get $result chosen]]]
             }
+            puts [lindex $lines end]
         }
     }
     set text [join $lines \n]\n

@@ -133,9 +133,57 @@ even count, so the drawn width is at least the width that the target needs.
    * - row_fingers
      - largest number of fingers of one device in a row
      - even, at least 2
+   * - well
+     - ``substrate`` draws the pair on the substrate with one gate ``g``, ``isolated`` draws each device
+       in its own p-well over a deep n-well
+     - substrate or isolated
+   * - feed
+     - biasnet set of the gate and body resistors of an isolated switch
+     - a biasnet set of an even segment count
    * - axis, ring
      - mirror axis (``x=0``) and guard ring (``ptap``)
      -
+
+With ``well isolated`` each device sits in a p-well of its own over a deep n-well. The p-well is bounded
+by the library's nwell ring (an n-well band over the deep n-well edge with an n-tap ring inside it), and
+a p-tap ring 1 um clear of the rows is the body of the device. The ring must stay within about 1.1 um of
+the row ends, because Magic, reading the GDS, grows a p-well only around diffusion and tap, and the
+rows' p-well must join the ring's. Each gate (``g_p``, ``g_n``) and each body (``b_p``, ``b_n``) is an
+inner net fed through its own res_high_po resistor of the biasnet set named by ``feed``. The resistors
+stand in two pairs on the axis, the body pair from ``vb`` below and the gate pair from ``vg`` above,
+between two substrate tap strips that take their dummies. The gate bars leave the body ring on met2 to a
+met3 strap over the n-tap ring. The two n-tap rings are joined on met2 across the top and labelled
+``w``, and a p-tap ring ``b`` encloses the cell. The sizing rule is that of the substrate switch.
+
+A gate and a body on 100 kohm float at the tank's frequencies, so the junction capacitances of the
+drain and source reach ground only in series with the body's, and the gate overlaps only in series with
+each other. Each device needs a gate and a body of its own, because a node shared by devices P and N is a
+virtual ground under differential drive and the series connection would vanish. The on-resistance is
+that of the substrate switch (0.2 % higher), and the off capacitance of tilco_modesw_sz_iso is 32 % below
+that of tilco_modesw_sz at tt (Sign-off results). With the gate floating, the on capacitance that the
+mid mode sees falls from 1.81 to 0.11 fF per um of width at tt (design/parasitics.tcl). The lever study
+of ``benches/isolated.tcl`` (the kit's device and p-well junction without the layout) gave 42 % for the
+device alone and 24 % with a finger wiring share taken as half of the substrate switch's off
+capacitance. Magic extracts the p-well to deep n-well junction as a linear 0.12 fF/um2 capacitor rather
+than the kit's diode, 174 fF a device. With the kit's junction over the drawn p-well (1324 um2, 165 um
+of edge) in its place, the off capacitance rises by 3 to 4 %, so the signed-off figure is that much
+optimistic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port (isolated)
+     - Net
+   * - d_p, s_p, d_n, s_n
+     - drain and source plates, as in the substrate switch
+   * - vg
+     - common end of the gate resistors, met1 between the resistor pairs
+   * - vb
+     - common end of the body resistors, met1 at the bottom of the lower pair
+   * - w
+     - deep n-well, the n-tap rings
+   * - b
+     - substrate, the outer p-tap ring and the resistor bodies
 
 biasnet
 -------
@@ -956,6 +1004,9 @@ Parameter sets
    * - tilco_modesw_small
      - ron 20 ohm, 5 um fingers (80 um, 1 row of 16)
      - smaller switch
+   * - tilco_modesw_sz_iso
+     - ron 1 ohm, 5 um fingers (1600 um, 8 rows of 40), isolated, feed hold (100 kohm)
+     - S_Z in isolated p-wells, the lever of design review B1
 
    * - tilco_biasnet_gate
      - 20 kohm, w 0.69, 4 segments of 9.49 um

@@ -23,7 +23,8 @@ proc hand_c {l_nh f_ghz} {
     expr {1.0 / ((2 * $::pi * $f_ghz * 1e9) ** 2 * $l_nh * 1e-9) * 1e15}
 }
 
-set targets [resonance::targets]
+# the hand sums below take every switch on the substrate
+set targets [dict merge [resonance::targets] {switch_kind {sz plain sx plain sy plain}}]
 set table [resonance::table]
 
 # A table with no parasitics, one MIM value at every corner and no link,
@@ -40,7 +41,7 @@ foreach corner {tt ss ff} {
     dict set bare parts spiral $corner c_a_ff 0
     dict set bare parts spiral $corner c_b_ff 0
     foreach switch [dict keys [dict get $bare parts]] {
-        if {[string match switch_* $switch]} {
+        if {[string match switch_* $switch] || [string match isolated_* $switch]} {
             dict set bare parts $switch $corner coff_ff_per_um 0
             dict set bare parts $switch $corner con_ff_per_um 0
         }
@@ -371,3 +372,10 @@ case design_trade_width_hand {
     set per_um [dict get $table parts switch_sxy ss ron_tank_ohm_um]
     near [expr {[trade::ron $table ss [trade::width_for $table ss 4.0 plain] plain]}] 4.0 1e-6
 } ok
+
+# a switch of each kind takes the figures of its own sets
+case design_switch_kind_isolated {
+    expr {[dict get [resonance::switch_per_um $table tt 1600 isolated] coff_ff_per_um]
+        == [dict get $table parts isolated_sz_iso tt coff_ff_per_um]}
+} 1
+rejects design_switch_kind_unknown {resonance::switch_per_um $table tt 400 floating} "*floating*"
