@@ -10,7 +10,9 @@ source [file join [file dirname [file normalize [info script]]] ronsweep.tcl]
 
 namespace eval trade {
     variable sz_widths {200 300 400 500 600 800 1000 1200 1600}
-    variable xy_floor 20
+    # the least width that tilco_modesw draws, 12 fingers of 5 um, whose
+    # plates are just wider than met5's 1.6 um
+    variable xy_floor 60
     variable mid_inductances {1.5 1.8 2.0 2.2}
     variable mutuals {0 0.45 0.9}
     variable links {

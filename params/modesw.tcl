@@ -5,7 +5,8 @@
 # tank_sz, tank_sx and tank_sy are the switches of tilco_vco, sized together
 # by design/trade.tcl (doc/tank_design.rst): S_Z in isolated p-wells at
 # 400 um, S_X at 70 um from the sizing limit of the low mode's sweep, and S_Y
-# at the least width of 20 um, which the sizing limit of the high mode allows.
+# at 60 um, the least width that draws (12 fingers), well inside the sizing
+# limit of the high mode.
 return {
     sz      {ron 1.0 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
     sxy     {ron 4.0 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
@@ -13,5 +14,5 @@ return {
     sz_iso  {ron 1.0 l 0.15 finger_width 5 row_fingers 40 well isolated feed hold axis x=0 ring ptap}
     tank_sz {ron 4.0 l 0.15 finger_width 5 row_fingers 40 well isolated feed hold axis x=0 ring ptap}
     tank_sx {ron 23.0 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
-    tank_sy {ron 80.0 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
+    tank_sy {ron 26.7 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
 }

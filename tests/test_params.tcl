@@ -41,6 +41,10 @@ case modesw_width_from_target {dict get [checked modesw ron 4.5] w} 360
 case modesw_rows_from_target {dict get [checked modesw ron 4.5] rows} 2
 # twice the length needs 711.1 um, 143 fingers, so four rows of 36
 case modesw_longer_gate {dict get [checked modesw ron 4.5 l 0.3] w} 720
+# plates of 12 fingers of 5 um are 1.73 um wide, of 10 fingers 1.55 um
+case modesw_least_plates {dict get [checked modesw ron 31.9] row_count} 12
+rejects modesw_plates_too_narrow {checked modesw ron 32.0} \
+    "modesw: 10 fingers a row give plates 1.545 um wide, below the 1.6 um of met5, so ron 32.0 ohm is too high to draw"
 rejects modesw_ron_zero {checked modesw ron 0} "modesw: parameter ron must be a positive resistance*"
 rejects modesw_ron_text {checked modesw ron low} "modesw: parameter ron must be a positive resistance*"
 rejects modesw_finger_width_below_minimum {checked modesw finger_width 4.995} "modesw: parameter finger_width is 4.995, below the minimum of 5.0"

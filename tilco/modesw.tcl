@@ -17,10 +17,10 @@ namespace eval tilco {
     # finger, and the wiring of the plates, rounded up. It scales with L.
     variable modesw_ron_width 1600.0
 
-    # space between plates (met5.2), via3 and via4 areas inset in their
-    # metals, and the met3 inset of a track, since met3.2 needs 0.3 um where
-    # the met2 tracks are 0.2 um apart
-    variable modesw_rule [dict create plate_space 1.6 via3_inset 0.07 via4_inset 0.31 track_inset 0.05]
+    # space between plates and least plate width (met5.2, met5.1), via3 and
+    # via4 areas inset in their metals, and the met3 inset of a track, since
+    # met3.2 needs 0.3 um where the met2 tracks are 0.2 um apart
+    variable modesw_rule [dict create plate_space 1.6 plate_min 1.6 via3_inset 0.07 via4_inset 0.31 track_inset 0.05]
 
     # isolated well, in um: gate strap width, the via1 landing at the inner
     # end of each gate bar and below each resistor end, the drop of a landing
@@ -35,6 +35,7 @@ proc tilco::modesw_defaults {} {
 
 proc tilco::modesw_check {params} {
     variable modesw_ron_width
+    variable modesw_rule
     set name modesw
     require $name $params {ron l finger_width row_fingers axis ring well feed}
     set ron [dict get $params ron]
@@ -67,6 +68,13 @@ proc tilco::modesw_check {params} {
     dict set params fingers [expr {$rows * $count}]
     dict set params w [expr {$rows * $count * $width}]
     dict set params row_count $count
+
+    # each plate covers half a row less half the plate space
+    set plate [expr {([modesw_span $params] - [iu [dict get $modesw_rule plate_space]]) / 2}]
+    if {$plate < [iu [dict get $modesw_rule plate_min]]} {
+        error "$name: $count fingers a row give plates [um $plate] um wide, below the [dict get $modesw_rule plate_min] um\
+            of met5, so ron $ron ohm is too high to draw"
+    }
     return $params
 }
 
