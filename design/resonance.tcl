@@ -193,7 +193,7 @@ proc resonance::switch_per_um {table corner width {kind plain}} {
         set w0 [dict get $low w_um]
         set w1 [dict get $high w_um]
         if {$width >= $w0 && $width <= $w1} {
-            set t [expr {log($width / $w0) / log($w1 / $w0)}]
+            set t [expr {log(double($width) / $w0) / log(double($w1) / $w0)}]
             set result [dict create w_um $width]
             foreach key {ron_ohm_um ron_tank_ohm_um coff_ff_per_um con_ff_per_um} {
                 dict set result $key [expr {[dict get $low $key] + $t * ([dict get $high $key] - [dict get $low $key])}]
