@@ -21,10 +21,12 @@
 # mid_l_nh: the inductance that the mid mode sees, (L_AA L_BB - M^2) / (L_AA
 # + L_BB - 2M). The mid band must hold 0.9 V within 4 mW, a tank of about
 # 110 ohm at its highest-power code (architecture, Risks). At a modal Q of
-# 6.5 the spiral alone is Q w L = 159 ohm at 1.5 nH, which leaves the bank,
-# varactor and S_Z about 2.8 mS. Less inductance lowers that resistance in
-# proportion, and more takes capacitance from ports that the mode switches
-# already crowd, so 1.5 nH is taken.
+# 6.5 the spiral alone is Q w L, 206 ohm at 2.2 nH and 2.29 GHz, which leaves
+# the bank, varactor, S_Z and links about 4.2 mS. More inductance raises
+# the tank in proportion, but takes capacitance from ports that the mode
+# switches already crowd. 2.2 nH with M at 0.9 nH gives the least power on
+# the trade's grid of mid inductance and M, 3.83 mW, with C1 and C2 above
+# their reserve.
 #
 # mid_q_tt: the modal Q of the mid mode at tt that the power estimate
 # assumes, which the redrawn spiral must reach.
@@ -32,8 +34,9 @@
 # m_nh: the mutual inductance of the port matrix. With M = 0 the bands close
 # at L_AA / L_BB = 2.95, and a positive M, a trunk that both ports share with
 # aiding currents, moves capacitance from port A to port B, where the high
-# band is shortest of it. 0.9 nH is the architecture's starting point and
-# balances what is left for C1 and C2 (design/trade.tcl, the M lever).
+# band is shortest of it, but asks for a wider S_X, whose off capacitance
+# takes it back. 0.9 nH, the architecture's starting point, gives the least
+# power at 2.2 nH (design/trade.tcl, the lever of mid inductance and M).
 #
 # amplitude_v, power_mw and tank_ohm: the amplitude that the loss budget
 # aims at, the power row of the specification and the mid tank that holds
@@ -71,9 +74,9 @@ return {
     margin_pct 1
     lsb_pct 1.2
     varactor_lsb 1.5
-    mid_l_nh 2.0
+    mid_l_nh 2.2
     mid_q_tt 6.5
-    m_nh 0.45
+    m_nh 0.9
     amplitude_v 0.9
     power_mw 4
     tank_ohm 110

@@ -226,9 +226,12 @@ proc trade::main {arguments} {
     lappend lines [format "mid inductance %.2f nH, M %.2f nH" [dict get $targets mid_l_nh] [dict get $targets m_nh]]
     foreach mode {low mid high} switch {sx sz sy} {
         set sweep [dict get $result sweeps $mode]
-        lappend lines [format "  %s sweep: stability %s, sizing %s ohm a device" $switch \
-            [expr {[dict get $sweep stability] eq "none" ? "no limit up to 100 kohm" : [number [dict get $sweep stability_limit_ohm] %.4g] }] \
-            [number [dict get $sweep sizing_limit_ohm] %.4g]]
+        set limits {}
+        foreach limit {stability sizing} {
+            lappend limits [expr {[dict get $sweep $limit] eq "none" ? "no limit up to 100 kohm"
+                : "[number [dict get $sweep ${limit}_limit_ohm] %.4g] ohm a device"}]
+        }
+        lappend lines [format "  %s sweep: stability %s, sizing %s" $switch {*}$limits]
     }
     lappend lines "  S_X sized by the [dict get $result limited sx], S_Y by the [dict get $result limited sy]" [heading]
     foreach row [dict get $result rows] {

@@ -5,8 +5,9 @@ The table below records every finding against the tilco_vco plan. Each row gives
 severity, the change made to the design and the test or run that must cover it. Rows R1 to R10 are the
 findings of the Design review of the Tilco architecture, and their severities are the ones given there.
 Rows S1 to S3 come from a second review of the plan, filed as an issue and done by reading only. Their
-figures were recomputed from the stated values and were not simulated. Rows L1 and up are found while
-building the library.
+figures were recomputed from the stated values and were not simulated. Rows B1 and B6 are findings of
+the second round of the Design review of the Tilco architecture, on the block plan, that the design code
+covers. Rows L1 and up are found while building the library.
 
 The library holds the core primitives (xpair, tailsw, modesw), the guard rings, the bias networks, the
 MIM array, the MIM bank, the varactor pairs, the shielded routes and the spiral with its lumped model. Their sign-off covers DRC, LVS,
@@ -37,10 +38,16 @@ simulation can show it.
      - blocker
      - ronsweep reports the crossing count per port (and for in-phase drive in mode 3) with the crossing
        frequency and peak impedance, and prints "no limit up to 100 kohm" where there is none. Each
-       switch is sized to the smaller of the stability limit and the sizing limit (crossing within
-       0.5 %, peak impedance within 12 % of the zero-resistance tank).
-     - Planned: ronsweep tests on a tank with and without a second crossing, and a ronsweep run recorded
-       in the documentation. Not covered yet. Pending row ``tilco:design:ronsweep``.
+       switch keeps its resistance within half the stability limit, and the sizing limit (crossing
+       within 0.5 %, peak impedance within 12 % of the zero-resistance tank) is reported where the
+       capacitance and the power row size it instead (B1).
+     - ``design/ronsweep.tcl`` and its tests in tests/test_ronsweep.tcl: a lumped tank with a second
+       crossing above a known resistance (limit 2424 ohm against 2388 ohm by hand), one with none
+       (``no limit up to 100 kohm``), the smaller limit over the ports in both orders, a parallel RLC
+       against 1/(2 pi sqrt(LC)), and the refusals. The sweep of the chosen tank is recorded in
+       doc/tank_design.rst (``make trade`` at commit 89162b1): S_X and S_Y have no stability limit up to
+       100 kohm, S_Z has 111.6 ohm a device, set by the in-phase drive of the mid mode. The vco rows
+       single_MODE are planned, pending row ``vco:*``.
    * - R2
      - In mode 3 S_Z carries the difference of the reactive currents of the two ports (about 18 mA
        peak). At 25 ohm differential the mid crossing falls to 2.35 GHz and the tank resistance from 260
@@ -60,8 +67,12 @@ simulation can show it.
      - A per-mode parasitic table is committed. make parasitics records it outside CI and names the run
        that made it. A vco.toml row holds the f0 of every tank testbench within 1 % of the design
        prediction, so a stale table fails.
-     - Planned: tank_MODE.f0_err_pct rows. Not covered yet. Pending rows ``tilco:design:resonance`` and
-       ``vco:*``.
+     - ``design/parasitics.tcl``, recorded by ``make parasitics`` from ``signoff run
+       signoff/prims.toml`` at commit 2473589 and naming that run, and ``design/resonance.tcl``, which
+       ``make`` runs on it from a fresh clone (doc/tank_design.rst). Tests ``design_left_low_ss_hand``
+       (the capacitance left against a hand sum of the table's parts), ``design_table_*`` (a missing,
+       garbled or unreadable table fails). The f0_err_pct rows of the tank testbenches are planned,
+       pending row ``vco:*``.
    * - R4
      - The annotator replaced the spiral resistor with its own value and lost the temperature
        coefficient of the PDK. At ss and 125 C the spiral resistance came out 33 % low (Q 8.4 instead of
@@ -161,10 +172,51 @@ simulation can show it.
      - major
      - Every route that carries tank current, the S_Z links included, enters the partial-inductance
        sum, and the annotator adds its inductance and couplings.
-     - Planned: annotator and inductance tests with the routes included, and the tank_MODE rows. The
-       route cells (tilco_route_SET) are built and extract each line as a res_generic_m4 beside which
-       the inductance is to go. The annotator is not built yet, so S3 is not covered. Pending row
-       ``tilco:model:spiral``.
+     - The route testbench places the partial inductance of each half line and its couplings beside the
+       kit's resistor and prints the loop inductance, held by the rows ``route_l_SET`` (tilco_route_vco
+       0.0773 nH at tt against 0.0816 nH), and ``model/link.tcl`` gives the design code the inductance
+       and resistance of an S_Z link of any path (0.245 nH and 1.38 ohm a line for 300 um at tt). Tests
+       ``link_loop_grover_100um`` and ``route_l_matches_grover_vco`` (the 100 um route against Grover's
+       formulas by hand within 5 %), ``link_r_sheet_hand`` and ``link_r_kit_tt`` (a link's resistance
+       against its sheet resistance). The met3 shield carries no current in the model, which overstates
+       the inductance by up to about 2 times (doc/primitives.rst, route). The tank_MODE rows are
+       planned, pending row ``vco:*``.
+
+   * - B1
+     - The off capacitance of the mode switches leaves the low and high bands little room. tilco_modesw_sz
+       (1 ohm a device, 1600 um) has 1.5 pF on each terminal when off, 0.76 pF on each port in the low and
+       high modes, and 1.81 fF per um of on capacitance in the mid mode. Sized near 1 ohm, S_Z leaves no
+       mid inductance of 1.5 nH or more whose capacitors close.
+     - blocker
+     - ``design/trade.tcl`` sizes the three switches together from the mid-band power and the
+       capacitance left for C1 and C2 at every corner, with a reserve of 50 fF. S_Z is drawn in isolated
+       p-wells with gate and body on 100 kohm (tilco_modesw_sz_iso: 32 % less off capacitance at equal
+       on-resistance, on capacitance from 1.81 to 0.11 fF per um). The choice: S_Z 400 um isolated
+       (tilco_modesw_tank_sz), S_X 70 um, S_Y 60 um, mid inductance 2.0 nH, M 0.45 nH. C1 and C2 are
+       345.8 and 51.4 fF at tt, their worst corner. S_Z misses its sizing limit (3.48 ohm against 1.34
+       ohm), and S_X its own (20.1 against 18.6 ohm at tt), because the capacitance and the power row
+       decide.
+     - Tests ``design_left_low_ss_hand``, ``design_shortfall_one_ff``, ``design_shortfall_reported``,
+       ``design_no_shortfall_at_zero``, ``design_least_order_*``, ``design_sz_power_hand``,
+       ``design_sz_share_review`` and ``design_trade_*``; rows ``ron_tank_sz``, ``coff_tank_sz``,
+       ``ron_tank_sx``, ``ron_tank_sy``, ``ron_sz_iso`` and ``coff_sz_iso`` of signoff/prims.toml; the
+       trade in doc/tank_design.rst. tank_low and tank_high at code 0 and ff are planned, pending row
+       ``vco:*``.
+   * - B6
+     - The drawn resonator does not realize the three modes. The port matrix of tilco_spiral_vco at
+       2.6 GHz and tt is L_AA 6.741, L_BB 0.809 and M -0.012 nH (benches/spiral.tcl on the extraction,
+       run at 2473589), because the trunk runs beside the B loop with its current in the opposite
+       direction. C1 and C2 that place the low and high bands put the mid mode at 3.097 GHz, where it
+       sees 0.720 nH at Q 4.18 (tt) and 2.70 (ss), although every branch row passes.
+     - blocker
+     - The spiral testbench prints the port matrix of every star at each band and each mode at its own
+       band. The design code solves for the matrix from the chosen mid inductance and M and writes the
+       target, L_AA 7.047, L_BB 2.476 and M 0.450 nH (modes 6.966, 2.000 and 2.447 nH), to which the
+       spiral is redrawn in its own step with modal rows.
+     - Tests ``design_bench_low_mode_hand``, ``design_bench_mid_mode_hand`` and
+       ``design_bench_high_mode_hand`` (each mode against the matrix by hand to 1 %),
+       ``design_modes_hand``, ``design_starting_point_bands``, ``design_solve_*`` and
+       ``design_drawn_mid_near_3g09``. The spiral's matrix and modal rows come with the redrawn spiral.
 
    * - L1
      - The wiring of the mode switches was not in their on-resistance rows. With Magic's resistance

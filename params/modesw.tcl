@@ -4,15 +4,14 @@
 # resistors.
 # tank_sz, tank_sx and tank_sy are the switches of tilco_vco, sized together
 # by design/trade.tcl (doc/tank_design.rst): S_Z in isolated p-wells at
-# 400 um, S_X at 70 um from the sizing limit of the low mode's sweep, and S_Y
-# at 60 um, the least width that draws (12 fingers), well inside the sizing
-# limit of the high mode.
+# 400 um, S_X at 90 um and S_Y at 60 um, the least width that draws (12
+# fingers).
 return {
     sz      {ron 1.0 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
     sxy     {ron 4.0 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
     small   {ron 20.0 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
     sz_iso  {ron 1.0 l 0.15 finger_width 5 row_fingers 40 well isolated feed hold axis x=0 ring ptap}
     tank_sz {ron 4.0 l 0.15 finger_width 5 row_fingers 40 well isolated feed hold axis x=0 ring ptap}
-    tank_sx {ron 23.0 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
+    tank_sx {ron 17.8 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
     tank_sy {ron 26.7 l 0.15 finger_width 5 row_fingers 40 axis x=0 ring ptap}
 }
