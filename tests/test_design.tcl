@@ -381,10 +381,10 @@ case design_switch_kind_isolated {
 rejects design_switch_kind_unknown {resonance::switch_per_um $table tt 400 floating} "*floating*"
 
 # integer widths between two recorded sets interpolate in log width: 65 um
-# between tank_sy (60 um) and tank_sx (70 um)
+# between tank_sy (60 um) and small (80 um)
 case design_switch_interpolated_integers {
     set low [dict get $table parts switch_tank_sy tt coff_ff_per_um]
-    set high [dict get $table parts switch_tank_sx tt coff_ff_per_um]
-    set t [expr {log(65.0 / 60) / log(70.0 / 60)}]
+    set high [dict get $table parts switch_small tt coff_ff_per_um]
+    set t [expr {log(65.0 / 60) / log(80.0 / 60)}]
     near [dict get [resonance::switch_per_um $table tt 65 plain] coff_ff_per_um] [expr {$low + $t * ($high - $low)}] 1e-12
 } ok
