@@ -165,6 +165,7 @@ proc record::table {folder} {
                 [core $folder $cell $corner [dict get $targets vdd_v] [dict get $targets gate_v]]]
         }
         dict set parts route $corner [bench_figures $folder route_vco $corner {c_af_per_um r_ohm_per_mm}]
+        dict set parts route $corner width_um [dict get [tilco::resolve route vco] width]
         dict set parts mim $corner [bench_figures $folder cap_vco $corner {unit_high_ff}]
 
         set names {}

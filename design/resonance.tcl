@@ -247,7 +247,8 @@ proc resonance::load {table targets widths load corner code vtune} {
             return [expr {[dict get $figures con_ff_per_um] * $width / $share}]
         }
         {^link$} {
-            return [expr {[part $table route $corner c_af_per_um] * [dict get $targets link length] / 1000.0 / 2.0}]
+            set per_um [expr {[part $table route $corner c_af_per_um] * [link_width_scale $table $targets $corner capacitance]}]
+            return [expr {$per_um * [dict get $targets link length] / 1000.0 / 2.0}]
         }
         {^spiral_([ab])$} {
             return [part $table spiral $corner c_[lindex $match 1]_ff]
@@ -495,6 +496,18 @@ proc resonance::drawn_bands {table targets} {
 
 # design
 
+# A link of another width than the recorded route: its resistance scales
+# with the squares, and its capacitance with Magic's met4 over met3, 84.03
+# aF/um2 of area and 70.52 aF/um of fringe at each edge.
+proc resonance::link_width_scale {table targets corner what} {
+    set recorded [part $table route $corner width_um]
+    set width [dict get $targets link width]
+    if {$what eq "resistance"} {
+        return [expr {double($recorded) / $width}]
+    }
+    return [expr {(84.03 * $width + 2 * 70.52) / (84.03 * $recorded + 2 * 70.52)}]
+}
+
 # The loop inductance in nH and the resistance of one line in ohm at a
 # corner of an S_Z link, from the partial-inductance sum and the route's
 # figures.
@@ -505,7 +518,8 @@ proc resonance::link_figures {table targets corner} {
     }
     set link [dict get $targets link]
     set figures [link::figures {*}$link]
-    set r [expr {[part $table route $corner r_ohm_per_mm] * [dict get $link length] / 1000.0}]
+    set r [expr {[part $table route $corner r_ohm_per_mm] * [dict get $link length] / 1000.0
+        * [link_width_scale $table $targets $corner resistance]}]
     return [list [dict get $figures l_nh] $r]
 }
 

@@ -36,7 +36,7 @@ foreach corner {tt ss ff} {
         dict set bare parts var_$port $corner {c_0v_ff 0 c_0v9_ff 0 c_1v8_ff 0 q_min 10}
         dict set bare parts core_$port $corner {c_ff 0}
     }
-    dict set bare parts route $corner {c_af_per_um 0 r_ohm_per_mm 1}
+    dict set bare parts route $corner {c_af_per_um 0 r_ohm_per_mm 1 width_um 10}
     dict set bare parts mim $corner {unit_high_ff 80}
     dict set bare parts spiral $corner c_a_ff 0
     dict set bare parts spiral $corner c_b_ff 0
@@ -387,4 +387,19 @@ case design_switch_interpolated_integers {
     set high [dict get $table parts switch_small tt coff_ff_per_um]
     set t [expr {log(65.0 / 60) / log(80.0 / 60)}]
     near [dict get [resonance::switch_per_um $table tt 65 plain] coff_ff_per_um] [expr {$low + $t * ($high - $low)}] 1e-12
+} ok
+
+# a link of 20 um lines: half the resistance of the recorded 10 um route
+# and (84.03 * 20 + 141.04) / (84.03 * 10 + 141.04) of its capacitance
+case design_link_width_hand {
+    set wide [dict merge $targets {link {length 300 width 20 spacing 10}}]
+    set r10 [lindex [resonance::link_figures $table $targets tt] 1]
+    set r20 [lindex [resonance::link_figures $table $wide tt] 1]
+    set c10 [resonance::load $table $targets $widths link tt 0 0]
+    set c20 [resonance::load $table $wide $widths link tt 0 0]
+    list [near $r20 [expr {$r10 / 2}] 1e-12] [near $c20 [expr {$c10 * (84.03 * 20 + 141.04) / (84.03 * 10 + 141.04)}] 1e-12]
+} {ok ok}
+case design_link_resistance_sheet_hand {
+    set r [lindex [resonance::link_figures $table $targets tt] 1]
+    near $r [expr {[dict get $table parts route tt r_ohm_per_mm] * 0.3}] 1e-12
 } ok
