@@ -45,8 +45,8 @@ simulation can show it.
        crossing above a known resistance (limit 2424 ohm against 2388 ohm by hand), one with none
        (``no limit up to 100 kohm``), the smaller limit over the ports in both orders, a parallel RLC
        against 1/(2 pi sqrt(LC)), and the refusals. The sweep of the chosen tank is recorded in
-       doc/tank_design.rst (``make trade`` at commit 89162b1): S_X and S_Y have no stability limit up to
-       100 kohm, S_Z has 111.6 ohm a device, set by the in-phase drive of the mid mode. The vco rows
+       doc/tank_design.rst (``make trade`` at commit 8e6e15b): S_X and S_Y have no stability limit up to
+       100 kohm, S_Z has 143.2 ohm a device, set by the in-phase drive of the mid mode. The vco rows
        single_MODE are planned, pending row ``vco:*``.
    * - R2
      - In mode 3 S_Z carries the difference of the reactive currents of the two ports (about 18 mA
@@ -68,7 +68,7 @@ simulation can show it.
        that made it. A vco.toml row holds the f0 of every tank testbench within 1 % of the design
        prediction, so a stale table fails.
      - ``design/parasitics.tcl``, recorded by ``make parasitics`` from ``signoff run
-       signoff/prims.toml`` at commit 2473589 and naming that run, and ``design/resonance.tcl``, which
+       signoff/prims.toml`` at commit da6b70e and naming that run, and ``design/resonance.tcl``, which
        ``make`` runs on it from a fresh clone (doc/tank_design.rst). Tests ``design_left_low_ss_hand``
        (the capacitance left against a hand sum of the table's parts), ``design_table_*`` (a missing,
        garbled or unreadable table fails). The f0_err_pct rows of the tank testbenches are planned,
@@ -192,10 +192,10 @@ simulation can show it.
        capacitance left for C1 and C2 at every corner, with a reserve of 50 fF. S_Z is drawn in isolated
        p-wells with gate and body on 100 kohm (tilco_modesw_sz_iso: 32 % less off capacitance at equal
        on-resistance, on capacitance from 1.81 to 0.11 fF per um). The choice: S_Z 400 um isolated
-       (tilco_modesw_tank_sz), S_X 70 um, S_Y 60 um, mid inductance 2.0 nH, M 0.45 nH. C1 and C2 are
-       345.8 and 51.4 fF at tt, their worst corner. S_Z misses its sizing limit (3.48 ohm against 1.34
-       ohm), and S_X its own (20.1 against 18.6 ohm at tt), because the capacitance and the power row
-       decide.
+       (tilco_modesw_tank_sz), S_X 90 um, S_Y 60 um, mid inductance 2.2 nH, M 0.9 nH. C1 and C2 are
+       190.1 and 58.4 fF at tt, their worst corner, and the mid band is estimated at 3.83 mW. S_Z misses
+       its sizing limit (3.48 ohm at tt against 1.32 ohm) and S_X its own (15.5 against 4.76 ohm),
+       because the capacitance and the power row decide.
      - Tests ``design_left_low_ss_hand``, ``design_shortfall_one_ff``, ``design_shortfall_reported``,
        ``design_no_shortfall_at_zero``, ``design_least_order_*``, ``design_sz_power_hand``,
        ``design_sz_share_review`` and ``design_trade_*``; rows ``ron_tank_sz``, ``coff_tank_sz``,
@@ -205,13 +205,13 @@ simulation can show it.
    * - B6
      - The drawn resonator does not realize the three modes. The port matrix of tilco_spiral_vco at
        2.6 GHz and tt is L_AA 6.741, L_BB 0.809 and M -0.012 nH (benches/spiral.tcl on the extraction,
-       run at 2473589), because the trunk runs beside the B loop with its current in the opposite
+       run at da6b70e), because the trunk runs beside the B loop with its current in the opposite
        direction. C1 and C2 that place the low and high bands put the mid mode at 3.097 GHz, where it
        sees 0.720 nH at Q 4.18 (tt) and 2.70 (ss), although every branch row passes.
      - blocker
      - The spiral testbench prints the port matrix of every star at each band and each mode at its own
        band. The design code solves for the matrix from the chosen mid inductance and M and writes the
-       target, L_AA 7.047, L_BB 2.476 and M 0.450 nH (modes 6.966, 2.000 and 2.447 nH), to which the
+       target, L_AA 8.335, L_BB 2.476 and M 0.900 nH (modes 8.008, 2.200 and 2.378 nH), to which the
        spiral is redrawn in its own step with modal rows.
      - Tests ``design_bench_low_mode_hand``, ``design_bench_mid_mode_hand`` and
        ``design_bench_high_mode_hand`` (each mode against the matrix by hand to 1 %),

@@ -1007,6 +1007,15 @@ Parameter sets
    * - tilco_modesw_sz_iso
      - ron 1 ohm, 5 um fingers (1600 um, 8 rows of 40), isolated, feed hold (100 kohm)
      - S_Z in isolated p-wells, the lever of design review B1
+   * - tilco_modesw_tank_sz
+     - ron 4 ohm, 5 um fingers (400 um, 2 rows of 40), isolated, feed hold
+     - S_Z of tilco_vco (doc/tank_design.rst)
+   * - tilco_modesw_tank_sx
+     - ron 17.8 ohm, 5 um fingers (90 um, 1 row of 18)
+     - S_X of tilco_vco
+   * - tilco_modesw_tank_sy
+     - ron 26.7 ohm, 5 um fingers (60 um, 1 row of 12, the least that draws)
+     - S_Y of tilco_vco
 
    * - tilco_biasnet_gate
      - 20 kohm, w 0.69, 4 segments of 9.49 um
@@ -1083,7 +1092,11 @@ The mode switches, pairs and tail switches are extracted with their wiring resis
 "rc"). The on-resistance is that of the worse device, with the gate at 1.8 V and 10 mV across, driven at
 the centre of each plate. The off capacitance is the capacitance at 2.6 GHz from each drain or source to
 every other port with the gate at 0 V, the larger side, which the tank sees in the modes where the switch
-is off. Both come from ``benches/ron.tcl`` in ``signoff run signoff/prims.toml`` at commit 6c1e97a.
+is off. Both come from ``benches/ron.tcl`` in ``signoff run signoff/prims.toml`` at commit 6c1e97a, and
+those of the isolated sets and the sets of tilco_vco from the run at commit da6b70e. An isolated set is
+measured with its gates fed from ``vg`` (1.8 V on, 0 V off) and its bodies from ``vb`` (0 V) through the
+feed resistors, and its deep n-well at 1.8 V. Its row ``coff_SET`` holds the larger side at 80 % of the
+substrate switch of the same width at tt (1532 fF at 1600 um).
 
 .. list-table::
    :header-rows: 1
@@ -1120,6 +1133,38 @@ is off. Both come from ``benches/ron.tcl`` in ``signoff run signoff/prims.toml``
      - 11.96
      - 78.6 / 81.7
      - 248
+   * - tilco_modesw_sz_iso
+     - 1600
+     - 1
+     - 0.767
+     - 0.950
+     - 0.616
+     - 1036 / 1037
+     - 4677
+   * - tilco_modesw_tank_sz
+     - 400
+     - 4
+     - 2.963
+     - 3.695
+     - 2.360
+     - 262.4 / 262.7
+     - 4547
+   * - tilco_modesw_tank_sx
+     - 90
+     - 17.8
+     - 13.22
+     - 16.48
+     - 10.53
+     - 88.2 / 91.2
+     - 266
+   * - tilco_modesw_tank_sy
+     - 60
+     - 26.7
+     - 20.07
+     - 24.97
+     - 16.02
+     - 59.2 / 62.4
+     - 214
 
 Magic's default extraction style holds the typical sheet and contact resistances, so the wiring adds the
 same resistance at every corner and the spread over the corners is the device's. The off capacitance is

@@ -11,12 +11,12 @@ with its lumped model.
 | ring | p-tap ring, or n-well band over a deep n-well with an n-tap ring, around a box | b (ptap) or w (nwell) |
 | xpair | cross-coupled nfet_01v8 pair, ABBA fingers between dummies, p-tap ring | d_p, d_n, s, b, and g_p, g_n with ac coupling |
 | tailsw | nfet_01v8 tail switch, p-tap ring | d, g, s, b |
-| modesw | nfet_01v8 pair sized to a target on-resistance, p-tap ring | d_p, s_p, d_n, s_n, g, b |
+| modesw | nfet_01v8 pair sized to a target on-resistance, p-tap ring; or each device in its own p-well over deep n-well with gate and body fed through res_high_po | d_p, s_p, d_n, s_n, g, b; isolated: d_p, s_p, d_n, s_n, vg, vb, w, b |
 | biasnet | mirrored pair of res_high_po strings sized to a target resistance, p-tap ring | c, p, n, b |
 | mimarray | differential cap_mim_m3_1 array, four groups in common centroid, dummy ring | top_p, top_n, bot_p0 to bot_p3, bot_n0 to bot_n3, b |
 | mimbank | 4-bit differential bank: a mimarray with an nfet_01v8 switch and a res_high_po drain divider per bit, p-tap ring | top_p, top_n, c0 to c3, vl, b |
 | varactor | cap_var_lvt pair, gates on the ports, wells on vtune, n-well over deep n-well and a p-tap ring | p, n, vtune, b |
-| route | differential pair of met4 lines, each a res_generic_m4 under the rm4 marker, over a met3 shield | a_p, a_n, b_p, b_n, s |
+| route | differential pair of met4 lines, each a res_generic_m4 under the rm4 marker with its partial inductance in simulation, over a met3 shield | a_p, a_n, b_p, b_n, s |
 | spiral | differential square spiral in met5 under rm5 with met4 underpasses under rm4, plain or star, met4 twins under chosen branches and turns, p-tap ring | a_p, a_n, b (plain), and c_p, c_n, v, b_p, b_n (star) |
 
 The PDK has no inductor device. Magic extracts every marked stretch of a spiral as a res_generic_m5 or
@@ -40,8 +40,9 @@ On a fresh machine these two commands do all set-up and work:
 of every cell, the characterisation rows at tt, ss and ff (on-resistance of the mode switches with their
 wiring resistance, resistance of the bias networks, unit capacitance of the MIM arrays, LSB, bit ratios,
 DNL, drain hold voltage and Q at codes 0 and 15 of the banks, capacitance, ratio and span of the
-varactors, resistance and
-capacitance of the routes, inductance and Q of each spiral branch at 1.6, 2.6 and 3.9 GHz), and the
+varactors, resistance,
+capacitance and loop inductance of the routes, inductance and Q of each spiral branch at 1.6, 2.6 and
+3.9 GHz), and the
 planted faults of tests/faults/. The mode switches, pairs, tail switches and banks are extracted with
 their wiring resistance, every other cell with capacitance only. Only a run whose last line is SIGNOFF PASS is
 signed off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
