@@ -78,7 +78,7 @@ levers:
 
 # the parasitic table is recorded from a whole library sign-off run of the
 # sources as they are
-parasitics: all
+parasitics: layout netlists
 	signoff run signoff/prims.toml
 	tclsh design/record.tcl $(BUILD)/signoff/prims design/parasitics.tcl
 

@@ -199,7 +199,7 @@ by ``tclsh design/record.tcl build/signoff/prims design/parasitics.tcl``.
 The table also lists the loads of each port in each mode. A mode switch puts its off capacitance on each
 tank node, half of it differentially. An off S_Z in the low and high modes has its far terminal on the
 shorted port, and the joined sources of S_X and S_Y are a virtual ground. An S_Z that is on joins the
-ports, so half its on capacitance counts on each. The on-resistance at the tank's level is 16 to 19 %
+ports, so half its on capacitance counts on each. The on-resistance at the tank's level is 17 to 20 %
 above the signed-off figure at 0 V, by the body effect of the source at 0.3 V. With the chosen switches
 at the top of each range (code 0, varactor at its least capacitance), the loads in fF are:
 
@@ -449,14 +449,14 @@ II.B) is printed beside them and used for nothing else. On the chosen tank (``ma
 S_X and S_Y keep one crossing at every resistance, as finding R1 of the review found for the starting
 tank. Above 143 ohm the in-phase drive of the mid mode gains two more crossings, the low and high modes
 of the joined tank, and from 1 kohm up it peaks at 4.2 GHz. At the paper's 50 ohm the mid mode has left
-its band (2.03 GHz for the in-phase drive), so a switch of that resistance would place none of the
-paper's equations. On the architecture's starting tank the same sweep gives 2.5642, 2.5443, 2.3333 and
+its band (2.03 GHz for the in-phase drive), so the paper's 50 ohm would not place the mid band in this
+tank. On the architecture's starting tank the same sweep gives 2.5642, 2.5443, 2.3333 and
 1.6089 GHz at port A for 1, 5, 25 and 100 ohm of differential S_Z, against 2.57, 2.55, 2.35 and 1.63 GHz
 in the architecture's table, which took its loss another way (tests/test_ronsweep.tcl).
 
 The sizing limits are not kept. S_Z at its sizing limit of 1.32 ohm would need about 1060 um, whose
-off capacitance (0.66 fF per um on each terminal) would take about 400 fF more from C2 than the 58 fF
-left. S_X at 4.76 ohm would need about 300 um. The capacitance budget and the power row decide
+off capacitance (0.66 fF per um on each terminal) would put about 220 fF more on port B in the high
+mode, where 58 fF are left. S_X at 4.76 ohm would need about 300 um. The capacitance budget and the power row decide
 instead, as the architecture asks. At the chosen S_Z (3.48 ohm at tt) the crossing of port A driven
 alone moves down by 1.25 % and that of port B up by 0.7 %, against the 0.5 % of the sizing limit, while
 the in-phase crossing, the mid mode with all four cores on, moves down by 0.36 %. The prediction of f0
@@ -645,8 +645,8 @@ Each lever is solved, swept and sized as the chosen tank is, with every other ch
 
 At 2.2 nH and M = 0 no width keeps C2's reserve (7.5 fF). More mid inductance raises the tank, and a
 larger M moves capacitance from port A to port B but asks a wider S_X, because the low mode then couples
-the resistance of S_X into port A (the sizing limit of S_X falls from no limit at M = 0 to 4.76 ohm at
-0.9 nH). Runs outside the grid with ``design/trade.tcl``'s procedures gave 3.61 mW at 2.4 nH and
+the resistance of S_X into port A. S_X sits at the least width at M = 0 and is 90 um at 0.9 nH, where
+its sizing limit is 4.76 ohm. Runs outside the grid with ``design/trade.tcl``'s procedures gave 3.61 mW at 2.4 nH and
 M = 1.2 nH with C1 and C2 of 92.9 and 54.3 fF, and 3.92 mW at 2.2 nH and 1.2 nH. They were not taken,
 because C1 falls below 100 fF and L_AA rises to 9.4 nH, which the spiral must still be drawn to.
 

@@ -240,6 +240,7 @@ rejects design_record_log_garbled {record::log_figures [file join $folder garble
 rejects design_record_log_missing {record::log_figures [file join $folder missing.log]} \
     "record: the bench log * does not exist"
 rejects design_record_no_report {record::table $folder} "record: * holds no report.json of a finished sign-off run"
+rejects design_record_missing_netlist {record::core $folder tilco_xpair_vco tt 0.3 0.6} "record: * does not exist"
 
 # switch figures between and beyond the recorded widths
 case design_switch_interpolated {
