@@ -45,7 +45,7 @@ simulation can show it.
        crossing above a known resistance (limit 2424 ohm against 2388 ohm by hand), one with none
        (``no limit up to 100 kohm``), the smaller limit over the ports in both orders, a parallel RLC
        against 1/(2 pi sqrt(LC)), and the refusals. The sweep of the chosen tank is recorded in
-       doc/tank_design.rst (``make trade`` at commit 8e6e15b): S_X and S_Y have no stability limit up to
+       doc/tank_design.rst (``make trade`` at commit 9d78988): S_X and S_Y have no stability limit up to
        100 kohm, S_Z has 143.2 ohm a device, set by the in-phase drive of the mid mode. The vco rows
        single_MODE are planned, pending row ``vco:*``.
    * - R2
@@ -68,7 +68,7 @@ simulation can show it.
        that made it. A vco.toml row holds the f0 of every tank testbench within 1 % of the design
        prediction, so a stale table fails.
      - ``design/parasitics.tcl``, recorded by ``make parasitics`` from ``signoff run
-       signoff/prims.toml`` at commit da6b70e and naming that run, and ``design/resonance.tcl``, which
+       signoff/prims.toml`` at commit 4a5ce93 and naming that run, and ``design/resonance.tcl``, which
        ``make`` runs on it from a fresh clone (doc/tank_design.rst). Tests ``design_left_low_ss_hand``
        (the capacitance left against a hand sum of the table's parts), ``design_table_*`` (a missing,
        garbled or unreadable table fails). The f0_err_pct rows of the tank testbenches are planned,
@@ -205,7 +205,7 @@ simulation can show it.
    * - B6
      - The drawn resonator does not realize the three modes. The port matrix of tilco_spiral_vco at
        2.6 GHz and tt is L_AA 6.741, L_BB 0.809 and M -0.012 nH (benches/spiral.tcl on the extraction,
-       run at da6b70e), because the trunk runs beside the B loop with its current in the opposite
+       run at 4a5ce93), because the trunk runs beside the B loop with its current in the opposite
        direction. C1 and C2 that place the low and high bands put the mid mode at 3.097 GHz, where it
        sees 0.720 nH at Q 4.18 (tt) and 2.70 (ss), although every branch row passes.
      - blocker

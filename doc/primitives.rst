@@ -1093,7 +1093,7 @@ The mode switches, pairs and tail switches are extracted with their wiring resis
 the centre of each plate. The off capacitance is the capacitance at 2.6 GHz from each drain or source to
 every other port with the gate at 0 V, the larger side, which the tank sees in the modes where the switch
 is off. Both come from ``benches/ron.tcl`` in ``signoff run signoff/prims.toml`` at commit 6c1e97a, and
-those of the isolated sets and the sets of tilco_vco from the run at commit da6b70e. An isolated set is
+those of the isolated sets and the sets of tilco_vco from the run at commit 4a5ce93. An isolated set is
 measured with its gates fed from ``vg`` (1.8 V on, 0 V off) and its bodies from ``vb`` (0 V) through the
 feed resistors, and its deep n-well at 1.8 V. Its row ``coff_SET`` holds the larger side at 80 % of the
 substrate switch of the same width at tt (1532 fF at 1600 um).

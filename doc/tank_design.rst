@@ -46,7 +46,7 @@ Port matrix of the drawn spiral
 
 ``benches/spiral.tcl`` measures the port matrix of every star set at each band, and each mode at its own
 band in a copy whose ports are wired as the mode switches wire them (doc/primitives.rst, spiral). The
-figures come from ``signoff run signoff/prims.toml`` at commit da6b70e, whose spiral layouts are those of
+figures come from ``signoff run signoff/prims.toml`` at commit 4a5ce93, whose spiral layouts are those of
 commit a9153d5.
 
 .. list-table::
@@ -103,7 +103,7 @@ commit a9153d5.
 The trunk of the vco set runs beside the B loop with its current in the opposite direction, so the
 shared trunk adds almost nothing between the ports and M is near zero. C1 and C2 of 1646.9 fF and
 2021.1 fF place the low and high modes at 1.6 and 3.9 GHz, and the mid mode then lands at 3.097 GHz,
-where it sees 0.720 nH at a Q of 4.18 (resonance.txt, ``make`` at commit 8e6e15b). The test
+where it sees 0.720 nH at a Q of 4.18 (resonance.txt, ``make`` at commit 9d78988). The test
 ``design_drawn_mid_near_3g09`` holds this prediction within 1 % of 3.09 GHz, and every branch row of the
 spiral still passes. The spiral is redrawn to the target matrix below in its own step. The inductance of
 L_AA rises from 5.99 to 8.91 nH between the low and high bands, because the A winding's own capacitance
@@ -163,8 +163,8 @@ Parasitics
 
 ``design/parasitics.tcl`` holds the figures that the library's benches printed in the sign-off run
 named in it, and the figures of small decks that ``design/record.tcl`` runs on the netlists that run
-extracted. The committed table comes from ``signoff run signoff/prims.toml`` at commit da6b70e, recorded
-by ``tclsh design/record.tcl build/signoff/prims design/parasitics.tcl``.
+extracted. The committed table comes from ``signoff run signoff/prims.toml`` at commit 4a5ce93, run and recorded
+by ``make parasitics``.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +273,7 @@ the equations by hand to 0.1 % (tests ``design_solve_m0_ratio``, ``design_solve_
 ``design_solve_m09_f0_hand``).
 
 The target matrix of the vco spiral, written to build/design/matrix.tcl, and the tank (``make`` at
-commit 8e6e15b on the table of da6b70e):
+commit 9d78988 on the table of 4a5ce93):
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +390,7 @@ The stability limit is the largest resistance that leaves exactly one crossing o
 bisected 20 times between grid points. The sizing limit is the largest that keeps the crossing within
 0.5 % and the peak within 12 % of the values at 0.1 ohm. The paper's 50 ohm (triple-mode paper, section
 II.B) is printed beside them and used for nothing else. On the chosen tank (``make trade`` at commit
-8e6e15b), per device:
+9d78988), per device:
 
 .. list-table::
    :header-rows: 1
@@ -476,7 +476,7 @@ stability limit. Two passes of sweep and sizing are run, each on the tank the la
 resistances are at the tank's level, the share is that of S_Z in the conductance of the mid tank, and
 the shift is the largest crossing shift of the mid mode over its ports, from the sweep. Capacitances are
 the least over the corners, referred to the tt value of the MIM. All figures come from ``make trade`` at
-commit 8e6e15b (build/trade/trade.txt).
+commit 9d78988 (build/trade/trade.txt).
 
 .. list-table::
    :header-rows: 1
@@ -568,7 +568,7 @@ share of the mid current. A wider S_Z lowers the power, but its off capacitance 
 mode, and from 500 um C2 falls below its reserve, from 600 um below zero. The power row and C2 together
 give 400 um. The sizing limit of 1.32 ohm would need about 1060 um and is missed.
 
-The chosen switches and their signed-off figures (``signoff run signoff/prims.toml`` at commit da6b70e,
+The chosen switches and their signed-off figures (``signoff run signoff/prims.toml`` at commit 4a5ce93,
 with parasitics "rc"):
 
 .. list-table::
@@ -662,9 +662,9 @@ because C1 falls below 100 fF and L_AA rises to 9.4 nH, which the spiral must st
      - 0.266
      - 3.83
    * - link 300 um, 20 um lines
-     - 195.4 / 58.1
-     - 0.269
-     - 3.84
+     - 64.9 / 58.1
+     - 0.134
+     - 3.69
    * - link 110 um, 10 um lines (A winding ending at the top of the hollow)
      - 311.7 / 56.8
      - 0.103
@@ -682,9 +682,9 @@ because C1 falls below 100 fF and L_AA rises to 9.4 nH, which the spiral must st
      - 0.266
      - 3.83
 
-Wider link lines save no power, because the current divides between the line's resistance and its
-capacitance to the shield, which grows with the width. A link of 110 um, from an A winding that ends at
-the top of the hollow, saves 0.16 mW and 120 fF of C1, and is the floorplan's lever. With every switch
+Link lines of 20 um halve the links' loss, 0.13 mW, but put 125 fF more on port A over the shield and
+leave C1 at 64.9 fF, close to its reserve. A link of 110 um, from an A winding that ends at the top of
+the hollow, saves 0.16 mW and returns 120 fF to C1, and is the floorplan's lever. With every switch
 on the substrate, the on capacitance of S_Z in the mid mode leaves no matrix that places the mid band at
 this inductance, so the isolated S_Z is taken. Isolating S_X and S_Y as well gains 3 fF of C2 for the
 area of two more resistor columns, and is not taken.
