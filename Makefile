@@ -19,7 +19,8 @@ all: layout netlists design
 design: $(BUILD)/design/tank.tcl
 
 $(BUILD)/design/tank.tcl: $(DESIGN) tilco/modesw.tcl
-	tclsh design/resonance.tcl $(BUILD)/design >$(BUILD)/design.out 2>&1 || { cat $(BUILD)/design.out; exit 1; }
+	mkdir -p $(BUILD)/design
+	tclsh design/resonance.tcl $(BUILD)/design >$(BUILD)/design/resonance.out 2>&1 || { cat $(BUILD)/design/resonance.out; exit 1; }
 
 layout: $(BUILD)/layout.done
 
