@@ -54,11 +54,7 @@ proc spiral::deck {cell kind order header netlists} {
     foreach {tag frequency} $bands {
         foreach drive [dict get $ports $kind] {
             set copy s${tag}_$drive
-            set nets {}
-            foreach pin $order {
-                lappend nets [expr {$pin in {b v} ? 0 : "${copy}_$pin"}]
-            }
-            lappend lines "x$copy $nets ${cell}_$tag" "i$copy ${copy}_${drive}_n ${copy}_${drive}_p dc 0 ac 1"
+            lappend lines "x$copy [copy_nets $copy $order] ${cell}_$tag" "i$copy ${copy}_${drive}_n ${copy}_${drive}_p dc 0 ac 1"
             if {$kind eq "plain"} {
                 lappend lines "rtie$copy ${copy}_a_n 0 $tie"
             }
@@ -109,6 +105,15 @@ proc spiral::deck {cell kind order header netlists} {
     return [join $lines \n]\n
 }
 
+# the nets of one copy, the ring and the supply pad on ground
+proc spiral::copy_nets {copy order} {
+    set nets {}
+    foreach pin $order {
+        lappend nets [expr {$pin in {b v} ? 0 : "${copy}_$pin"}]
+    }
+    return $nets
+}
+
 # the mode copies of a star: the drive at the mode's active port, the other
 # port shorted or joined to it through 0 V sources
 proc spiral::mode_copies {cell order} {
@@ -117,11 +122,7 @@ proc spiral::mode_copies {cell order} {
     foreach {mode setting} $modes {
         lassign $setting tag drive
         set copy m$mode
-        set nets {}
-        foreach pin $order {
-            lappend nets [expr {$pin in {b v} ? 0 : "${copy}_$pin"}]
-        }
-        lappend lines "x$copy $nets ${cell}_$tag" "i$copy ${copy}_${drive}_n ${copy}_${drive}_p dc 0 ac 1"
+        lappend lines "x$copy [copy_nets $copy $order] ${cell}_$tag" "i$copy ${copy}_${drive}_n ${copy}_${drive}_p dc 0 ac 1"
         switch -- $mode {
             low {lappend lines "v${copy}_short ${copy}_b_p ${copy}_b_n 0"}
             high {lappend lines "v${copy}_short ${copy}_a_p ${copy}_a_n 0"}

@@ -375,13 +375,8 @@ proc resonance::fixed {table targets widths matrices {spiral 1}} {
 # The top of the mid range at a corner for fixed capacitors c1 and c2 (tt
 # values), code 0 and the vtune end of least capacitance.
 proc resonance::mid_top {table targets widths matrix corner c1 c2 link {spiral 1}} {
-    lassign $matrix l_aa l_bb m
-    set vtune [lindex [vtune_ends $table $corner] 0]
-    set scale [mim_scale $table $corner]
-    lassign [parasitic $table $targets $widths mid a $corner 0 $vtune $spiral] load_a
-    lassign [parasitic $table $targets $widths mid b $corner 0 $vtune $spiral] load_b
-    return [mid_frequency $l_aa $l_bb $m [expr {max(0.0, $c1) * $scale + $load_a}] \
-        [expr {max(0.0, $c2) * $scale + $load_b}] $link]
+    return [f0 $table $targets $widths [flat {*}$matrix] mid $corner 0 [lindex [vtune_ends $table $corner] 0] \
+        $c1 $c2 $link $spiral]
 }
 
 # The port matrix for the chosen mid inductance and M: L_AA is scanned
@@ -524,7 +519,6 @@ proc resonance::link_figures {table targets corner} {
 }
 
 proc resonance::design {table targets {widths {}}} {
-    variable corners
     if {$widths eq ""} {
         set widths [widths $targets]
     }

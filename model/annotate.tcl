@@ -326,15 +326,7 @@ proc annotate::netlist {text geometry frequency {substrate b} {prefix {}} {shiel
         error "annotate: shield must be 0 or 1, not '$shield'"
     }
     set lines [parse_netlist $text]
-    set segments {}
-    foreach line $lines {
-        if {[lindex $line 0] eq "segment"} {
-            lappend segments [lrange $line 1 end]
-        }
-    }
-    if {[llength $segments] == 0} {
-        error "annotate: the netlist holds no metal resistor of a spiral or route segment"
-    }
+    set segments [segments $lines]
     set matched [match $segments $geometry]
     set nodes [dict get $geometry nodes]
     set wires [dict get $geometry wires]
@@ -463,17 +455,40 @@ proc annotate::netlist {text geometry frequency {substrate b} {prefix {}} {shiel
     return [join $out \n]\n
 }
 
-proc annotate::added {names data matrix capacitors grounded substrate prefix shield} {
-    set out {}
+# the segments of the parsed netlist, or an error when it holds none
+proc annotate::segments {lines} {
+    set segments {}
+    foreach line $lines {
+        if {[lindex $line 0] eq "segment"} {
+            lappend segments [lrange $line 1 end]
+        }
+    }
+    if {[llength $segments] == 0} {
+        error "annotate: the netlist holds no metal resistor of a spiral or route segment"
+    }
+    return $segments
+}
+
+# {first second k} for every pair of the named inductors that couple
+proc annotate::couplings {names matrix} {
+    set couplings {}
     set count [llength $names]
     for {set i 0} {$i < $count} {incr i} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             set mutual [lindex $matrix $i $j]
             if {$mutual == 0} continue
-            set k [expr {$mutual / sqrt([lindex $matrix $i $i] * [lindex $matrix $j $j])}]
-            lappend out [format "K%s_%s L%s L%s %.6f" [lindex $names $i] [lindex $names $j] \
-                [lindex $names $i] [lindex $names $j] $k]
+            lappend couplings [list [lindex $names $i] [lindex $names $j] \
+                [expr {$mutual / sqrt([lindex $matrix $i $i] * [lindex $matrix $j $j])}]]
         }
+    }
+    return $couplings
+}
+
+proc annotate::added {names data matrix capacitors grounded substrate prefix shield} {
+    set out {}
+    foreach coupling [couplings $names $matrix] {
+        lassign $coupling first second k
+        lappend out [format "K%s_%s L%s L%s %.6f" $first $second $first $second $k]
     }
     set index 0
     foreach capacitor $capacitors {
@@ -502,15 +517,7 @@ proc annotate::added {names data matrix capacitors grounded substrate prefix shi
 # each segment, first from its first node, and the couplings {HALF HALF K},
 # a half being the segment's name with a or b.
 proc annotate::route_halves {text geometry} {
-    set segments {}
-    foreach line [parse_netlist $text] {
-        if {[lindex $line 0] eq "segment"} {
-            lappend segments [lrange $line 1 end]
-        }
-    }
-    if {[llength $segments] == 0} {
-        error "annotate: the netlist holds no metal resistor of a spiral or route segment"
-    }
+    set segments [segments [parse_netlist $text]]
     set matched [match $segments $geometry]
     set nodes [dict get $geometry nodes]
     set wires [dict get $geometry wires]
@@ -537,17 +544,7 @@ proc annotate::route_halves {text geometry} {
         set first [lsearch -exact $names ${name}a]
         dict set inductors $name [list [lindex $matrix $first $first] [lindex $matrix $first+1 $first+1]]
     }
-    set couplings {}
-    set count [llength $names]
-    for {set i 0} {$i < $count} {incr i} {
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            set mutual [lindex $matrix $i $j]
-            if {$mutual == 0} continue
-            lappend couplings [list [lindex $names $i] [lindex $names $j] \
-                [expr {$mutual / sqrt([lindex $matrix $i $i] * [lindex $matrix $j $j])}]]
-        }
-    }
-    return [dict create inductors $inductors couplings $couplings]
+    return [dict create inductors $inductors couplings [couplings $names $matrix]]
 }
 
 # a centre line cut in two at half its length

@@ -13,6 +13,14 @@ proc case {name body expected} {
     }
 }
 
+# ok when value lies within tolerance, a fraction, of expected
+proc near {value expected tolerance} {
+    if {abs($value - $expected) > $tolerance * abs($expected)} {
+        error "[format %.6g $value] against [format %.6g $expected]"
+    }
+    return ok
+}
+
 # a case that must raise an error whose message matches the pattern
 proc rejects {name body pattern} {
     if {[catch {uplevel 1 $body} result]} {

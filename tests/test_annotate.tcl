@@ -12,13 +12,6 @@ proc read_case {name} {
     return [bench::read_text annotate [file join $::cases $name] case]
 }
 
-proc near {value expected tolerance} {
-    if {abs($value - $expected) > $tolerance * abs($expected)} {
-        error "[format %.6g $value] against [format %.6g $expected]"
-    }
-    return ok
-}
-
 # numbers and node names
 case annotate_value_plain {annotate::value 26 test} 26.0
 case annotate_value_suffix {annotate::value 1.018k test} 1018.0

@@ -8,13 +8,6 @@ set folder [file join $build tests design]
 file delete -force $folder
 file mkdir $folder
 
-proc near {value expected tolerance} {
-    if {abs($value - $expected) > $tolerance * abs($expected)} {
-        error "$value is not within [expr {$tolerance * 100}] % of $expected"
-    }
-    return ok
-}
-
 set pi [expr {acos(-1)}]
 proc hand_f {l_nh c_ff} {
     expr {1.0 / (2 * $::pi * sqrt($l_nh * 1e-9 * $c_ff * 1e-15)) / 1e9}

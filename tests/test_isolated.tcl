@@ -8,13 +8,6 @@ set folder [file join $build tests isolated]
 file delete -force $folder
 file mkdir $folder
 
-proc near {value expected tolerance} {
-    if {abs($value - $expected) > $tolerance * abs($expected)} {
-        error "[format %.6g $value] against [format %.6g $expected]"
-    }
-    return ok
-}
-
 # complex numbers as {re im}
 proc cadd {a b} {
     list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]

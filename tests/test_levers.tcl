@@ -6,13 +6,6 @@ set folder [file join $build tests levers]
 file delete -force $folder
 file mkdir $folder
 
-proc near {value expected tolerance} {
-    if {abs($value - $expected) > $tolerance * abs($expected)} {
-        error "[format %.6g $value] against [format %.6g $expected]"
-    }
-    return ok
-}
-
 # the corner headers take signoff's resistor and capacitor corners
 proc header_text {corner} {
     bench::read_text levers [levers::header $corner [file join $::folder header_$corner.spice]] header

@@ -7,13 +7,6 @@ file delete -force $folder
 file mkdir $folder
 set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
 
-proc near {value expected tolerance} {
-    if {abs($value - $expected) > $tolerance * abs($expected)} {
-        error "[format %.6g $value] against [format %.6g $expected]"
-    }
-    return ok
-}
-
 # Loop inductance of 100 um of 10 um lines at 20 um pitch against Grover's
 # formulas, t 0.845 um of met4:
 #   self of a bar, 2e-13 * 100 * (ln(200 / 10.845) + 0.50049 + 10.845 / 300)

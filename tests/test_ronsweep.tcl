@@ -7,13 +7,6 @@ set folder [file join $build tests ronsweep]
 file delete -force $folder
 file mkdir $folder
 
-proc near {value expected tolerance} {
-    if {abs($value - $expected) > $tolerance * abs($expected)} {
-        error "[format %.6g $value] against [format %.6g $expected]"
-    }
-    return ok
-}
-
 set pi [expr {acos(-1)}]
 
 # complex arithmetic for the impedances by hand

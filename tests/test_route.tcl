@@ -236,13 +236,6 @@ case route_halve_at_corner {annotate::halve {{0 0} {10 0} {10 10}}} {{{0 0} {10.
 case route_halve_second_leg {annotate::halve {{0 0} {4 0} {4 12}}} {{{0 0} {4 0} {4.0 4.0}} {{4.0 4.0} {4 12}}}
 rejects route_halve_no_length {annotate::halve {{3 3} {3 3}}} "annotate: the centre line '{3 3} {3 3}' has no length"
 
-proc near {value expected tolerance} {
-    if {abs($value - $expected) > $tolerance * abs($expected)} {
-        error "[format %.6g $value] against [format %.6g $expected]"
-    }
-    return ok
-}
-
 # The committed extraction of the vco set and the centre lines of its
 # layout, as model/segments.py prints them.
 set vco_fixture [file join $cases route_vco.spice]
