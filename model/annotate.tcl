@@ -55,7 +55,7 @@ proc annotate::parse_geometry {text} {
     set index 0
     foreach line [split $text \n] {
         incr index
-        if {[string trim $line] eq ""} continue
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
         if {[catch {llength $line}] || [llength $line] % 2 != 0} {
             error "annotate: line $index of the geometry is not a record: '$line'"
         }
@@ -251,8 +251,9 @@ proc annotate::on_wire {wire x y} {
     return 0
 }
 
-# the wire whose body a floating node is, or an error
-proc annotate::body_wire {name geometry} {
+# the wires on which a floating node's name can place it; a name such as
+# net_124_5_217_m5 reads as (124.5, 217) and as (124, 5.217)
+proc annotate::body_candidates {name geometry} {
     lassign [body_points $name] layer points
     set found {}
     foreach point $points {
@@ -263,10 +264,42 @@ proc annotate::body_wire {name geometry} {
             }
         }
     }
-    if {[llength $found] != 1} {
-        error "annotate: the floating node $name lies on [llength $found] wires of the layout, not one"
+    return $found
+}
+
+# The wire of every floating node, each wire holding one body. A node that
+# reads onto two wires takes the one that no other node has settled; one
+# left on none or on several is an error.
+proc annotate::body_wires {names geometry} {
+    set open {}
+    foreach name $names {
+        dict set open $name [body_candidates $name $geometry]
     }
-    return [lindex $found 0]
+    set settled {}
+    while {[dict size $open]} {
+        set progress 0
+        dict for {name found} $open {
+            set left {}
+            foreach id $found {
+                if {$id ni [dict values $settled]} {
+                    lappend left $id
+                }
+            }
+            if {[llength $left] == 1 || [llength $found] <= 1} {
+                if {[llength $found] != 1 && [llength $left] != 1} {
+                    error "annotate: the floating node $name lies on [llength $found] wires of the layout, not one"
+                }
+                dict set settled $name [expr {[llength $left] == 1 ? [lindex $left 0] : [lindex $found 0]}]
+                dict unset open $name
+                set progress 1
+            }
+        }
+        if {!$progress} {
+            set name [lindex [dict keys $open] 0]
+            error "annotate: the floating node $name lies on [llength [dict get $open $name]] wires of the layout, not one"
+        }
+    }
+    return $settled
 }
 
 # Centre line of a wire from its first node to its second, each end
@@ -363,15 +396,18 @@ proc annotate::netlist {text geometry frequency {substrate b} {prefix {}} {shiel
     set matrix [inductance::segment_matrix $all]
 
     # floating bodies of the segments
-    set bodies {}
+    set floating {}
     foreach line $lines {
         if {[lindex $line 0] eq "float" && [regexp {^net_.*_m[45]$} [lindex $line 1]]} {
-            set id [body_wire [lindex $line 1] $geometry]
-            if {![dict exists $owner $id]} {
-                error "annotate: the floating node [lindex $line 1] is the body of a wire with no segment in the netlist"
-            }
-            dict set bodies [lindex $line 1] [dict get $owner $id]
+            lappend floating [lindex $line 1]
         }
+    }
+    set bodies {}
+    dict for {body id} [body_wires $floating $geometry] {
+        if {![dict exists $owner $id]} {
+            error "annotate: the floating node $body is the body of a wire with no segment in the netlist"
+        }
+        dict set bodies $body [dict get $owner $id]
     }
 
     # capacitors, split at the bodies

@@ -189,6 +189,22 @@ rejects annotate_unknown_segment {
 rejects annotate_body_on_no_wire {
     annotate::netlist [string map {".ends" "Rfloat9 net_500_500_m5 0 1e15\n.ends"} $plain_text] $plain_geometry 2.6e9
 } "annotate: the floating node net_500_500_m5 lies on 0 wires of the layout, not one"
+
+# net_124_5_217_m5 reads as (124.5, 217) on the top leg W1 and as
+# (124, 5.217) on the edge of the side W2; net_114_0_m5 lies on W2 alone and
+# settles it, in either order of the names
+set crossing [annotate::parse_geometry [join {
+    {wire W1 layer metal5 width 20 length 185 ends {N1 N2} points {{32 217} {217 217}}}
+    {wire W2 layer metal5 width 20 length 228 ends {N3 N4} points {{114 -114} {114 114}}}
+} \n]]
+case annotate_body_settled {
+    lsort -stride 2 [annotate::body_wires {net_124_5_217_m5 net_114_0_m5} $crossing]
+} {net_114_0_m5 W2 net_124_5_217_m5 W1}
+case annotate_body_settled_reversed {
+    lsort -stride 2 [annotate::body_wires {net_114_0_m5 net_124_5_217_m5} $crossing]
+} {net_114_0_m5 W2 net_124_5_217_m5 W1}
+rejects annotate_body_unsettled {annotate::body_wires {net_124_5_217_m5} $crossing} \
+    "annotate: the floating node net_124_5_217_m5 lies on 2 wires of the layout, not one"
 rejects annotate_frequency_zero {annotate::netlist $plain_text $plain_geometry 0} \
     "annotate: the frequency must be a positive number in Hz, not '0'"
 rejects annotate_geometry_garbled {annotate::parse_geometry "wire W1 layer"} \

@@ -307,7 +307,8 @@ case spiral_size_at_minimum {dict get [checked spiral size 101.2] size} 101.2
 rejects spiral_size_below_minimum {checked spiral size 101.19} "spiral: the innermost turn has a half size of * too small for its pads*"
 case spiral_crossover_strip {dict get [checked spiral width 10 branch_width 10] crossover} 17.0
 # met4 twins: b and v of a star, and up to every turn of the A winding
-set star_targets {kind star l_nh {a {2 2 2} b {1 1 1} v {1 1 1}} q_min {a {1 1 1} b {1 1 1} v {1 1 1}} size 300}
+set star_targets {kind star l_nh {a {2 2 2} b {1 1 1}} q_min {a {1 1 1} b {1 1 1}} size 300
+    matrix_nh {l_aa {3 3 3} l_bb {1 1 1} m {0.5 0.5 0.5}} modes_nh {low 2 mid 1 high 1} mode_q_min {low 1 mid 1 high 1}}
 case spiral_stack_short_branches {dict get [checked spiral {*}$star_targets stack {v b}] stack} {v b}
 rejects spiral_stack_a {checked spiral {*}$star_targets stack {a}} "spiral: parameter stack names 'a', not a short branch of a star spiral (b, v)"
 rejects spiral_stack_plain {checked spiral stack {b}} "spiral: parameter stack names 'b', not a short branch of a plain spiral ()"
@@ -317,9 +318,12 @@ rejects spiral_stack_turns_past {checked spiral turns 2 stack_turns 3} "spiral: 
 rejects spiral_stack_turns_negative {checked spiral stack_turns -1} "spiral: parameter stack_turns is -1, below the minimum of 0"
 case spiral_q_tt {dict get [checked spiral q_tt {a {2g6 5}}] q_tt} {a {2g6 5}}
 rejects spiral_q_tt_band {checked spiral q_tt {a {2g7 5}}} "spiral: parameter q_tt must give branch a a band (1g6, 2g6 or 3g9) and a positive Q, not '2g7 5'"
-rejects spiral_q_tt_branch {checked spiral q_tt {b {2g6 5}}} "spiral: parameter q_tt names 'b', not a branch of a plain spiral"
+rejects spiral_q_tt_branch {checked spiral q_tt {b {2g6 5}}} "spiral: parameter q_tt names 'b', not a guarded branch of a plain spiral"
+rejects spiral_q_tt_trunk {checked spiral {*}$star_targets q_tt {v {2g6 5}}} "spiral: parameter q_tt names 'v', not a guarded branch of a star spiral"
 rejects spiral_q_tt_zero {checked spiral q_tt {a {2g6 0}}} "spiral: parameter q_tt must give branch a a band*"
-# a twin doubles each stacked wire on met4 between the same two nodes
+# a twin doubles each stacked wire on met4 between the same two nodes, and
+# stack_turns counts from the inside, so one of two turns twins a1, which
+# ends in the common node
 case spiral_twins {
     set plan [tilco::spiral_plan [checked spiral {*}$star_targets stack {b} stack_turns 1]]
     set found {}
@@ -330,10 +334,66 @@ case spiral_twins {
         }
     }
     lsort $found
-} {{a0 c_n x0a_n} {a0 c_p x0a_p} {b c_n b_n} {b c_p b_p}}
-rejects spiral_targets_branches {checked spiral kind star} "spiral: parameter l_nh must give the branches a, b, v of a star spiral*"
-rejects spiral_targets_two {checked spiral l_nh {a {2 2}}} "spiral: parameter l_nh must list 3 values for branch a*"
-rejects spiral_targets_zero {checked spiral q_min {a {1 0 1}}} "spiral: parameter q_min holds '0' for branch a, not a positive number"
+} {{a1 x0b_n c_n} {a1 x0b_p c_p} {b c_n b_n} {b c_p b_p}}
+# with two turns of B, the twins of b run through its crossover and those of
+# v join the columns to the supply pad, whose metal holds via4
+case spiral_twins_b_winding {
+    set plan [tilco::spiral_plan [checked spiral {*}$star_targets stack {b v} b_turns 2]]
+    set found {}
+    foreach wire [dict get $plan wires] {
+        lassign $wire layer width points one two part
+        if {$layer eq "metal4" && $part ne "jog"} {
+            lappend found [list $part $one $two]
+        }
+    }
+    foreach pad [dict get $plan pads] {
+        if {[lindex $pad 0] eq "v"} {
+            lappend found [list v via [lindex $pad 3]]
+        }
+    }
+    lsort $found
+} {{b c_n x2a_n} {b c_p x2a_p} {b x2b_n b_n} {b x2b_p b_p} {v c_n v} {v c_p v} {v via 1}}
+rejects spiral_targets_branches {checked spiral kind star size 300} "spiral: parameter l_nh must give a, b for a star spiral*"
+rejects spiral_targets_trunk {checked spiral {*}$star_targets l_nh {a {2 2 2} b {1 1 1} v {1 1 1}}} \
+    "spiral: parameter l_nh must give a, b for a star spiral*"
+
+# the star: the B winding separation um inside the A winding, with the trunk
+# between them, a branch width wide and a spacing clear of each (10 + 2 * 2)
+case spiral_b_turns_least {dict get [checked spiral {*}$star_targets b_turns 1] b_turns} 1
+rejects spiral_b_turns_zero {checked spiral {*}$star_targets b_turns 0} "spiral: parameter b_turns is 0, below the minimum of 1"
+rejects spiral_b_turns_garbled {checked spiral {*}$star_targets b_turns two} "spiral: parameter b_turns must be a whole number, not 'two'"
+case spiral_separation_least {dict get [checked spiral {*}$star_targets separation 14] separation} 14
+rejects spiral_separation_short {checked spiral {*}$star_targets separation 13.99} \
+    "spiral: parameter separation is 13.99 um, below the 14 um that the trunk needs"
+rejects spiral_separation_garbled {checked spiral {*}$star_targets separation wide} "spiral: parameter separation must be a number, not 'wide'"
+rejects spiral_separation_off_centre {checked spiral {*}$star_targets separation 40.005} \
+    "spiral: parameter separation is 40.005 um, not a multiple of 10 nm"
+# three turns of B inside one of A at size 300: the innermost half size is
+# 150 - 10 - 40 - 3 * 10 - 2 * 2 + 5 = 71 um against 17 + 20 + 2 = 39 um
+case spiral_b_turns_fit {
+    lindex [dict get [tilco::spiral_tracks [checked spiral {*}$star_targets turns 1 b_turns 3]] tracks] end
+} [list [tilco::iu 71] [tilco::iu 10]]
+rejects spiral_b_turns_past {checked spiral {*}$star_targets turns 1 b_turns 7} "spiral: the innermost turn has a half size of *"
+rejects spiral_matrix_missing {checked spiral {*}$star_targets matrix_nh {l_aa {3 3 3} l_bb {1 1 1}}} \
+    "spiral: parameter matrix_nh must give l_aa, l_bb, m for a star spiral*"
+rejects spiral_matrix_two {checked spiral {*}$star_targets matrix_nh {l_aa {3 3} l_bb {1 1 1} m {1 1 1}}} \
+    "spiral: parameter matrix_nh must list 3 values for l_aa, one per band*"
+case spiral_matrix_negative_m {dict get [checked spiral {*}$star_targets matrix_nh {l_aa {3 3 3} l_bb {1 1 1} m {-0.1 0 0.1}}] matrix_nh m} {-0.1 0 0.1}
+rejects spiral_matrix_plain {checked spiral matrix_nh {l_aa {3 3 3}}} "spiral: parameter matrix_nh must be empty for a plain spiral*"
+rejects spiral_modes_missing {checked spiral {*}$star_targets modes_nh {low 2 mid 1}} \
+    "spiral: parameter modes_nh must give the modes low, mid, high for a star spiral*"
+rejects spiral_modes_garbled {checked spiral {*}$star_targets modes_nh {low 2 mid x high 1}} \
+    "spiral: parameter modes_nh holds 'x' for mode mid, not a positive number"
+rejects spiral_mode_q_zero {checked spiral {*}$star_targets mode_q_min {low 1 mid 0 high 1}} \
+    "spiral: parameter mode_q_min holds '0' for mode mid, not a positive number"
+case spiral_mode_q_tt {dict get [checked spiral {*}$star_targets mode_q_tt {mid 6.5}] mode_q_tt} {mid 6.5}
+rejects spiral_mode_q_tt_unknown {checked spiral {*}$star_targets mode_q_tt {middle 6.5}} \
+    "spiral: parameter mode_q_tt names 'middle', not a mode of a star spiral"
+rejects spiral_mode_q_tt_plain {checked spiral mode_q_tt {mid 6.5}} "spiral: parameter mode_q_tt names 'mid', not a mode of a plain spiral"
+case spiral_mode_tolerance_least {dict get [checked spiral {*}$star_targets mode_tolerance 0.01] mode_tolerance} 0.01
+rejects spiral_mode_tolerance_whole {checked spiral {*}$star_targets mode_tolerance 100} "spiral: parameter mode_tolerance must be a percentage*"
+rejects spiral_targets_two {checked spiral l_nh {a {2 2}}} "spiral: parameter l_nh must list 3 values for a, one per band*"
+rejects spiral_targets_zero {checked spiral q_min {a {1 0 1}}} "spiral: parameter q_min holds '0' for a, not a positive number"
 rejects spiral_tolerance_whole {checked spiral l_tolerance 100} "spiral: parameter l_tolerance must be a percentage*"
 rejects spiral_ring {checked spiral ring nwell} "spiral: parameter ring is 'nwell', not one of ptap"
 rejects spiral_axis {checked spiral axis x=1} "spiral: parameter axis is 'x=1', but the spiral is drawn about x=0"
@@ -370,4 +430,47 @@ foreach params [tilco::cells] {
             regexp "name = \"spiral_q_${branch}_${band}_${set}_tt\"\nfigure = \"spiral_$set.q_${branch}_$band\"\nmin = $least\ncorners = \\\[\"tt\"\\\]\n" $config
         } 1
     }
+    # a star's port matrix at each band within l_tolerance, and each mode at
+    # its band within mode_tolerance with its least Q, at every corner and
+    # at tt alone
+    dict for {entry values} [dict get $params matrix_nh] {
+        foreach band $bands target $values {
+            case "signoff_spiral_${entry}_${band}_$set" {
+                if {![regexp "name = \"spiral_${entry}_${band}_$set\"\nfigure = \"spiral_$set.${entry}_${band}_nh\"\nmin = (\\S+)\nmax = (\\S+)\n" $config -> low high]} {
+                    error "no row spiral_${entry}_${band}_$set with a min and a max"
+                }
+                set spread [expr {abs($target) * $tolerance / 100.0}]
+                expr {abs($low - ($target - $spread)) < 1e-4 * abs($target) && abs($high - ($target + $spread)) < 1e-4 * abs($target)}
+            } 1
+        }
+    }
+    dict for {mode target} [dict get $params modes_nh] {
+        set spread [dict get $params mode_tolerance]
+        case "signoff_spiral_l_${mode}_$set" {
+            if {![regexp "name = \"spiral_l_${mode}_$set\"\nfigure = \"spiral_$set.l_${mode}_nh\"\nmin = (\\S+)\nmax = (\\S+)\n" $config -> low high]} {
+                error "no row spiral_l_${mode}_$set with a min and a max"
+            }
+            expr {abs($low - $target * (1 - $spread / 100.0)) < 1e-4 * $target \
+                && abs($high - $target * (1 + $spread / 100.0)) < 1e-4 * $target}
+        } 1
+        case "signoff_spiral_q_${mode}_$set" {
+            regexp "name = \"spiral_q_${mode}_$set\"\nfigure = \"spiral_$set.q_$mode\"\nmin = [dict get $params mode_q_min $mode]\n" $config
+        } 1
+    }
+    dict for {mode least} [dict get $params mode_q_tt] {
+        case "signoff_spiral_q_${mode}_${set}_tt" {
+            regexp "name = \"spiral_q_${mode}_${set}_tt\"\nfigure = \"spiral_$set.q_$mode\"\nmin = $least\ncorners = \\\[\"tt\"\\\]\n" $config
+        } 1
+    }
 }
+
+# the vco set's modes are the design code's, so a stale target fails
+case spiral_vco_modes_from_design {
+    set design [source [file join $root build design matrix.tcl]]
+    set params [tilco::resolve spiral vco]
+    set worst 0
+    foreach mode {low mid high} {
+        set worst [expr {max($worst, abs([dict get $params modes_nh $mode] / [dict get $design ${mode}_nh] - 1))}]
+    }
+    expr {$worst < 5e-4}
+} 1

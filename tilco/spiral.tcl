@@ -1,25 +1,27 @@
 # Differential square spiral in met5 under the rm5 marker, centred on the
-# origin and mirrored about x=0. The A winding runs inward from the bottom of
-# its outer turn. Adjacent turns swap sides at a crossover in the gap at the
-# axis, at the top after an even turn and at the bottom after an odd one.
-# Both paths enter and leave a crossover through bare pads. One path crosses
-# on met5 and the other passes under it on met4 under rm4, with via4 arrays
-# in its pads. The p path stays on met5 at the top and the n path at the
-# bottom.
+# origin and mirrored about x=0. The A winding runs inward from the port pads
+# a_p and a_n at the bottom of its outer turn. Adjacent turns swap sides at a
+# crossover in the gap at the axis, at the top after an even turn and at the
+# bottom after an odd one. Both paths enter and leave a crossover through
+# bare pads. One path crosses on met5 and the other passes under it on met4
+# under rm4, with via4 arrays in its pads. The p path stays on met5 at the
+# top and the n path at the bottom.
 #
-# A plain spiral starts at the port pads a_p and a_n at the bottom of the
-# outer turn and closes its innermost turn across the axis. A star spiral
-# draws two turns of the branch width outside its A winding: the B loop,
-# whose ends are the pads b_p and b_n at the top, and inside it the trunk,
-# closed at the top through the supply pad v. Both start at the common nodes
-# c_p and c_n, two met5 columns at the bottom of the gap, where the A winding
-# also starts, and the A winding ends in the pads a_p and a_n at the end of
-# its innermost turn. A p-tap ring (b) surrounds the spiral at the clearance.
+# A plain spiral closes its innermost turn across the axis. In a star the A
+# winding ends in the common node c_p (c_n), a met5 column beside the axis
+# that also starts the B winding, separation um further in. The B winding
+# runs back along the same side and on inward, with crossovers of its own,
+# to the pads b_p and b_n at the end of its innermost turn. Current that
+# flows from either port towards the common nodes circulates in one sense,
+# so the A and B windings aid each other. The trunk is two short wires in
+# the separation from the columns to the supply pad v on the axis. A p-tap
+# ring (b) surrounds the spiral at the clearance.
 #
 # A twin is a met4 wire under rm4 along the centre line of a met5 wire and
 # between the same two pads, which then hold met4 and via4, so that the two
 # carry the current in parallel. stack names the short branches of a star
-# that have twins, and stack_turns the outer turns of the A winding.
+# whose wires have twins (b for every turn of the B winding, v for the
+# trunk), and stack_turns the inner turns of the A winding.
 
 namespace eval tilco {
     # gap beyond half a turn's width at the axis, via4 area inset in a pad,
@@ -38,8 +40,9 @@ namespace eval tilco {
 }
 
 proc tilco::spiral_defaults {} {
-    return {kind plain turns 2 width 10 branch_width 10 spacing 2 size 200 clearance 20 \
-        stack {} stack_turns 0 l_nh {a {2 2 2}} l_tolerance 5 q_min {a {1 1 1}} q_tt {} axis x=0 ring ptap}
+    return {kind plain turns 2 width 10 branch_width 10 spacing 2 size 200 clearance 20 b_turns 1 separation 40 \
+        stack {} stack_turns 0 l_nh {a {2 2 2}} l_tolerance 5 q_min {a {1 1 1}} q_tt {} \
+        matrix_nh {} modes_nh {} mode_tolerance 3 mode_q_min {} mode_q_tt {} axis x=0 ring ptap}
 }
 
 # the branches of a kind, measured from port a, b and c of the bench
@@ -47,46 +50,91 @@ proc tilco::spiral_branches {kind} {
     return [expr {$kind eq "star" ? {a b v} : {a}}]
 }
 
+# the branches that carry rows: the trunk of a star is a stub in the
+# separation, so its figures guard nothing
+proc tilco::spiral_guarded {kind} {
+    return [expr {$kind eq "star" ? {a b} : {a}}]
+}
+
+# the modes of a star, each at its band
+proc tilco::spiral_modes {} {
+    return {low 1g6 mid 2g6 high 3g9}
+}
+
 proc tilco::spiral_check {params} {
     set name spiral
-    require $name $params {kind turns width branch_width spacing size stack stack_turns clearance l_nh l_tolerance q_min q_tt axis ring}
+    require $name $params {kind turns width branch_width spacing size b_turns separation stack stack_turns clearance
+        l_nh l_tolerance q_min q_tt matrix_nh modes_nh mode_tolerance mode_q_min mode_q_tt axis ring}
     set params [spiral_shape $params]
     set kind [dict get $params kind]
+    set star [expr {$kind eq "star"}]
 
-    # targets, one value per band for each branch
-    foreach key {l_nh q_min} {
+    # targets, one value per band for each guarded branch and each entry of
+    # the port matrix, and one per mode
+    set lists [list l_nh [spiral_guarded $kind] q_min [spiral_guarded $kind] matrix_nh [expr {$star ? {l_aa l_bb m} : {}}]]
+    foreach {key wanted} $lists {
         set targets [dict get $params $key]
-        if {[catch {dict keys $targets} branches] || [lsort $branches] ne [lsort [spiral_branches $kind]]} {
-            error "$name: parameter $key must give the branches [join [spiral_branches $kind] {, }] of a $kind spiral, not '$targets'"
+        if {[catch {dict keys $targets} names] || [lsort $names] ne [lsort $wanted]} {
+            set what [expr {[llength $wanted] ? "must give [join $wanted {, }]" : "must be empty"}]
+            error "$name: parameter $key $what for a $kind spiral, not '$targets'"
         }
-        dict for {branch values} $targets {
+        dict for {entry values} $targets {
             if {[llength $values] != 3} {
-                error "$name: parameter $key must list 3 values for branch $branch, one per band, not '$values'"
+                error "$name: parameter $key must list 3 values for $entry, one per band, not '$values'"
             }
             foreach value $values {
-                if {![string is double -strict $value] || $value <= 0} {
-                    error "$name: parameter $key holds '$value' for branch $branch, not a positive number"
+                if {![string is double -strict $value] || ($value <= 0 && $entry ne "m")} {
+                    error "$name: parameter $key holds '$value' for $entry, not a positive number"
                 }
             }
         }
     }
-    # the tt targets, a band and a least Q for some branches
+    foreach key {modes_nh mode_q_min} {
+        set targets [dict get $params $key]
+        set wanted [expr {$star ? [dict keys [spiral_modes]] : {}}]
+        if {[catch {dict keys $targets} names] || [lsort $names] ne [lsort $wanted]} {
+            set what [expr {$star ? "must give the modes [join $wanted {, }]" : "must be empty"}]
+            error "$name: parameter $key $what for a $kind spiral, not '$targets'"
+        }
+        dict for {mode value} $targets {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$name: parameter $key holds '$value' for mode $mode, not a positive number"
+            }
+        }
+    }
+
+    # the tt targets, a band and a least Q for some branches, and a least Q
+    # for some modes
     set targets [dict get $params q_tt]
     if {[catch {dict size $targets}]} {
         error "$name: parameter q_tt must map branches to a band and a Q, not '$targets'"
     }
     dict for {branch target} $targets {
-        if {$branch ni [spiral_branches $kind]} {
-            error "$name: parameter q_tt names '$branch', not a branch of a $kind spiral"
+        if {$branch ni [spiral_guarded $kind]} {
+            error "$name: parameter q_tt names '$branch', not a guarded branch of a $kind spiral"
         }
         lassign $target band value
         if {[llength $target] != 2 || $band ni {1g6 2g6 3g9} || ![string is double -strict $value] || $value <= 0} {
             error "$name: parameter q_tt must give branch $branch a band (1g6, 2g6 or 3g9) and a positive Q, not '$target'"
         }
     }
-    set tolerance [dict get $params l_tolerance]
-    if {![string is double -strict $tolerance] || $tolerance <= 0 || $tolerance >= 100} {
-        error "$name: parameter l_tolerance must be a percentage above 0 and below 100, not '$tolerance'"
+    set targets [dict get $params mode_q_tt]
+    if {[catch {dict size $targets}]} {
+        error "$name: parameter mode_q_tt must map modes to a Q, not '$targets'"
+    }
+    dict for {mode value} $targets {
+        if {!$star || ![dict exists [spiral_modes] $mode]} {
+            error "$name: parameter mode_q_tt names '$mode', not a mode of a $kind spiral"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name: parameter mode_q_tt holds '$value' for mode $mode, not a positive number"
+        }
+    }
+    foreach key {l_tolerance mode_tolerance} {
+        set tolerance [dict get $params $key]
+        if {![string is double -strict $tolerance] || $tolerance <= 0 || $tolerance >= 100} {
+            error "$name: parameter $key must be a percentage above 0 and below 100, not '$tolerance'"
+        }
     }
     check_number $name $params clearance [um [rule ring_clear]]
     check_choice $name $params ring {ptap}
@@ -127,6 +175,17 @@ proc tilco::spiral_shape {params} {
     if {[iu $size] % 2} {
         error "$name: parameter size is $size um, not a multiple of 10 nm"
     }
+    check_count $name $params b_turns 1
+    set separation [check_number $name $params separation]
+    if {[iu $separation] % 2} {
+        error "$name: parameter separation is $separation um, not a multiple of 10 nm"
+    }
+    # the trunk runs in the separation, a branch width wide and a spacing
+    # clear of both windings
+    set least [expr {[dict get $params branch_width] + 2 * [dict get $params spacing]}]
+    if {[dict get $params kind] eq "star" && $separation < $least - 1e-9} {
+        error "$name: parameter separation is $separation um, below the $least um that the trunk needs"
+    }
 
     # the innermost turn needs room for its pads and a leg beyond them
     set plan [spiral_tracks $params]
@@ -143,29 +202,30 @@ proc tilco::spiral_shape {params} {
     return $params
 }
 
-# centre-line half size and width of every turn, outermost first, the index
-# of the first turn of the A winding and the half gap at the axis, in
-# internal units
+# centre-line half size and width of every turn, outermost first, the number
+# of turns of the A winding and the half gap at the axis, in internal units
 proc tilco::spiral_tracks {params} {
     variable spiral_rule
     set width [iu [dict get $params width]]
     set branch [iu [dict get $params branch_width]]
     set space [iu [dict get $params spacing]]
     set outer [expr {[iu [dict get $params size]] / 2}]
+    set turns [dict get $params turns]
 
-    set widths [lrepeat [dict get $params turns] $width]
-    set first 0
+    set widths [lrepeat $turns $width]
+    set spaces [lrepeat $turns $space]
     if {[dict get $params kind] eq "star"} {
-        set widths [concat [list $branch $branch] $widths]
-        set first 2
+        lset spaces end [iu [dict get $params separation]]
+        lappend widths {*}[lrepeat [dict get $params b_turns] $branch]
+        lappend spaces {*}[lrepeat [dict get $params b_turns] $space]
     }
     set tracks {}
-    foreach w $widths {
+    foreach w $widths gap $spaces {
         lappend tracks [list [expr {$outer - $w / 2}] $w]
-        set outer [expr {$outer - $w - $space}]
+        set outer [expr {$outer - $w - $gap}]
     }
     set gap [expr {max($width, $branch) / 2 + [iu [dict get $spiral_rule gap]]}]
-    return [dict create tracks $tracks first $first gap $gap]
+    return [dict create tracks $tracks turns $turns gap $gap]
 }
 
 # The layout as wires and pads. A wire is one marked stretch, one device:
@@ -174,79 +234,90 @@ proc tilco::spiral_tracks {params} {
 proc tilco::spiral_plan {params} {
     set plan [spiral_tracks $params]
     set tracks [dict get $plan tracks]
-    set first [dict get $plan first]
+    set turns [dict get $plan turns]
     set gap [dict get $plan gap]
+    set half [expr {$gap / 2}]
     set last [expr {[llength $tracks] - 1}]
     set star [expr {[dict get $params kind] eq "star"}]
+    set widest [expr {max([iu [dict get $params width]], [iu [dict get $params branch_width]])}]
 
     set wires {}
     set pads {}
     foreach path {p n} start {-1 1} {
-        lassign [lindex $tracks $first] radius width
-        set side $start
-        if {$star} {
-            # B loop and trunk from the common node column
-            lassign [lindex $tracks 0] loop branch
-            set trunk [lindex $tracks 1 0]
-            set column [expr {$side * ($gap + max($width, $branch))}]
-            lappend pads [list c_$path metal5 [list [expr {min($side * $gap, $column)}] [expr {-$loop - $branch / 2}] \
-                [expr {max($side * $gap, $column)}] [expr {-$radius + $width / 2}]] 0]
-            lappend wires [list metal5 $branch [list [list $column -$loop] [list [expr {$side * $loop}] -$loop] \
-                [list [expr {$side * $loop}] $loop] [list [expr {$side * ($gap + $branch)}] $loop]] c_$path b_$path b]
-            lappend pads [list b_$path metal5 [spiral_pad $side $gap $branch $loop] 0]
-            lappend wires [list metal5 $branch [list [list $column -$trunk] [list [expr {$side * $trunk}] -$trunk] \
-                [list [expr {$side * $trunk}] $trunk] [list [expr {$side * $branch / 2}] $trunk]] c_$path v v]
-            set node c_$path
-            set points [list [list $column [expr {-$radius}]]]
-        } else {
-            lappend pads [list a_$path metal5 [spiral_pad $side $gap $width -$radius] 0]
-            set node a_$path
-            set points [list [list [expr {$side * ($gap + $width)}] [expr {-$radius}]]]
-        }
+        lassign [lindex $tracks 0] radius width
+        lappend pads [list a_$path metal5 [spiral_pad $start $gap $width -$radius] 0]
+        set node a_$path
+        set points [list [list [expr {$start * ($gap + $width)}] [expr {-$radius}]]]
         set layer metal5
+        set side $start
+        # every turn runs from the end of the axis at sign from to the other
+        set from -1
 
-        for {set turn $first} {$turn <= $last} {incr turn} {
+        for {set turn 0} {$turn <= $last} {incr turn} {
             lassign [lindex $tracks $turn] radius width
-            set odd [expr {($turn - $first) % 2}]
-            set side [expr {$odd ? -$start : $start}]
-            set from [expr {$odd ? $radius : -$radius}]
             set to [expr {-$from}]
-            lappend points [list [expr {$side * $radius}] $from] [list [expr {$side * $radius}] $to]
+            set end [expr {$to * $radius}]
+            set part [expr {$turn < $turns ? "a$turn" : "b"}]
+            lappend points [list [expr {$side * $radius}] [expr {$from * $radius}]] [list [expr {$side * $radius}] $end]
+
+            if {$star && $turn == $turns - 1} {
+                # the common node, a column from the last turn of the A
+                # winding to the first of the B winding, and the trunk, a
+                # branch width long, from it to the supply pad in the
+                # middle of the separation
+                lassign [lindex $tracks [expr {$turn + 1}]] inner branch
+                set near [expr {$side * ($half + $branch)}]
+                set column [expr {$side * ($half + $branch + $widest)}]
+                set outer_edge [expr {$radius + $width / 2}]
+                set inner_edge [expr {$inner - $branch / 2}]
+                lappend points [list $column $end]
+                lappend wires [list $layer $width $points $node c_$path $part]
+                lappend pads [list c_$path metal5 [list [expr {min($near, $column)}] \
+                    [expr {$to > 0 ? $inner_edge : -$outer_edge}] [expr {max($near, $column)}] \
+                    [expr {$to > 0 ? $outer_edge : -$inner_edge}]] 0]
+                set middle [expr {$to * (($radius - $width / 2) + ($inner + $branch / 2)) / 2}]
+                lappend wires [list metal5 $branch [list [list $near $middle] \
+                    [list [expr {$side * $half}] $middle]] c_$path v v]
+                set node c_$path
+                set points [list [list $column [expr {$to * $inner}]]]
+                # the B winding starts back along the same side
+                set from $to
+                continue
+            }
 
             if {$turn < $last} {
                 # crossover to the next turn between two pads
-                set inner [lindex $tracks [expr {$turn + 1}] 0]
-                set next [expr {$to > 0 ? $inner : -$inner}]
+                set next [expr {$to * [lindex $tracks [expr {$turn + 1}] 0]}]
                 set jog [expr {($path eq "p") == ($to > 0) ? "metal5" : "metal4"}]
                 set via [expr {$jog eq "metal4"}]
-                set cross x[expr {$turn - $first}]
-                lappend points [list [expr {$side * ($gap + $width)}] $to]
-                lappend wires [list $layer $width $points $node ${cross}a_$path a[expr {$turn - $first}]]
-                lappend pads [list ${cross}a_$path $jog [spiral_pad $side $gap $width $to] $via]
-                lappend wires [list $jog $width [list [list [expr {$side * $gap}] $to] [list 0 $to] \
+                set cross x$turn
+                lappend points [list [expr {$side * ($gap + $width)}] $end]
+                lappend wires [list $layer $width $points $node ${cross}a_$path $part]
+                lappend pads [list ${cross}a_$path $jog [spiral_pad $side $gap $width $end] $via]
+                lappend wires [list $jog $width [list [list [expr {$side * $gap}] $end] [list 0 $end] \
                     [list 0 $next] [list [expr {-$side * $gap}] $next]] ${cross}a_$path ${cross}b_$path jog]
                 lappend pads [list ${cross}b_$path $jog [spiral_pad [expr {-$side}] $gap $width $next] $via]
                 set node ${cross}b_$path
                 set points [list [list [expr {-$side * ($gap + $width)}] $next]]
+                set side [expr {-$side}]
+                set from $to
                 continue
             }
 
             if {$star} {
-                lappend points [list [expr {$side * ($gap + $width)}] $to]
-                lappend wires [list $layer $width $points $node a_$path a[expr {$turn - $first}]]
-                lappend pads [list a_$path metal5 [spiral_pad $side $gap $width $to] 0]
+                lappend points [list [expr {$side * ($gap + $width)}] $end]
+                lappend wires [list $layer $width $points $node b_$path $part]
+                lappend pads [list b_$path metal5 [spiral_pad $side $gap $width $end] 0]
             } else {
                 # the innermost turn closes across the axis
-                lappend points [list 0 $to]
+                lappend points [list 0 $end]
                 set ends($path) [list $layer $width $points $node]
             }
         }
     }
 
     if {$star} {
-        lassign [lindex $tracks 1] trunk branch
-        lappend pads [list v metal5 [list [expr {-$branch / 2}] [expr {$trunk - $branch / 2}] \
-            [expr {$branch / 2}] [expr {$trunk + $branch / 2}]] 0]
+        lappend pads [list v metal5 [list -$half [expr {$middle - $branch / 2}] $half [expr {$middle + $branch / 2}]] 0]
     } else {
         # the two halves of the innermost turn make one wire
         lassign $ends(p) layer width points node
@@ -276,10 +347,12 @@ proc tilco::spiral_plan {params} {
 }
 
 # the parts with a met4 twin under their met5: the short branches b and v
-# named by stack, and a0 to aN-1 for the outer stack_turns of the A winding
+# named by stack, and the inner stack_turns of the A winding, which lie next
+# to the common node or the closing point, nearest ground in every mode
 proc tilco::spiral_stacked {params} {
     set stack [dict get $params stack]
-    for {set turn 0} {$turn < [dict get $params stack_turns]} {incr turn} {
+    set turns [dict get $params turns]
+    for {set turn [expr {$turns - [dict get $params stack_turns]}]} {$turn < $turns} {incr turn} {
         lappend stack a$turn
     }
     return $stack
@@ -394,7 +467,7 @@ proc tilco::spiral_draw {params} {
 
 proc tilco::spiral_symbol {params} {
     set values {}
-    foreach key {kind turns width branch_width spacing size} {
+    foreach key {kind turns width branch_width spacing size b_turns separation} {
         dict set values $key [dict get $params $key]
     }
     dict set values stack \"[dict get $params stack]\"

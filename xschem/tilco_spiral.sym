@@ -2,9 +2,9 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=primitive
-format="tcleval([tilco::spiral_netlist model @name \{ @@a_p @@a_n @@c_p @@c_n @@v @@b_p @@b_n @@b \} kind @kind turns @turns width @width branch_width @branch_width spacing @spacing size @size stack \{ @stack \} stack_turns @stack_turns frequency @frequency ])"
-lvs_format="tcleval([tilco::spiral_netlist lvs @name \{ @@a_p @@a_n @@c_p @@c_n @@v @@b_p @@b_n @@b \} kind @kind turns @turns width @width branch_width @branch_width spacing @spacing size @size stack \{ @stack \} stack_turns @stack_turns ])"
-template="name=x1 kind=star turns=4 width=12 branch_width=24 spacing=2 size=420 stack=\"\" stack_turns=0 frequency=2.6e9"
+format="tcleval([tilco::spiral_netlist model @name \{ @@a_p @@a_n @@c_p @@c_n @@v @@b_p @@b_n @@b \} kind @kind turns @turns width @width branch_width @branch_width spacing @spacing size @size b_turns @b_turns separation @separation stack \{ @stack \} stack_turns @stack_turns frequency @frequency ])"
+lvs_format="tcleval([tilco::spiral_netlist lvs @name \{ @@a_p @@a_n @@c_p @@c_n @@v @@b_p @@b_n @@b \} kind @kind turns @turns width @width branch_width @branch_width spacing @spacing size @size b_turns @b_turns separation @separation stack \{ @stack \} stack_turns @stack_turns ])"
+template="name=x1 kind=star turns=3 width=12.5 branch_width=12.6 spacing=2.4 size=420 b_turns=3 separation=66.4 stack=\"b v\" stack_turns=2 frequency=2.6e9"
 }
 V {}
 S {}
