@@ -1,9 +1,9 @@
 # usage: tclsh benches/levers.tcl [FOLDER]
 #
 # The lever study of the vco spiral (doc/primitives.rst, Spiral levers): the
-# inductance and Q of every branch of each variant below, at tt and ss, from
-# the lumped model of the schematic (tilco::spiral_model), which needs no
-# layout. Each variant is the vco set with some parameters changed. The
+# inductance and Q of every mode, and the Q of branches a and b, of each
+# variant below at tt and ss, from the lumped model of the schematic
+# (tilco::spiral_model), which needs no layout. Each variant is the vco set with some parameters changed. The
 # shielded variants put a grounded met1 plane under the whole spiral in the
 # model only; no cell draws it. The last part repeats the substrate sweep of
 # finding L10 on the chosen set. make levers runs it; CI does not.
@@ -14,17 +14,12 @@ source [file join [file dirname [file normalize [info script]]] spiral.tcl]
 namespace eval levers {
     # name, parameters over the vco set, shield
     variable variants {
-        start       {width 12 spacing 2 branch_width 24 stack {} stack_turns 0} 0
-        branch_28   {width 12 spacing 2 branch_width 28 stack {} stack_turns 0} 0
-        branch_32   {width 12 spacing 2 branch_width 32 stack {} stack_turns 0} 0
-        stack_bv    {width 12 spacing 2 branch_width 24 stack {b v} stack_turns 0} 0
-        stack_bv_a2 {width 12 spacing 2 branch_width 24 stack {b v} stack_turns 2} 0
-        stack_all   {width 12 spacing 2 branch_width 24 stack {b v} stack_turns 4} 0
-        shield      {width 12 spacing 2 branch_width 24 stack {} stack_turns 0} 1
-        shield_bv   {width 12 spacing 2 branch_width 24 stack {b v} stack_turns 0} 1
-        a_3_turns   {turns 3 width 16 spacing 2 branch_width 24 stack {} stack_turns 0} 0
-        a_3_wide    {turns 3 width 20 spacing 2 branch_width 24 stack {} stack_turns 0} 0
-        a_3_size_600 {turns 3 width 16 spacing 2 branch_width 24 size 600 stack {} stack_turns 0} 0
+        start       {stack {} stack_turns 0} 0
+        stack_b     {stack {b} stack_turns 0} 0
+        stack_bv    {stack {b v} stack_turns 0} 0
+        stack_bv_a1 {stack {b v} stack_turns 1} 0
+        stack_all   {stack {b v} stack_turns 3} 0
+        shield      {stack {} stack_turns 0} 1
         chosen      {} 0
         chosen_shield {} 1
     }
@@ -35,7 +30,7 @@ namespace eval levers {
     # substrate resistivities of the sweep in ohm cm
     variable resistivities {1 10 100 1e5}
 
-    variable figures {l_a_1g6_nh q_a_1g6 l_a_2g6_nh q_a_2g6 l_a_3g9_nh l_b_2g6_nh q_b_2g6 l_v_2g6_nh q_v_2g6}
+    variable figures {l_low_nh q_low l_mid_nh q_mid l_high_nh q_high l_aa_3g9_nh q_a_1g6 q_b_2g6}
 }
 
 proc levers::header {corner path} {

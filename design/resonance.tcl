@@ -773,6 +773,23 @@ proc resonance::main {arguments} {
     append text "\n" [format "drawn spiral (parasitic table): modes low %.4f, mid %.4f, high %.4f nH; C1 %.1f fF and C2 %.1f fF place the low and high bands, the mid mode is then at %.3f GHz" \
         [dict get $drawn l_low_nh] [dict get $drawn l_mid_nh] [dict get $drawn l_high_nh] [dict get $drawn c1_ff] \
         [dict get $drawn c2_ff] [dict get $drawn mid_ghz]] "\n"
+
+    # C1 and C2 chosen for the drawn spiral's own modes, which hold its
+    # capacitance, so its loads are left out, and the bands they give
+    set matrices [measured $table]
+    set own [fixed $table $targets [dict get $design widths] $matrices 0]
+    set drawn [prediction $table $targets [dict get $design widths] $matrices [dict get $own c1] [dict get $own c2] \
+        [dict get $design link_nh] 0]
+    append text "\n" [format "drawn spiral with C1 %.1f fF (worst corner %s) and C2 %.1f fF (worst corner %s) chosen for its own modes" \
+        [dict get $own c1] [dict get $own c1_corner] [dict get $own c2] [dict get $own c2_corner]] "\n" \
+        "cover (GHz): top at code 0, bottom at code 15, over both vtune ends" "\n"
+    dict for {band covers} [cover $targets $drawn] {
+        dict for {corner values} $covers {
+            lassign $values top bottom top_ok bottom_ok
+            append text [format "  %-4s %-2s top %.4f %s bottom %.4f %s" $band $corner $top \
+                [expr {$top_ok ? "reached" : "short"}] $bottom [expr {$bottom_ok ? "reached" : "short"}]] "\n"
+        }
+    }
     bench::write_text [file join $folder resonance.txt] $text
     puts -nonewline $text
 }

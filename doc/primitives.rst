@@ -670,24 +670,33 @@ every other node by the schematic (``x1_x0a_n``). In simulation the symbol write
 the same plan (doc/spiral_model.rst). A p-tap ring (``b``) surrounds the spiral at the clearance.
 
 A plain spiral starts at the pads ``a_p`` and ``a_n`` at the bottom of its outer turn and closes its
-innermost turn across the axis. A star draws two turns of the branch width outside its A winding: the B
-loop, whose ends are the pads ``b_p`` and ``b_n`` at the top, and inside it the trunk, closed at the top
-through the supply pad ``v``. Both start at the common-node columns ``c_p`` and ``c_n`` at the bottom of
-the gap, where the A winding also starts, and the A winding ends in the pads ``a_p`` and ``a_n`` at the
-end of its innermost turn, inside the spiral. The supply can leave through the gap of the B loop at the
-top.
+innermost turn across the axis. A star starts its A winding in the same way and ends it in the
+common-node columns ``c_p`` and ``c_n``, beside the axis at the end where its innermost turn arrives.
+Each column also starts the B winding, ``b_turns`` turns of the branch width that begin ``separation``
+um further in, run back along the same side and on inward with crossovers of their own, and end in the
+pads ``b_p`` and ``b_n`` at the end of the innermost turn. The trunk is two wires, a branch width long
+and wide, from the columns to the supply pad ``v`` on the axis in the middle of the separation. Both
+ports therefore lie on the axis, ``a_p`` and ``a_n`` on the outer turn and ``b_p`` and ``b_n`` in the
+hollow, which the B side of the tank occupies.
+
+Current that flows from either port towards the common nodes circulates in one sense in every turn it
+passes, so the two windings aid each other and the trunk adds to both (design review B6). A star drawn
+with its windings in the opposite sense, as the earlier drawing ran its trunk against the B loop and
+the A winding, cancels flux between paths whose resistances add. The separation sets the coupling of
+the two windings, and with it M, which the design code asks to be about a fifth of the geometric mean
+of L_AA and L_BB.
 
 A twin is a met4 wire under rm4 drawn under a met5 wire along the same centre line and between the same
 two pads, so that the two carry the current in parallel. ``stack`` names the short branches of a star
-(``b``, ``v``) whose met5 has a twin, and ``stack_turns`` counts the turns of the A winding, from the
-outside, that have one. The pads at both ends of a twin hold met4 and a via4 array, and the crossover
-underpasses and their met5 counterparts have none. Each twin is a ``res_generic_m4`` device of the same w
-and l as its met5 wire, extracted and compared by LVS like every other segment, and the model couples
-it to its met5 wire through the strips' own mean distance and drops the capacitance between the two
-bodies (doc/spiral_model.rst). The outer turns of the A winding lie next to the common node, near ground
-in every mode, and the inner turns carry the largest voltage, so twins on the outer turns lower the
-resistance of branch a with the least rise of its capacitance and of its inductance near self
-resonance.
+whose met5 has a twin (``b`` for every turn of the B winding, ``v`` for the trunk), and ``stack_turns``
+counts the turns of the A winding, from the inside, that have one. The pads at both ends of a twin hold
+met4 and a via4 array, and the crossover underpasses and their met5 counterparts have none. Each twin is
+a ``res_generic_m4`` device of the same w and l as its met5 wire, extracted and compared by LVS like
+every other segment, and the model couples it to its met5 wire through the strips' own mean distance
+and drops the capacitance between the two bodies (doc/spiral_model.rst). The inner turns of the A
+winding lie next to the common node, near ground in every mode, and the outer turns carry the largest
+voltage, so twins on the inner turns lower the resistance of branch a with the least rise of its
+capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -695,23 +704,25 @@ resonance.
    * - Port
      - Net
    * - a_p, a_n
-     - ends of the A winding (port A of the tank), met5 pads
+     - ends of the A winding (port A of the tank), met5 pads at the bottom of the outer turn
    * - c_p, c_n
-     - common nodes of a star, met5 columns at the bottom of the gap
+     - common nodes of a star, met5 columns from the innermost turn of A to the outer turn of B
    * - v
-     - centre of the trunk of a star, the supply tap, met5 pad at the top
+     - supply tap of a star, met5 pad on the axis in the separation
    * - b_p, b_n
-     - ends of the B loop of a star (port B of the tank), met5 pads at the top
+     - ends of the B winding of a star (port B of the tank), met5 pads at the end of its innermost turn
    * - b
      - p-tap ring
 
 A crossover cannot be its own mirror image layer by layer, because one path must pass under the other.
 ``checks/symmetry.py`` therefore compares met4, via4 and met5 as one layer, and rm4 and rm5 as one, in a
 strip about the axis that holds the crossovers and their pads (``crossover``, the gap plus the wider
-track, 38 um for the vco set), and every layer alone outside it. The tests plant a turn 5 nm longer on
-one side and an underpass that stops short of its pad, and both fail. The underpasses are not balanced
-where a winding has an odd number of crossovers (the vco set's p path has one, its n path two), which
-the model sees as a small difference in the met4 length of the two paths.
+track, 20.9 um for the vco set), and every layer alone outside it. The common-node columns reach beyond
+the strip and are compared layer by layer. The tests plant a turn 5 nm longer on one side and an
+underpass that stops short of its pad, and both fail. The underpasses are balanced where the crossovers
+of a path fall as often at the top as at the bottom, as the vco set's four do. The large set's two both
+lie at the top, so its n path passes under twice and its p path never, which the model sees as a small
+difference in the met4 length of the two paths.
 
 Magic writes no LEF shape for metal under a resistor marker, so the LEF is written with
 ``lef write -hide``, as for the route.
@@ -750,6 +761,15 @@ raises ``b_p`` above ``b_n``.
    * - l_high_nh, q_high
      - high mode at 3.9 GHz, port a shorted
 
+The rows of a star hold each mode's inductance at its band within ``mode_tolerance`` and its Q at every
+corner, which are the figures the tank sees, and the port matrix at each band within ``l_tolerance``.
+The vco set takes its modal inductances from the design code (build/design/matrix.tcl, doc/tank_design.rst)
+within 3 %, and its mid mode must reach the design code's Q of 6.5 at tt. The port matrix rows and the
+rows of branches a and b hold the figures of the tt run as regression guards of the drawing. They mean
+most at 1.6 and 2.6 GHz. At 3.9 GHz L_AA, M and branch a are taken with port B open, near the A
+winding's own resonance, which no mode sees, since the high mode shorts port A. The trunk, a stub in the
+separation of about 0.02 nH, carries no row.
+
 .. list-table::
    :header-rows: 1
 
@@ -763,7 +783,7 @@ raises ``b_p`` above ``b_n``.
      - turns of the A winding
      - at least 1
    * - width, branch_width
-     - track of the A winding, and of the B loop and the trunk of a star
+     - track of the A winding, and of the B winding and the trunk of a star
      - at least 1.6 um (met5.1), a multiple of 10 nm
    * - spacing
      - gap between adjacent turns
@@ -771,27 +791,41 @@ raises ``b_p`` above ``b_n``.
    * - size
      - outer edge of the outer turn
      - a multiple of 10 nm, room for the pads of the innermost turn
+   * - b_turns, separation
+     - turns of the B winding of a star, and the gap between the A and B windings
+     - at least 1; at least branch_width plus twice the spacing, a multiple of 10 nm
    * - clearance
      - outer edge to the p-tap ring
      - at least 1 um
    * - l_nh, l_tolerance
-     - inductance of each branch at the three bands in nH, from the tt run, and the percent it may
-       stray at any corner
-     - three positive values for each branch
+     - inductance of each guarded branch (a, and b of a star) at the three bands in nH, from the tt
+       run, and the percent it may stray at any corner
+     - three positive values for each guarded branch
    * - stack
-     - short branches of a star (``b``, ``v``) with a met4 twin under their met5
+     - short branches of a star with a met4 twin under their met5: ``b`` for every turn of the B
+       winding, ``v`` for the trunk
      - each once, none for a plain spiral
    * - stack_turns
-     - turns of the A winding, from the outside, with a met4 twin
+     - turns of the A winding, from the inside, with a met4 twin
      - 0 to turns
    * - q_min
-     - least Q of each branch at the three bands at every corner, 95 % of the ss figure unless a target
-       sets it
-     - three positive values for each branch
+     - least Q of each guarded branch at the three bands at every corner, 95 % of the ss figure unless
+       a target sets it
+     - three positive values for each guarded branch
    * - q_tt
-     - targets at tt alone: a band (``1g6``, ``2g6``, ``3g9``) and a least Q for some branches, each a
-       row of prims.toml with ``corners = ["tt"]``
-     - a branch of the kind, a band and a positive value
+     - targets at tt alone: a band (``1g6``, ``2g6``, ``3g9``) and a least Q for some guarded
+       branches, each a row of prims.toml with ``corners = ["tt"]``
+     - a guarded branch, a band and a positive value
+   * - matrix_nh
+     - L_AA, L_BB and M of a star at the three bands in nH, from the tt run, within l_tolerance
+     - three values for each, L_AA and L_BB positive; empty for a plain spiral
+   * - modes_nh, mode_tolerance
+     - inductance of each mode of a star at its band (``low``, ``mid``, ``high``) and the percent it
+       may stray at any corner
+     - a positive value for each mode; empty for a plain spiral
+   * - mode_q_min, mode_q_tt
+     - least Q of each mode at every corner, and at tt alone for some modes
+     - positive values; empty for a plain spiral
    * - axis, ring
      - mirror axis (``x=0``) and guard ring (``ptap``)
      -
@@ -799,126 +833,89 @@ raises ``b_p`` above ``b_n``.
 Spiral levers
 ~~~~~~~~~~~~~
 
-Finding L9 of the design review asks the vco spiral for a Q of at least 8 at tt and 5.2 at ss on the
-short branches b and v at 2.6 GHz, and 6.5 at tt and 4.2 at ss on branch a at 1.6 GHz, with every branch
-inductance within 3 % of the figures before the repair (the ``l_nh`` of the set) and the outer size at
-most 420 um. The levers were studied on the lumped model of the schematic (``tilco::spiral_model``,
-doc/spiral_model.rst) before drawing, with ``make levers`` (``tclsh benches/levers.tcl``, results in
-build/levers/levers.txt) at commit 0bc90ca. Each variant is the vco set with the parameters
-named, at signoff's tt and ss corners. The lumped model has no capacitance between turns, so its
-inductance of branch a at 3.9 GHz, near the winding's self resonance, lies well below the extracted
-figure (8.27 against 10.69 nH for the starting set), and its Q figures lie within a few percent of the
-extraction below that (test ``levers_plain_q_matches_extraction``).
+The vco set is drawn to the design code's modal inductances (doc/tank_design.rst), and its mid mode must
+reach a Q of 6.5 at tt. The drawing was first chosen on the lumped model of the schematic
+(``tilco::spiral_model``) and then tuned on the extraction with ``signoff sim``, because the schematic
+model has no capacitance between turns and reads the modes 5 to 8 % low. On the extraction the mid and
+high modes moved together with the width of A, the separation and the width of B, and only the twins
+of the A winding moved them apart. With the A winding's turns all twinned the mid mode lay 3 % above
+the high mode against the target, and with the inner two twinned it lies within 1 %.
+
+The levers of the twins and of a shield were studied with ``make levers`` (``tclsh benches/levers.tcl``,
+results in build/levers/levers.txt) on the schematic model at commit LEVERS_COMMIT. Each variant is the
+vco set with the parameters named, at signoff's tt and ss corners. The shielded variants put a grounded
+met1 plane under the spiral in the model only; no cell draws it.
 
 .. list-table::
    :header-rows: 1
 
    * - Variant
-     - Change from the starting set
-     - a at 1.6 GHz: L (nH), Q tt / ss
-     - L of a at 3.9 GHz (nH)
-     - b at 2.6 GHz: L, Q tt / ss
-     - v at 2.6 GHz: L, Q tt / ss
+     - Change from the vco set
+     - Low: L (nH), Q tt / ss
+     - Mid: L (nH), Q tt / ss
+     - High: L (nH), Q tt / ss
+     - L_AA at 3.9 GHz (nH)
    * - ``start``
-     - none: 4 turns of 12 um, spacing 2 um, branches 24 um, no twin
-     - 7.603, 5.54 / 3.54
-     - 8.267
-     - 1.003, 6.78 / 4.37
-     - 0.889, 6.25 / 4.08
-   * - ``branch_28``
-     - branch_width 28
-     - 6.883, 5.42 / 3.46
-     - 7.407
-     - 0.931, 7.51 / 4.86
-     - 0.803, 6.88 / 4.51
-   * - ``branch_32``
-     - branch_width 32
-     - 6.184, 5.28 / 3.37
-     - 6.589
-     - 0.868, 8.19 / 5.30
-     - 0.726, 7.46 / 4.89
+     - no twin
+     - 7.732, 4.91 / 3.19
+     - 2.096, 6.26 / 4.13
+     - 2.240, 7.26 / 4.76
+     - 9.278
+   * - ``stack_b``
+     - twins under the B winding
+     - 7.717, 4.97 / 3.21
+     - 2.071, 8.38 / 5.67
+     - 2.218, 9.67 / 6.62
+     - 9.285
    * - ``stack_bv``
-     - stack {b v}
-     - 7.610, 5.53 / 3.54
-     - 8.299
-     - 0.986, 10.70 / 7.05
-     - 0.878, 9.42 / 6.37
-   * - ``stack_bv_a2``
-     - stack {b v}, stack_turns 2
-     - 7.543, 6.79 / 4.39
-     - 8.289
-     - 0.987, 10.67 / 7.04
-     - 0.881, 9.26 / 6.28
-   * - ``stack_all``
-     - stack {b v}, stack_turns 4
-     - 7.571, 8.02 / 5.25
-     - 8.726
-     - 0.988, 10.64 / 7.03
-     - 0.882, 9.29 / 6.31
-   * - ``shield``
-     - met1 shield, model only
-     - 7.686, 5.63 / 3.57
-     - 9.269
-     - 1.009, 6.98 / 4.46
-     - 0.904, 6.58 / 4.20
-   * - ``shield_bv``
-     - stack {b v}, met1 shield
-     - 7.700, 5.64 / 3.57
-     - 9.371
-     - 0.997, 11.41 / 7.35
-     - 0.903, 10.55 / 6.79
-   * - ``a_3_turns``
-     - turns 3, width 16
-     - 4.269, 5.78 / 3.70
-     - 4.428
-     - 1.002, 6.78 / 4.38
-     - 0.888, 6.18 / 4.04
-   * - ``a_3_wide``
-     - turns 3, width 20
-     - 3.648, 6.45 / 4.14
-     - 3.769
-     - 1.002, 6.78 / 4.38
-     - 0.889, 6.13 / 4.01
-   * - ``a_3_size_600``
-     - turns 3, width 16, size 600
-     - 9.129, 6.53 / 4.26
-     - 10.177
-     - 1.694, 7.07 / 4.68
-     - 1.596, 5.84 / 3.99
+     - twins under B and the trunk
+     - 7.717, 4.97 / 3.22
+     - 2.070, 8.48 / 5.74
+     - 2.217, 9.75 / 6.67
+     - 9.285
+   * - ``stack_bv_a1``
+     - and under the innermost turn of A
+     - 7.678, 5.53 / 3.60
+     - 2.070, 8.59 / 5.82
+     - 2.216, 9.77 / 6.69
+     - 9.305
    * - ``chosen``
-     - width 11.6, spacing 2.4, stack {b v}, stack_turns 3
-     - 7.504, 7.22 / 4.69
-     - 8.374
-     - 0.987, 10.67 / 7.04
-     - 0.878, 9.28 / 6.29
+     - and under the inner two turns of A
+     - 7.676, 6.24 / 4.11
+     - 2.079, 8.57 / 5.85
+     - 2.216, 9.81 / 6.72
+     - 9.557
+   * - ``stack_all``
+     - and under all three turns of A
+     - 7.784, 6.96 / 4.66
+     - 2.104, 8.24 / 5.69
+     - 2.215, 9.85 / 6.75
+     - 10.334
+   * - ``shield``
+     - no twin, met1 shield
+     - 7.900, 5.10 / 3.25
+     - 2.151, 6.81 / 4.33
+     - 2.282, 7.84 / 4.98
+     - 12.411
    * - ``chosen_shield``
-     - the chosen set with a met1 shield
-     - 7.614, 7.45 / 4.76
-     - 9.792
-     - 0.999, 11.43 / 7.37
-     - 0.906, 10.45 / 6.72
+     - the vco set with a met1 shield
+     - 7.875, 6.65 / 4.25
+     - 2.153, 10.00 / 6.42
+     - 2.289, 11.54 / 7.41
+     - 13.975
 
-- Wider short branches (``branch_28``, ``branch_32``) raise the Q of b and v by 10 to 11 % and 19 to
-  21 %, short of 8, and lower their inductance by 7 to 10 % and 14 to 18 %, because the wider tracks move
-  the centre lines inward; the A winding then shrinks and loses 9 % and 19 % of its inductance.
-- A met4 twin under b and v (``stack_bv``) raises their Q by 58 % and 51 % at 1.7 % and 1.2 % less
-  inductance. It leaves branch a as it was.
-- Twins under the A winding raise Q_a most, but those of the inner turns, which carry the largest
-  voltage, add capacitance where it counts: with all four turns (``stack_all``) L_a at 3.9 GHz rises
-  5.6 % in the model and 21 % in the extraction (10.69 to 12.92 nH). With the outer two turns
-  (``stack_bv_a2``) it stays within 0.3 % in the model.
-- A grounded met1 shield (``shield``, ``shield_bv``) removes the substrate resistance and raises Q by
-  2 to 5 %, but its capacitance, 50 % above that of met5 to the substrate, raises L_a at 3.9 GHz by 12 %
-  in the model.
-- Fewer turns of the A winding (``a_3_turns``, ``a_3_wide``) inside the same 420 um lose 44 to 52 % of
-  L_a. Three turns of 16 um reach the inductance only at a larger size; at 600 um (``a_3_size_600``)
-  L_a is 9.1 nH and Q_a 6.5, with b and v stretched to 1.7 and 1.6 nH.
-- The chosen set (``chosen``) has twins under b, v and the outer three turns of the A winding, whose
-  track is narrowed to 11.6 um and whose spacing is widened to 2.4 um, so that the capacitance between
-  turns falls back and L_a stays within 3 % at all three bands on the extraction.
+- Twins under the B winding raise the Q of the mid mode by 34 % and of the high mode by 33 %, and the
+  mid mode's inductance falls by 1.2 %. Without them the mid mode reaches 6.26 at tt, short of 6.5. The
+  trunk's twins add about 1 %.
+- Twins under the A winding raise the Q of the low mode, by 11 % for the innermost turn and 26 % for
+  the inner two. The outer turn carries the port's full swing, and its twin raises L_AA at 3.9 GHz by
+  8 % and lowers the mid mode's Q, so it was left out.
+- A grounded met1 shield removes the substrate resistance and raises the mid mode's Q by 17 %, but its
+  capacitance raises L_AA at 3.9 GHz by 46 % and every modal inductance by 2.6 to 3.6 %, so no cell draws
+  one.
 
-The extracted figures of the chosen set, from signoff, are in the table of the sign-off results below.
-The last rows of the study repeat the sweep of finding L10 on the chosen set at tt: with the substrate
+The extracted figures of the vco set, from signoff, are in the table of the sign-off results below. The
+last rows of the study repeat the sweep of finding L10 on the vco set at tt: with the substrate
 resistivity at 1, 10, 100 and 1e5 ohm cm, and again with the shield, under which the figures do not
 move with the resistivity (test ``levers_shield_ignores_resistivity``).
 
@@ -926,35 +923,30 @@ move with the resistivity (test ``levers_shield_ignores_resistivity``).
    :header-rows: 1
 
    * - Resistivity (ohm cm)
-     - Q_a at 1.6 GHz, bare / shielded
-     - Q_a at 2.6 GHz, bare / shielded
-     - Q_b at 2.6 GHz, bare / shielded
-     - Q_v at 2.6 GHz, bare / shielded
+     - Q low, bare / shielded
+     - Q mid, bare / shielded
+     - Q high, bare / shielded
    * - 1
-     - 7.52 / 7.45
-     - 10.48 / 10.40
-     - 11.32 / 11.43
-     - 10.48 / 10.45
+     - 6.70 / 6.65
+     - 10.00 / 10.00
+     - 11.50 / 11.54
    * - 10
-     - 7.22 / 7.45
-     - 8.51 / 10.40
-     - 10.67 / 11.43
-     - 9.28 / 10.45
+     - 6.24 / 6.65
+     - 8.57 / 10.00
+     - 9.81 / 11.54
    * - 100
-     - 7.09 / 7.45
-     - 9.25 / 10.40
-     - 10.89 / 11.43
-     - 9.99 / 10.45
+     - 6.16 / 6.65
+     - 9.06 / 10.00
+     - 10.70 / 11.54
    * - 1e5
-     - 7.84 / 7.45
-     - 11.99 / 10.40
-     - 11.41 / 11.43
-     - 11.19 / 10.45
+     - 7.07 / 6.65
+     - 10.84 / 10.00
+     - 12.43 / 11.54
 
-Bare, the assumed 10 ohm cm gives the least Q at 2.6 GHz on every branch, and at 1.6 GHz branch a is
-1.8 % lower at 100 ohm cm (7.09 against 7.22). The same 1.8 % off the extracted 4.53 at ss leaves 4.45
-against the row's 4.2. Shielded, the figures are one set for every resistivity, at the price of the
-shield's capacitance (L_a at 3.9 GHz 9.79 against 8.37 nH in the model).
+Bare, the assumed 10 ohm cm gives the least Q of the mid and high modes, and the low mode is 1.4 %
+lower at 100 ohm cm (6.16 against 6.24). The earlier drawing of the vco set, whose trunk ran against
+the B loop, was studied in the same way at commit 0bc90ca for finding L9; the variants of that study
+no longer apply to the present drawing.
 
 Parameter sets
 --------------

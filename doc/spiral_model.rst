@@ -402,8 +402,10 @@ Annotator
 geometry comes from ``model/segments.py``, run on the GDS that signoff checked. The annotator then
 matches segments to wires. It starts at the labelled nodes and walks from a matched node along a wire of
 the same layer, width and length (within 0.1 %), so the internal node names of the extraction never
-matter. A segment that no walk reaches is an error, as is a floating body node that lies on no wire or
-on two.
+matter. A segment that no walk reaches is an error. A body node's name can read as two points
+(``net_124_5_217_m5`` as (124.5, 217) or (124, 5.217)), and each wire holds one body, so a node that
+lies on two wires takes the one that no other node has settled. A floating body node that lies on no
+wire, or on two that remain open, is an error.
 
 The annotator refuses a netlist without a metal resistor, a resistor that matches no wire, a line that
 is not a comment, a control line or an element with its nodes, a number it cannot read (SPICE scale
@@ -423,6 +425,32 @@ therefore larger than the extracted figure (48.8 fF against 38.3 fF to the subst
 turn of the plain set). The inductors of the schematic model equal those of the annotated extraction, which the test
 ``spiral_schematic_model_matches_layout`` checks on the plain set.
 
+The star
+--------
+
+The star of tilco_spiral_vco is one symmetric winding with a tap. The A winding runs inward from the
+port pads on its outer turn to the common-node columns, and the B winding runs on from the columns,
+``separation`` um further in, to its own port pads in the hollow. The short trunk from the columns to
+the supply pad carries the current of both. A current that flows from either port towards the common
+nodes circulates in one sense in every turn it passes, so every mutual term between the two windings
+and the trunk is positive in the directions that the testbench takes (port to common node, common node
+to supply). With the supply pad grounded, the port matrix is
+
+.. math::
+
+   L_{AA} = L_a + L_v + 2 M_{av}, \qquad L_{BB} = L_b + L_v + 2 M_{bv}, \qquad
+   M = L_v + M_{ab} + M_{av} + M_{bv}
+
+in the branch inductances and their mutual terms, and the modes are those of the architecture
+(section Resonator). The separation sets M_ab, which carries most of M, because the trunk is about
+0.02 nH. A star with its trunk run against both windings, as drawn before, has M near zero and a mid
+mode of a third of the inductance (tests ``star_opposed_m_small`` and ``star_aiding_mid_large`` on the
+segment listings of both drawings in tests/cases).
+
+The windings are near their own resonance at 3.9 GHz when the other port is open: on the extraction
+L_AA of the vco set rises from 8.38 nH at 1.6 GHz to 15.06 nH at 3.9 GHz. No mode sees that figure,
+because the high mode shorts port A. The modal inductances move by less than 0.4 % over the corners.
+
 Limits of the model
 -------------------
 
@@ -434,8 +462,20 @@ stretch of each wire to the column's middle covers only in its horizontal part. 
 resonance the branch inductance rises steeply, and the figures there depend on the body capacitance
 that Magic extracts. In a twin the current divides by the two resistors and the partial inductances
 alone: each strip keeps its own one-sided skin factor, the crowding of current towards the faces of
-the pair (the proximity effect) is left out, and the capacitance between the two bodies is dropped, so
-the model may overstate the gain from a twin.
+the pair (the proximity effect) is left out, and the capacitance between the two bodies is dropped.
+
+``tclsh benches/twin.tcl`` estimates the proximity effect across the thickness of a wide met5 strip
+over its met4 twin at the stack's spacing (0.5045 um of oxide), from the diffusion equation in each metal
+with the pair's field outside it. The pair's resistance rises above that of its two strips taken alone
+by 0.44 % at 1.6 GHz, 1.14 % at 2.6 GHz and 2.47 % at 3.9 GHz, and met5 carries 62 % of the current.
+The model charges the pair 25, 32 and 40 % above DC at the same bands through the one-sided skin
+factor, while the same equation puts a strip alone within 0.2 % of DC, since both metals are thinner
+than a skin depth. The one-sided factor therefore covers the proximity effect through the thickness,
+and if the factor were exact, the effect would lower the Q of a twinned wire by at most 1.1 % at the mid
+band and 2.5 % at the high band. The modal Q of the vco set is overstated by no more than these
+fractions on this account, because part of each mode's loss lies in wires without a twin and in the
+substrate. The crowding towards the edges of a strip, across its width, is left out of both the
+estimate and the model.
 
 Tests
 -----
@@ -456,3 +496,14 @@ unshielded segment, each against a hand calculation within 0.5 % (tests
 ``annotate_shield_segment_q_hand`` and ``annotate_unshielded_segment_q_hand``; the two Q differ by four
 orders of magnitude).
 
+
+tests/test_star.tcl runs the spiral testbench at tt on the segment listings of two stars in tests/cases,
+the vco set as drawn before, with its trunk against both windings, and as drawn now. M and the mid
+mode's inductance tell them apart (about -0.02 against 0.81 nH and 0.69 against 1.97 nH at 2.6 GHz,
+without oxide capacitance), and each mode of the new star agrees with the port matrix of its band by
+the formulas of the architecture within 1 %. A missing or garbled listing fails. tests/test_twin.tcl
+checks the proximity estimate: a strip alone against the closed form (x/2)(sinh x + sin x)/(cosh x -
+cos x) at 2.6 GHz within 1e-6, the pair's current and its division at 1 MHz, the band of the largest
+loss picked from unequal values in both orders, and the refusal of a thickness, resistivity or
+frequency that is not a positive number. tests/test_annotate.tcl checks a body name that reads onto two
+wires, settled by another body in either order of the names, and refused when nothing settles it.

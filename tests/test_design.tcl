@@ -114,12 +114,31 @@ case design_mid_link_lowers {
     expr {[resonance::mid_frequency 8.0 1.6 0.9 300 400 0.25] < [resonance::mid_frequency 8.0 1.6 0.9 300 400 0]}
 } 1
 
-# today's vco spiral: C1 and C2 that place the low and high bands put the
-# mid mode near 3.09 GHz (review B6), and the prediction against the
-# measured modal inductances by hand
-case design_drawn_mid_near_3g09 {
-    near [dict get [resonance::drawn_bands $table $targets] mid_ghz] 3.09 0.01
+# The vco spiral of the table: C1 and C2 that place the low and high modes
+# at their centres, with no other load, put the mid mode at 2.430 GHz (the
+# spiral before review B6 put it at 3.09 GHz), and the prediction against
+# the measured modal inductances by hand. With C1 and C2 chosen for its own
+# modes and every other load, it reaches each window at every corner.
+case design_drawn_mid_near_2g43 {
+    near [dict get [resonance::drawn_bands $table $targets] mid_ghz] 2.430 0.01
 } ok
+case design_drawn_fit_reaches_every_band {
+    set chosen [resonance::targets]
+    set design [resonance::design $table $chosen]
+    set matrices [resonance::measured $table]
+    set own [resonance::fixed $table $chosen [dict get $design widths] $matrices 0]
+    set prediction [resonance::prediction $table $chosen [dict get $design widths] $matrices \
+        [dict get $own c1] [dict get $own c2] [dict get $design link_nh] 0]
+    set short {}
+    dict for {band covers} [resonance::cover $chosen $prediction] {
+        dict for {corner values} $covers {
+            if {![lindex $values 2] || ![lindex $values 3]} {
+                lappend short $band/$corner
+            }
+        }
+    }
+    list $short [expr {[dict get $own c1] >= [dict get $chosen reserve_ff] && [dict get $own c2] >= [dict get $chosen reserve_ff]}]
+} {{} 1}
 case design_drawn_matches_hand {
     set low [dict get $table parts spiral tt l_low_nh]
     set mid [dict get $table parts spiral tt l_mid_nh]
