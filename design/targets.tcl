@@ -29,7 +29,7 @@
 # their reserve.
 #
 # mid_q_tt: the modal Q of the mid mode at tt that the power estimate
-# assumes, which the redrawn spiral must reach.
+# assumes, which the spiral's row spiral_q_mid_vco_tt holds.
 #
 # m_nh: the mutual inductance of the port matrix. With M = 0 the bands close
 # at L_AA / L_BB = 2.95, and a positive M, a trunk that both ports share with
@@ -61,9 +61,10 @@
 # wiring from the cells to the ports, which the parasitic table does not
 # hold until tilco_vco is extracted.
 #
-# branch_q: the library's branch Q of tilco_spiral_vco at
-# 2.6 GHz and tt (run at 0bc90ca), used by the lumped four-port of the
-# sweep until the redrawn spiral is extracted.
+# branch_q: the branch Q of tilco_spiral_vco at 2.6 GHz and tt in its
+# earlier drawing (run at 0bc90ca), which the lumped four-port of the sweep
+# still uses. The redrawn spiral's trunk is a stub, so its own branches do
+# not map onto the star.
 return {
     bands {
         low  {mode 1 port a window {1.55 1.65} centre 1.6}

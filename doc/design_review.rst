@@ -211,12 +211,25 @@ simulation can show it.
      - blocker
      - The spiral testbench prints the port matrix of every star at each band and each mode at its own
        band. The design code solves for the matrix from the chosen mid inductance and M and writes the
-       target, L_AA 8.335, L_BB 2.476 and M 0.900 nH (modes 8.008, 2.200 and 2.378 nH), to which the
-       spiral is redrawn in its own step with modal rows.
-     - Tests ``design_bench_low_mode_hand``, ``design_bench_mid_mode_hand`` and
-       ``design_bench_high_mode_hand`` (each mode against the matrix by hand to 1 %),
-       ``design_modes_hand``, ``design_starting_point_bands``, ``design_solve_*`` and
-       ``design_drawn_mid_near_3g09``. The spiral's matrix and modal rows come with the redrawn spiral.
+       target, L_AA 8.335, L_BB 2.476 and M 0.900 nH (modes 8.008, 2.200 and 2.378 nH). The star is
+       redrawn so that the current of both windings runs towards the common node in one sense: the A
+       winding runs inward from its ports on the outer turn, the B winding runs on 66.4 um further in to
+       its ports in the hollow, and the trunk is a stub to the supply pad between them. The separation
+       sets M. The vco set's modes are 8.016, 2.214 and 2.365 nH at tt, within 0.6 % of the target, and
+       the mid mode's Q is 8.58 at tt and 5.74 at ss (run at 702a28f). With C1 and C2 chosen for its own
+       modes, every band reaches its window at every corner. The B side of the tank moves into the hollow,
+       117.4 um square, and the A side outside the ring, which the placement view of finding B2 must
+       hold.
+     - Tests ``star_opposed_m_small``, ``star_aiding_m_positive``, ``star_opposed_mid_small``,
+       ``star_aiding_mid_large``, ``star_trunk_sense`` (the old and the new drawing told apart by M, the
+       mid mode and k_bv), ``star_*_mode_hand``, ``design_bench_low_mode_hand``,
+       ``design_bench_mid_mode_hand`` and ``design_bench_high_mode_hand`` (each mode against the matrix
+       by hand to 1 %), ``design_modes_hand``, ``design_starting_point_bands``, ``design_solve_*``,
+       ``design_drawn_mid_near_2g43`` and ``design_drawn_fit_reaches_every_band``; the spiral's matrix
+       and modal rows in signoff/prims.toml (``spiral_l_low_vco``, ``spiral_l_mid_vco``,
+       ``spiral_l_high_vco`` against the design code within 3 %, ``spiral_q_mid_vco_tt`` at 6.5, and
+       ``spiral_l_aa_*``, ``spiral_l_bb_*``, ``spiral_m_*``); ``spiral_vco_modes_from_design``, which
+       fails when the set's targets and the design code's matrix part.
 
    * - L1
      - The wiring of the mode switches was not in their on-resistance rows. With Magic's resistance

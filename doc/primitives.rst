@@ -842,7 +842,7 @@ of the A winding moved them apart. With the A winding's turns all twinned the mi
 the high mode against the target, and with the inner two twinned it lies within 1 %.
 
 The levers of the twins and of a shield were studied with ``make levers`` (``tclsh benches/levers.tcl``,
-results in build/levers/levers.txt) on the schematic model at commit LEVERS_COMMIT. Each variant is the
+results in build/levers/levers.txt) on the schematic model at commit 1121511. Each variant is the
 vco set with the parameters named, at signoff's tt and ss corners. The shielded variants put a grounded
 met1 plane under the spiral in the model only; no cell draws it.
 
@@ -1058,15 +1058,15 @@ Parameter sets
      - length 300, width 15, spacing 5, budgets 1.5 ohm, 1560 and 19 aF/um
      - larger route
    * - tilco_spiral_vco
-     - star, 4 turns of 11.6 um, branches 24 um, spacing 2.4 um, 420 um, twins under b, v and the outer
-       3 turns of A
-     - the tank inductor of tilco_vco at the starting point (Ls_a 7.6 nH, Ls_b and Ls_v 0.9 nH), with
-       the Q that finding L9 asks for
+     - star, 3 turns of A of 12.5 um, 3 turns of B of 12.6 um 66.4 um inside them, spacing 2.4 um,
+       420 um, twins under B, the trunk and the inner 2 turns of A
+     - the tank inductor of tilco_vco, drawn to the modes of the design code's port matrix (L_AA 8.335,
+       L_BB 2.476 and M 0.900 nH)
    * - tilco_spiral_plain
      - plain, 3 turns of 10 um, spacing 2 um, 200 um
      - two-port spiral, compared with Mohan's expression
    * - tilco_spiral_large
-     - star, 3 turns of 20 um, branches 36 um, spacing 3 um, 500 um
+     - star, 2 turns of A and 2 of B of 20 um, 60 um apart, spacing 3 um, 500 um, no twin
      - larger star with wider tracks
 
 Sign-off results
@@ -1650,21 +1650,72 @@ serves them all. The route cells have areas of 3400 (vco), 200 (small) and 11700
      - 1432.8
      - 16.88
 
-The spiral figures come from ``signoff run signoff/prims.toml`` at commit 0bc90ca, run by .ci/run on a
-clean clone, which ended SIGNOFF OPEN with the two ``tool:`` items and the 15 bank Q rows of the pending
-list open. The three spiral cells passed DRC, LVS, extraction and LEF, and the 45 spiral rows passed at
-tt, ss and ff, the three tt targets of finding L9 among them. make test ran the symmetry check with the
-crossover strip and the guard-ring check on every spiral set, and all passed. The inductance moves by
-less than 2.2 % between corners, so the table gives it at tt. Q falls at ss, where the kit's sheet
-resistance is high and the metal is at 125 C. The spiral cells have areas of 212936 (vco), 58298 (plain)
-and 293168 um2 (large), the p-tap ring included.
+The spiral figures come from ``signoff run signoff/prims.toml`` at commit 702a28f, run by ``make
+parasitics``, which ended SIGNOFF OPEN with the two ``tool:`` items and the 15 bank Q rows of the pending
+list open. The three spiral cells passed DRC, LVS, extraction and LEF, and the 62 spiral rows passed at
+tt, ss and ff. make test ran the symmetry check with the crossover strip and the guard-ring check on
+every spiral set, and all passed. The inductances move by less than 4 % between corners (0.4 % for the
+modes), so the tables give them at tt. Q falls at ss, where the kit's sheet resistance is high and the
+metal is at 125 C. The spiral cells have areas of 212936 (vco), 58298 (plain) and 293168 um2 (large),
+the p-tap ring included. The vco set's hollow, inside the innermost turn of B, is 117.4 um square.
 
-The vco set before the repair of finding L9 (run at 87b683c) had Q 5.31 / 3.38 on branch a at 1.6 GHz,
-6.85 / 4.40 on b and 6.37 / 4.12 on v at 2.6 GHz (tt / ss). Its twins keep every branch inductance within
-3 % of its ``l_nh`` at tt: a -1.25, -0.40 and +1.93 %, b -1.79, -1.57 and -1.11 %, v -1.82, -1.21 and
--0.21 % at 1.6, 2.6 and 3.9 GHz. The plain and large sets have no twin; their figures moved by at most
-0.5 % with the stacked-strip distance of the inductance sum, which the met4 underpasses under their met5
-neighbours now take.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Mode
+     - L at its band (nH)
+     - Target (nH)
+     - Q tt / ss / ff
+   * - tilco_spiral_vco
+     - low, 1.6 GHz
+     - 8.016
+     - 8.008 +-3 %
+     - 6.19 / 4.03 / 9.76
+   * -
+     - mid, 2.6 GHz
+     - 2.214
+     - 2.200 +-3 %
+     - 8.58 / 5.74 / 12.88
+   * -
+     - high, 3.9 GHz
+     - 2.365
+     - 2.378 +-3 %
+     - 9.87 / 6.60 / 14.83
+   * - tilco_spiral_large
+     - low, 1.6 GHz
+     - 4.200
+     - as drawn +-5 %
+     - 5.39 / 3.49 / 8.71
+   * -
+     - mid, 2.6 GHz
+     - 1.740
+     - as drawn +-5 %
+     - 8.24 / 5.49 / 12.65
+   * -
+     - high, 3.9 GHz
+     - 1.873
+     - as drawn +-5 %
+     - 8.38 / 5.56 / 12.91
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Band (GHz)
+     - L_AA (nH)
+     - L_BB (nH)
+     - M (nH)
+   * - tilco_spiral_vco
+     - 1.6 / 2.6 / 3.9
+     - 8.380 / 9.995 / 15.06
+     - 2.266 / 2.360 / 2.603
+     - 0.916 / 1.145 / 1.893
+   * - tilco_spiral_large
+     - 1.6 / 2.6 / 3.9
+     - 4.532 / 4.838 / 5.464
+     - 1.925 / 1.974 / 2.075
+     - 0.810 / 0.888 / 1.052
 
 .. list-table::
    :header-rows: 1
@@ -1679,28 +1730,20 @@ neighbours now take.
      - Q tt / ss / ff
    * - tilco_spiral_vco
      - a
-     - 7.723
-     - 7.03 / 4.53 / 11.22
-     - 8.550
-     - 8.10 / 5.45 / 12.04
-     - 10.896
-     - 5.26 / 3.93 / 6.81
+     - 8.273
+     - 6.63 / 4.32 / 10.42
+     - 9.856
+     - 6.55 / 4.65 / 9.03
+     - 14.82
+     - 2.83 / 2.34 / 3.28
    * -
      - b
-     - 0.981
-     - 7.38 / 4.77 / 11.79
-     - 0.992
-     - 10.88 / 7.13 / 16.94
-     - 1.014
-     - 13.33 / 9.17 / 19.30
-   * -
-     - v
-     - 0.864
-     - 7.04 / 4.56 / 11.18
-     - 0.884
-     - 9.68 / 6.46 / 14.64
-     - 0.922
-     - 10.21 / 7.39 / 13.81
+     - 2.203
+     - 5.93 / 3.81 / 9.49
+     - 2.290
+     - 8.48 / 5.54 / 13.22
+     - 2.512
+     - 8.49 / 6.06 / 11.65
    * - tilco_spiral_plain
      - a
      - 2.721
@@ -1711,31 +1754,25 @@ neighbours now take.
      - 6.73 / 4.36 / 10.73
    * - tilco_spiral_large
      - a
-     - 4.145
-     - 6.43 / 4.12 / 10.48
-     - 4.314
-     - 8.49 / 5.58 / 13.27
-     - 4.689
-     - 8.13 / 5.72 / 11.46
+     - 4.422
+     - 6.12 / 3.96 / 9.87
+     - 4.713
+     - 7.31 / 5.00 / 10.74
+     - 5.310
+     - 5.61 / 4.34 / 7.02
    * -
      - b
-     - 1.068
-     - 6.34 / 4.07 / 10.40
-     - 1.077
-     - 9.25 / 6.02 / 14.78
-     - 1.094
-     - 11.35 / 7.72 / 16.90
-   * -
-     - v
-     - 0.900
-     - 5.90 / 3.80 / 9.61
-     - 0.922
-     - 7.80 / 5.18 / 12.05
-     - 0.961
-     - 7.70 / 5.52 / 10.63
+     - 1.845
+     - 5.14 / 3.29 / 8.44
+     - 1.889
+     - 7.40 / 4.81 / 11.85
+     - 1.978
+     - 8.57 / 5.87 / 12.60
 
-At 2.6 GHz and tt the coupling coefficients of tilco_spiral_vco are k_ab 0.338, k_av -0.490 and k_bv
--0.570 (printed by benches/spiral.tcl in the same run; no row). Branch a is taken from ``a_p`` to the common node, branch b from ``b_p``
-to the common node and the trunk from ``c_p`` to ``c_n``, so a negative k means that the currents of two
-branches in these directions circulate in opposite senses. The plain set's 2.721 nH at 1.6 GHz is 3.1 %
+Branch a of the vco set keeps the targets of finding L9 at 1.6 GHz, 6.63 against 6.5 at tt and 4.32
+against 4.2 at ss. At 2.6 GHz and tt the coupling coefficients of tilco_spiral_vco are k_ab 0.219,
+k_av 0.124 and k_bv 0.106 (printed by benches/spiral.tcl in the same run; no row). Branch a is taken
+from ``a_p`` to the common node, branch b from ``b_p`` to the common node and the trunk from ``c_p`` to
+``c_n``, so a positive k means that the currents of two branches in these directions circulate in one
+sense. The earlier drawing had k_av -0.490 and k_bv -0.570. The plain set's 2.721 nH at 1.6 GHz is 3.1 %
 below Mohan's expression for its geometry (2.808 nH).

@@ -46,8 +46,9 @@ Port matrix of the drawn spiral
 
 ``benches/spiral.tcl`` measures the port matrix of every star set at each band, and each mode at its own
 band in a copy whose ports are wired as the mode switches wire them (doc/primitives.rst, spiral). The
-figures come from ``signoff run signoff/prims.toml`` at commit 4a5ce93, whose spiral layouts are those of
-commit a9153d5.
+vco set is drawn to the target below, with both windings aiding each other (design review B6). The
+figures come from ``signoff run signoff/prims.toml`` at commit 702a28f, which ``make parasitics`` ran
+and recorded in design/parasitics.tcl.
 
 .. list-table::
    :header-rows: 1
@@ -59,56 +60,71 @@ commit a9153d5.
      - M (nH)
    * - tilco_spiral_vco
      - 1.6 / 2.6 / 3.9
-     - 5.987 / 6.741 / 8.912
-     - 0.801 / 0.809 / 0.822
-     - -0.021 / -0.012 / +0.013
-   * - tilco_spiral_large
-     - 1.6 / 2.6 / 3.9
-     - 3.265 / 3.458 / 3.902
-     - 0.924 / 0.934 / 0.949
-     - +0.099 / +0.113 / +0.146
+     - 8.380 / 9.995 / 15.06
+     - 2.266 / 2.360 / 2.603
+     - 0.916 / 1.145 / 1.893
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Mode
+   * - Mode
      - L at its band (nH)
+     - Target (nH)
      - Q tt / ss / ff
-   * - tilco_spiral_vco
-     - low, 1.6 GHz
-     - 6.008
-     - 4.87 / 3.15 / 7.77
-   * -
-     - mid, 2.6 GHz
-     - 0.720
-     - 4.18 / 2.70 / 6.61
-   * -
-     - high, 3.9 GHz
-     - 0.824
-     - 5.94 / 3.96 / 9.01
-   * - tilco_spiral_large
-     - low, 1.6 GHz
-     - 3.269
-     - 4.22 / 2.73 / 6.88
-   * -
-     - mid, 2.6 GHz
-     - 0.772
-     - 3.76 / 2.42 / 6.06
-   * -
-     - high, 3.9 GHz
-     - 0.946
-     - 5.43 / 3.63 / 8.30
+   * - low, 1.6 GHz
+     - 8.016
+     - 8.008
+     - 6.19 / 4.03 / 9.76
+   * - mid, 2.6 GHz
+     - 2.214
+     - 2.200
+     - 8.58 / 5.74 / 12.88
+   * - high, 3.9 GHz
+     - 2.365
+     - 2.378
+     - 9.87 / 6.60 / 14.83
 
-The trunk of the vco set runs beside the B loop with its current in the opposite direction, so the
-shared trunk adds almost nothing between the ports and M is near zero. C1 and C2 of 1646.9 fF and
-2021.1 fF place the low and high modes at 1.6 and 3.9 GHz, and the mid mode then lands at 3.097 GHz,
-where it sees 0.720 nH at a Q of 4.18 (resonance.txt, ``make`` at commit 9d78988). The test
-``design_drawn_mid_near_3g09`` holds this prediction within 1 % of 3.09 GHz, and every branch row of the
-spiral still passes. The spiral is redrawn to the target matrix below in its own step. The inductance of
-L_AA rises from 5.99 to 8.91 nH between the low and high bands, because the A winding's own capacitance
-(110 fF seen at port A, 64 fF at port B, from 1/L(w) = 1/L0 - w^2 C between 1.6 and 3.9 GHz) lies
-across it.
+Each mode lies within 0.6 % of the design code's modal inductance, and the mid mode's Q of 8.58 at tt
+is above the 6.5 that the power estimate assumes. The port matrix itself is not flat. L_AA rises from
+8.38 to 15.06 nH between the low and high bands, because with port B open the B winding's own
+resonance hangs on the common node, and M rises with it. No mode sees those figures, and the modes
+move by less than 1 % between their bands and the target.
+
+With C1 and C2 chosen for the drawn spiral's own modes, which hold its capacitance, and every other
+load of the table, the tank needs C1 298.9 fF and C2 126.2 fF (tt the worst corner for both), and the
+three ranges reach every window at every corner with the margin (``resonance.txt``, ``make`` at commit
+1121511):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt: top / bottom (GHz)
+     - ss
+     - ff
+   * - low
+     - 1.7440 / 1.3988
+     - 1.7034 / 1.3837
+     - 1.7827 / 1.4082
+   * - mid
+     - 2.8150 / 2.2346
+     - 2.7551 / 2.2124
+     - 2.8742 / 2.2479
+   * - high
+     - 4.2510 / 3.5845
+     - 4.1412 / 3.5210
+     - 4.3535 / 3.6288
+
+The test ``design_drawn_fit_reaches_every_band`` holds this. It takes each mode's inductance at the
+centre of its band across the whole range, so it leaves out the rise of the inductance towards the top
+of a range. The target solution instead takes the spiral's capacitance from the port matrix between 1.6
+and 3.9 GHz (106.0 fF at port A and 114.2 fF at port B at tt), with the other port open. At port B that
+holds the A winding's resonance, which the high mode shorts, so the target solution keeps only 8.7 fF
+for C2, below the 50 fF reserve, while the drawn spiral's own modes leave 126.2 fF. Until the tank
+testbenches of tilco_vco decide between the two, the drawn-spiral figures stand for the band cover and
+the target solution for the switch trade. The mid mode of C1 and C2 that place the low and high modes
+with no other load lies at 2.430 GHz (test ``design_drawn_mid_near_2g43``); the spiral before the
+redraw put it at 3.097 GHz.
 
 Targets
 -------
@@ -140,7 +156,7 @@ reason in the file.
      - the same, and the architecture's starting point
    * - modal Q of the mid mode
      - 6.5 at tt
-     - the power estimate assumes it, and the redrawn spiral must reach it
+     - the power estimate assumes it, and the redrawn spiral reaches 8.58
    * - amplitude, power
      - 0.9 V, 4 mW, with 110 ohm of mid tank at that power
      - architecture, Risks
@@ -369,7 +385,7 @@ S_Z and of the two links referred to the amplitude:
 
 The test ``design_sz_share_review`` repeats the review's figure of 0.24 mW per ohm of each device in
 the M = 0 tank, and ``design_sz_power_hand`` holds the S_Z power against I^2 R by hand. The estimate
-rests on a modal Q of 6.5 at tt, which the redrawn spiral must reach, and on the class-D scaling of the
+rests on a modal Q of 6.5 at tt, which the redrawn spiral exceeds (8.58 at tt, 5.74 at ss), and on the class-D scaling of the
 architecture, and it leaves out the cores and the tail switches.
 
 Mode-switch sweep
@@ -377,9 +393,9 @@ Mode-switch sweep
 
 ``design/ronsweep.tcl`` runs an AC analysis of the passive four-port from 0.5 to 8 GHz at 2500 points a
 decade, with the on-resistance of one mode's switch stepped from 0.1 ohm to 100 kohm a device, 10 steps
-a decade. Until the redrawn spiral is extracted, the four-port is the lumped star of the target matrix
-(Ls_a, Ls_b and Ls_v with no coupling) with each branch's resistance from the library's branch Q at
-2.6 GHz (a 8.10, b 10.88, v 9.68), the port totals of each mode at code 8 and the middle of vtune at tt,
+a decade. The four-port is the lumped star of the target matrix (Ls_a, Ls_b and Ls_v with no coupling)
+with each branch's resistance from the branch Q of the earlier drawing at 2.6 GHz (a 8.10, b 10.88,
+v 9.68, run at 0bc90ca), the port totals of each mode at code 8 and the middle of vtune at tt,
 and the links. The other switches are off and their capacitance is in the port totals. For each
 resistance it counts the phase zero-crossings of the driving-point impedance on every active port, and
 in the mid mode also with both ports driven in phase, and gives the crossing nearest the peak of |Z| and
@@ -700,7 +716,8 @@ Limits of the design code
 - The wiring from the cells to the ports is not in the table. The reserve of 50 fF in C1 and C2 stands
   for it until tilco_vco is extracted.
 - The ronsweep tank uses the lumped star of the target matrix, with no couplings and a fixed series
-  resistance from the branch Q at 2.6 GHz. A drawn spiral's couplings change the sweep, which is run
-  again on the redrawn spiral.
+  resistance from the branch Q of the earlier drawing at 2.6 GHz. The redrawn spiral's modes reach Q
+  6.19, 8.58 and 9.87 at tt, and its trunk is a stub, so the star's branches no longer stand for it. The
+  sweep has not been run on the redrawn spiral's own model.
 - The off capacitance of the isolated S_Z is about 3 to 4 % optimistic, because Magic extracts the
   p-well to deep n-well junction as a linear capacitor (doc/primitives.rst, modesw).

@@ -122,6 +122,15 @@ case design_mid_link_lowers {
 case design_drawn_mid_near_2g43 {
     near [dict get [resonance::drawn_bands $table $targets] mid_ghz] 2.430 0.01
 } ok
+# The target solution counts the spiral's capacitance at port B from L_BB
+# between 1.6 and 3.9 GHz with port A open, which holds the A winding's
+# resonance that the high mode shorts. It keeps less than the reserve for
+# C2 (8.7 fF at tt), where the drawn spiral's own modes leave 126.2 fF.
+case design_target_c2_reserve {
+    set chosen [resonance::targets]
+    set design [resonance::design $table $chosen]
+    expr {[dict get $design fixed c2] >= [dict get $chosen reserve_ff]}
+} 1
 case design_drawn_fit_reaches_every_band {
     set chosen [resonance::targets]
     set design [resonance::design $table $chosen]

@@ -17,7 +17,7 @@ with its lumped model.
 | mimbank | 4-bit differential bank: a mimarray with an nfet_01v8 switch and a res_high_po drain divider per bit, p-tap ring | top_p, top_n, c0 to c3, vl, b |
 | varactor | cap_var_lvt pair, gates on the ports, wells on vtune, n-well over deep n-well and a p-tap ring | p, n, vtune, b |
 | route | differential pair of met4 lines, each a res_generic_m4 under the rm4 marker with its partial inductance in simulation, over a met3 shield | a_p, a_n, b_p, b_n, s |
-| spiral | differential square spiral in met5 under rm5 with met4 underpasses under rm4, plain or star, met4 twins under chosen branches and turns, p-tap ring | a_p, a_n, b (plain), and c_p, c_n, v, b_p, b_n (star) |
+| spiral | differential square spiral in met5 under rm5 with met4 underpasses under rm4, plain or star (A winding outside, B winding inside it, both aiding), met4 twins under chosen branches and turns, p-tap ring | a_p, a_n, b (plain), and c_p, c_n, v, b_p, b_n (star) |
 
 The PDK has no inductor device. Magic extracts every marked stretch of a spiral as a res_generic_m5 or
 res_generic_m4, and `model/annotate.tcl` turns the extraction into the simulation netlist of the stated
@@ -41,8 +41,8 @@ of every cell, the characterisation rows at tt, ss and ff (on-resistance of the 
 wiring resistance, resistance of the bias networks, unit capacitance of the MIM arrays, LSB, bit ratios,
 DNL, drain hold voltage and Q at codes 0 and 15 of the banks, capacitance, ratio and span of the
 varactors, resistance,
-capacitance and loop inductance of the routes, inductance and Q of each spiral branch at 1.6, 2.6 and
-3.9 GHz), and the
+capacitance and loop inductance of the routes, inductance and Q of the spiral branches at 1.6, 2.6 and
+3.9 GHz, and of a star's port matrix at each band and each mode at its own band), and the
 planted faults of tests/faults/. The mode switches, pairs, tail switches and banks are extracted with
 their wiring resistance, every other cell with capacitance only. Only a run whose last line is SIGNOFF PASS is
 signed off. What is not met yet is listed in signoff/pending. .ci/run is the CI script.
@@ -52,7 +52,8 @@ which solves the three resonance equations of the triple-mode paper for the spir
 fixed capacitors C1 and C2 from `design/targets.tcl` and the committed parasitic table
 `design/parasitics.tcl`, and writes build/design/tank.tcl (the tank for the generators and the sweep),
 build/design/matrix.tcl (the target matrix of the vco spiral), build/design/prediction.tcl (f0 of every
-mode, code and corner) and the report build/design/resonance.txt. Two targets that CI does not run
+mode, code and corner) and the report build/design/resonance.txt, which also gives C1, C2 and the band
+cover for the drawn spiral's own modes. Two targets that CI does not run
 feed it:
 
     make parasitics   # runs the library sign-off and records design/parasitics.tcl from it
@@ -62,8 +63,10 @@ feed it:
 from 0.1 ohm to 100 kohm and prints its stability and sizing limits.
 
 `make levers`, which CI does not run, prints the lumped-model lever study of the vco spiral
-(inductance and Q of each branch of each variant at tt and ss, and the substrate sweep of finding L10,
+(inductance and Q of each mode of each variant at tt and ss, and the substrate sweep of finding L10,
 `benches/levers.tcl`, results in build/levers/levers.txt; doc/primitives.rst, Spiral levers).
+`tclsh benches/twin.tcl` prints the proximity effect between a met5 wire and its met4 twin
+(doc/spiral_model.rst, Limits of the model).
 
 `make split`, which CI does not run, prints the on-resistance of tilco_modesw_sz at tt and ss, and the
 differential series resistance of tilco_mimbank_vco at codes 0 and 15 at tt, as signoff extracts them,
