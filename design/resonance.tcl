@@ -728,7 +728,13 @@ proc resonance::report {table targets design prediction} {
         lassign $shortfall band corner value
         lappend lines [format "shortfall: band %s at %s, fixed capacitor %.1f fF" $band $corner $value]
     }
-    lappend lines "" "cover (GHz): top at code 0, bottom at code 15, over both vtune ends"
+    lappend lines "" {*}[cover_lines $targets $prediction]
+    return [join $lines \n]\n
+}
+
+# the cover of a prediction as report lines, with their heading
+proc resonance::cover_lines {targets prediction} {
+    set lines [list "cover (GHz): top at code 0, bottom at code 15, over both vtune ends"]
     dict for {band covers} [cover $targets $prediction] {
         dict for {corner values} $covers {
             lassign $values top bottom top_ok bottom_ok
@@ -736,7 +742,17 @@ proc resonance::report {table targets design prediction} {
                 [expr {$top_ok ? "reached" : "short"}] $bottom [expr {$bottom_ok ? "reached" : "short"}]]
         }
     }
-    return [join $lines \n]\n
+    return $lines
+}
+
+# C1 and C2 chosen for the drawn spiral's own modes, which hold its
+# capacitance, so its loads are left out, and the prediction they give
+proc resonance::drawn_fit {table targets design} {
+    set matrices [measured $table]
+    set own [fixed $table $targets [dict get $design widths] $matrices 0]
+    dict set own prediction [prediction $table $targets [dict get $design widths] $matrices [dict get $own c1] \
+        [dict get $own c2] [dict get $design link_nh] 0]
+    return $own
 }
 
 proc resonance::main {arguments} {
@@ -774,22 +790,10 @@ proc resonance::main {arguments} {
         [dict get $drawn l_low_nh] [dict get $drawn l_mid_nh] [dict get $drawn l_high_nh] [dict get $drawn c1_ff] \
         [dict get $drawn c2_ff] [dict get $drawn mid_ghz]] "\n"
 
-    # C1 and C2 chosen for the drawn spiral's own modes, which hold its
-    # capacitance, so its loads are left out, and the bands they give
-    set matrices [measured $table]
-    set own [fixed $table $targets [dict get $design widths] $matrices 0]
-    set drawn [prediction $table $targets [dict get $design widths] $matrices [dict get $own c1] [dict get $own c2] \
-        [dict get $design link_nh] 0]
+    set own [drawn_fit $table $targets $design]
     append text "\n" [format "drawn spiral with C1 %.1f fF (worst corner %s) and C2 %.1f fF (worst corner %s) chosen for its own modes" \
         [dict get $own c1] [dict get $own c1_corner] [dict get $own c2] [dict get $own c2_corner]] "\n" \
-        "cover (GHz): top at code 0, bottom at code 15, over both vtune ends" "\n"
-    dict for {band covers} [cover $targets $drawn] {
-        dict for {corner values} $covers {
-            lassign $values top bottom top_ok bottom_ok
-            append text [format "  %-4s %-2s top %.4f %s bottom %.4f %s" $band $corner $top \
-                [expr {$top_ok ? "reached" : "short"}] $bottom [expr {$bottom_ok ? "reached" : "short"}]] "\n"
-        }
-    }
+        [join [cover_lines $targets [dict get $own prediction]] \n] "\n"
     bench::write_text [file join $folder resonance.txt] $text
     puts -nonewline $text
 }

@@ -285,11 +285,14 @@ proc annotate::body_wires {names geometry} {
                     lappend left $id
                 }
             }
-            if {[llength $left] == 1 || [llength $found] <= 1} {
-                if {[llength $found] != 1 && [llength $left] != 1} {
-                    error "annotate: the floating node $name lies on [llength $found] wires of the layout, not one"
-                }
-                dict set settled $name [expr {[llength $left] == 1 ? [lindex $left 0] : [lindex $found 0]}]
+            if {[llength $found] == 0} {
+                error "annotate: the floating node $name lies on 0 wires of the layout, not one"
+            }
+            if {[llength $found] == 1} {
+                set left $found
+            }
+            if {[llength $left] == 1} {
+                dict set settled $name [lindex $left 0]
                 dict unset open $name
                 set progress 1
             }

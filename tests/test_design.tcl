@@ -133,13 +133,9 @@ case design_target_c2_reserve {
 } 1
 case design_drawn_fit_reaches_every_band {
     set chosen [resonance::targets]
-    set design [resonance::design $table $chosen]
-    set matrices [resonance::measured $table]
-    set own [resonance::fixed $table $chosen [dict get $design widths] $matrices 0]
-    set prediction [resonance::prediction $table $chosen [dict get $design widths] $matrices \
-        [dict get $own c1] [dict get $own c2] [dict get $design link_nh] 0]
+    set own [resonance::drawn_fit $table $chosen [resonance::design $table $chosen]]
     set short {}
-    dict for {band covers} [resonance::cover $chosen $prediction] {
+    dict for {band covers} [resonance::cover $chosen [dict get $own prediction]] {
         dict for {corner values} $covers {
             if {![lindex $values 2] || ![lindex $values 3]} {
                 lappend short $band/$corner
