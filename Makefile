@@ -7,12 +7,13 @@ export TILCO_BUILD := $(abspath $(BUILD))
 SOURCES := $(wildcard tilco/*.tcl params/*.tcl)
 CELLS := $(shell tclsh scripts/cells.tcl | cut -d' ' -f1)
 SYMMETRIC := $(shell tclsh scripts/cells.tcl axis crossover | awk '$$2 ~ /^[xy]=/ {print $$1 ":" $$2 ($$3 == "-" ? "" : ",crossover=" $$3)}')
-RINGED := $(shell tclsh scripts/cells.tcl ring | awk '$$2 == "ptap" || $$2 == "nwell" {print $$1 ":" $$2}')
+RINGED := $(shell tclsh scripts/cells.tcl ring | awk '$$2 == "ptap" || $$2 == "ptap_open" || $$2 == "nwell" {print $$1 ":" $$2}')
 VARACTORS := $(filter tilco_varactor_%,$(CELLS))
+SPIRALS := $(filter tilco_spiral_%,$(CELLS))
 
 DESIGN := $(wildcard design/*.tcl) params/modesw.tcl model/link.tcl model/inductance.tcl model/annotate.tcl
 
-.PHONY: all layout netlists design test symmetry guardring tapcontact signoff split levers parasitics trade clean
+.PHONY: all layout netlists design test symmetry guardring tapcontact loops signoff split levers parasitics trade clean
 
 all: layout netlists design
 
@@ -60,7 +61,21 @@ tapcontact: layout
 		$(PYTHON_EXE) checks/tapcontact.py $(BUILD)/gds/$$cell.gds $$cell || status=1; \
 	done; exit $$status
 
-test: all symmetry guardring tapcontact
+# every closed loop in the field of each spiral, and in a trial placement
+# of the primitives that sit in the vco spiral's hollow
+loops: layout
+	@test -n "$(SPIRALS)" || { echo "loops: no spiral cell"; exit 1; }
+	@mkdir -p $(BUILD)/loops
+	@status=0; for cell in $(SPIRALS); do \
+		set=$${cell#tilco_spiral_}; \
+		tclsh scripts/loops.tcl $$set >$(BUILD)/loops/$$set.targets || exit 1; \
+		$(PYTHON_EXE) checks/loops.py $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/loops/$$set.targets || status=1; \
+	done; \
+	$(PYTHON_EXE) scripts/hollow.py $(BUILD)/gds $(BUILD)/loops/tilco_hollow_vco.gds || exit 1; \
+	$(PYTHON_EXE) checks/loops.py $(BUILD)/loops/tilco_hollow_vco.gds tilco_hollow_vco $(BUILD)/loops/vco.targets || status=1; \
+	exit $$status
+
+test: all symmetry guardring tapcontact loops
 	bash tests/run.sh
 
 signoff: all

@@ -10,13 +10,15 @@ import gds_check
 from gds_check import CannotRun, load
 
 GRID_UM = 0.005
-KINDS = ("ptap", "nwell")
+GAP_LIMIT_UM = 5.0
+KINDS = ("ptap", "ptap_open", "nwell")
 
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
 LI1 = (67, 20)
+MET1 = (68, 20)
 NWELL = (64, 20)
 DNWELL = (64, 18)
 CAPM = (89, 44)
@@ -115,6 +117,59 @@ def check_ptap(layers):
     return reasons
 
 
+def check_ptap_open(layers):
+    found = devices(layers)
+    tap = layers(TAP)
+    conductor = (tap & layers(PSDM) & layers(LI1)).merged()
+    if conductor.is_empty():
+        return ["no ring"]
+
+    # Tap, li and met1 on the ring all count, because any one of them left
+    # across the gap closes the loop through the contacts.
+    sheets = [("tap", tap), ("li1", layers(LI1)), ("met1", layers(MET1))]
+    band = (tap + layers(LI1) + layers(MET1)).merged().interacting(conductor)
+    if any(polygon.holes() > 0 for polygon in band.each()):
+        whole = [label for label, region in sheets
+                  if any(polygon.holes() > 0 for polygon in region.interacting(conductor).each())]
+        return [f"ring closed in {', '.join(whole)}" if whole else "ring closed across layers"]
+
+    # Closing the band by half the limit bridges a gap of up to the limit and
+    # nothing wider. Sizing keeps square corners on Manhattan shapes.
+    half = round(GAP_LIMIT_UM / 2 / layers.layout.dbu)
+    closed = [polygon for polygon in band.sized(half).sized(-half).each() if polygon.holes() > 0]
+    if not closed:
+        return [f"ring open wider than {GAP_LIMIT_UM:g} um"]
+
+    # the largest closed piece is the ring
+    polygon = max(closed, key=lambda polygon: polygon.bbox().area())
+    outline = db.Region(polygon)
+    hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+    inside = hull - outline
+    pieces = band.interacting(outline)
+
+    gaps = list((outline - pieces).merged().each())
+    if len(gaps) != 1:
+        return [f"ring has {len(gaps)} gaps"]
+    if pieces.count() != 1:
+        return [f"ring in {pieces.count()} pieces"]
+
+    # A band in one piece without a hole whose closing has a hole is cut
+    # through by its one gap, from the hole to the outside.
+    gap = db.Region(gaps[0])
+    if not gap.bbox().left < 0 < gap.bbox().right:
+        return [f"gap off the axis at {layers.place(gap)}"]
+
+    ring = conductor.interacting(outline)
+    reasons = []
+    if layers(LICON).inside(ring).is_empty():
+        reasons.append("no contact on ring")
+
+    found.append(("nwell", layers(NWELL)))
+    found.append(("tap", tap.not_interacting(ring)))
+    reasons += outside(layers, found, inside, "ring")
+    return reasons
+
+
 def substrate_ring(layers, well):
     conductor = (layers(TAP) & layers(PSDM) & layers(LI1)).merged()
     rings = db.Region()
@@ -168,14 +223,16 @@ def check_cell(layout, name, kind):
     layers = Layers(layout, cell)
     if kind == "ptap":
         return check_ptap(layers)
+    if kind == "ptap_open":
+        return check_ptap_open(layers)
     return check_nwell(layers)
 
 
 def kind_of(text):
     if text not in KINDS:
-        raise CannotRun(f"unknown kind '{text}', expected ptap or nwell")
+        raise CannotRun(f"unknown kind '{text}', expected ptap, ptap_open or nwell")
     return text
 
 
 if __name__ == "__main__":
-    gds_check.run("guardring", "guardring.py GDS CELL [CELL ...] ptap|nwell", kind_of, check_cell)
+    gds_check.run("guardring", "guardring.py GDS CELL [CELL ...] ptap|ptap_open|nwell", kind_of, check_cell)

@@ -352,7 +352,12 @@ proc annotate::pieces {points layer width} {
 # to the substrate end on. With shield 1 a grounded shield on that node lies
 # under the segments, so a body's capacitance to it ends on the shield and no
 # substrate resistance carries it.
-proc annotate::netlist {text geometry frequency {substrate b} {prefix {}} {shield 0}} {
+#
+# Each of loops is a closed conductor in the field, given as {name pieces
+# ohms} with its centre line as pieces in order round the loop and its
+# resistance at the band. It becomes one more inductor of the matrix, in
+# series with its resistance and closed on itself.
+proc annotate::netlist {text geometry frequency {substrate b} {prefix {}} {shield 0} {loops {}}} {
     variable layers
     variable resistivity
     if {![string is double -strict $frequency] || $frequency <= 0} {
@@ -361,6 +366,7 @@ proc annotate::netlist {text geometry frequency {substrate b} {prefix {}} {shiel
     if {$shield ni {0 1}} {
         error "annotate: shield must be 0 or 1, not '$shield'"
     }
+    set loops [loop_check $loops]
     set lines [parse_netlist $text]
     set segments [segments $lines]
     set matched [match $segments $geometry]
@@ -396,6 +402,15 @@ proc annotate::netlist {text geometry frequency {substrate b} {prefix {}} {shiel
         lappend names $name
         lappend all [pieces $points $layer $width]
     }
+
+    # closed loops after the segments
+    set loop_names {}
+    foreach loop $loops {
+        lassign $loop name pieces
+        lappend loop_names ${prefix}loop_$name
+        lappend all $pieces
+    }
+    set inductors [concat $names $loop_names]
     set matrix [inductance::segment_matrix $all]
 
     # floating bodies of the segments
@@ -459,6 +474,15 @@ proc annotate::netlist {text geometry frequency {substrate b} {prefix {}} {shiel
         }
     }
 
+    # the loops, each tied to ground so that its nodes have a dc path
+    set looped {}
+    foreach loop $loops name $loop_names {
+        set index [lsearch -exact $inductors $name]
+        lappend looped [format "L%s %s_a %s_b %.6e" $name $name $name [lindex $matrix $index $index]] \
+            [format "R%s %s_b %s_a %.6e" $name $name $name [lindex $loop 2]] \
+            [format "R%s_tie %s_a 0 1e12" $name $name]
+    }
+
     # output, the added elements before the end of the cell or at the end
     set out {}
     set placed 0
@@ -466,7 +490,8 @@ proc annotate::netlist {text geometry frequency {substrate b} {prefix {}} {shiel
         switch -- [lindex $line 0] {
             text {
                 if {[regexp -nocase {^\s*\.ends} [lindex $line 1]]} {
-                    lappend out {*}[added $names $segment_data $matrix $capacitors $grounded $substrate $prefix $shield]
+                    lappend out {*}$looped
+                    lappend out {*}[added $inductors $segment_data $matrix $capacitors $grounded $substrate $prefix $shield]
                     set placed 1
                 }
                 lappend out [lindex $line 1]
@@ -489,9 +514,53 @@ proc annotate::netlist {text geometry frequency {substrate b} {prefix {}} {shiel
         }
     }
     if {!$placed} {
-        lappend out {*}[added $names $segment_data $matrix $capacitors $grounded $substrate $prefix $shield]
+        lappend out {*}$looped
+        lappend out {*}[added $inductors $segment_data $matrix $capacitors $grounded $substrate $prefix $shield]
     }
     return [join $out \n]\n
+}
+
+# the loops, or an error for a bad or repeated name, a loop with no pieces
+# or a gap, and a resistance that is not positive
+proc annotate::loop_check {loops} {
+    if {[catch {llength $loops}]} {
+        error "annotate: the loops '$loops' are not a list"
+    }
+    set names {}
+    foreach loop $loops {
+        if {[catch {llength $loop} count] || $count != 3} {
+            error "annotate: the loop '$loop' is not {name pieces ohms}"
+        }
+        lassign $loop name pieces ohms
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            error "annotate: the loop name '$name' is not a letter followed by letters, digits and underscores"
+        }
+        if {[string tolower $name] in $names} {
+            error "annotate: the loop name $name is used twice"
+        }
+        lappend names [string tolower $name]
+        if {[catch {llength $pieces} count] || $count == 0} {
+            error "annotate: loop $name has no pieces"
+        }
+        set ends {}
+        foreach piece $pieces {
+            inductance::parse "annotate: loop $name" $piece
+            lappend ends [lrange $piece 0 1] [lrange $piece 2 3]
+        }
+        # each piece from the end of the one before it, the first from the end of the last
+        set ends [concat [lrange $ends end end] [lrange $ends 0 end-1]]
+        foreach {end start} $ends {
+            lassign $end xa ya
+            lassign $start xb yb
+            if {abs($xa - $xb) > 1e-6 || abs($ya - $yb) > 1e-6} {
+                error "annotate: loop $name does not close: a piece starts at ($xb, $yb), not where the one before it ends ($xa, $ya)"
+            }
+        }
+        if {![string is double -strict $ohms] || [catch {expr {double($ohms)}} value] || $value <= 0 || $value > 1e308} {
+            error "annotate: loop $name has a resistance of '$ohms', not a positive number of ohms"
+        }
+    }
+    return $loops
 }
 
 # the segments of the parsed netlist, or an error when it holds none

@@ -284,7 +284,8 @@ def trace(layer, polygon, pieces, writer):
             "ends": (first["node"], last["node"])}
 
 
-def listing(path, name):
+# the nodes and the traced wires of a spiral cell, in half database units
+def traced(path, name):
     layout, cell = load(path, name)
     writer = Writer(layout.dbu)
     pieces, nodes = find_nodes(layout, cell, writer)
@@ -298,7 +299,14 @@ def listing(path, name):
         raise Unusable(f"cell {name} has no wire on metal5 under rm5 or on metal4 under rm4")
     wires.sort(key=lambda wire: (wire["box"].bottom, wire["box"].left, wire["box"].top, wire["box"].right,
                                  wire["layer"], wire["points"]))
+    return writer, nodes, wires
 
+
+def listing(path, name):
+    return lines_of(*traced(path, name))
+
+
+def lines_of(writer, nodes, wires):
     lines = []
     names = {}
     for number, node in enumerate(nodes, 1):

@@ -23,6 +23,12 @@
 # every corner, mode_q_min the least Q of each mode at every corner and
 # mode_q_tt the least at tt alone.
 #
+# loop_q is the Q against which the loop check (checks/loops.py) judges a
+# closed loop in the spiral's field, for each mode of a star and for branch
+# a of a plain spiral at each band. It is the highest Q of the sign-off's
+# corners (ff) rounded up, because a loop takes a share of Q that grows
+# with Q.
+#
 # The vco set is drawn to the design code's matrix (build/design/matrix.tcl,
 # L_AA 8.335, L_BB 2.476 and M 0.900 nH), whose modes are its modes_nh within
 # 3 % at every corner, and its mid mode must reach the design code's Q of
@@ -35,16 +41,17 @@ return {
            q_min {a {4.2 4.42 2.22} b {3.61 5.26 5.75}} q_tt {a {1g6 6.5}}
            matrix_nh {l_aa {8.380 9.995 15.06} l_bb {2.266 2.360 2.603} m {0.9156 1.145 1.893}}
            modes_nh {low 8.008 mid 2.200 high 2.378} mode_tolerance 3
-           mode_q_min {low 3.83 mid 5.45 high 6.26} mode_q_tt {mid 6.5}
-           axis x=0 ring ptap}
+           mode_q_min {low 3.83 mid 5.45 high 6.26} mode_q_tt {mid 6.5} loop_q {low 10.0 mid 13.2 high 15.2}
+           axis x=0 ring ptap_open}
     plain {kind plain turns 3 width 10 branch_width 10 spacing 2 size 200 clearance 20
-           l_nh {a {2.718 2.777 2.900}} l_tolerance 5 q_min {a {2.1 3.1 4.1}} axis x=0 ring ptap}
+           l_nh {a {2.718 2.777 2.900}} l_tolerance 5 q_min {a {2.1 3.1 4.1}} loop_q {a {6.1 8.9 11.0}}
+           axis x=0 ring ptap_open}
     large {kind star turns 2 width 20 branch_width 20 spacing 3 size 500 b_turns 2 separation 60
            stack {} stack_turns 0 clearance 20
            l_nh {a {4.422 4.713 5.310} b {1.845 1.889 1.978}} l_tolerance 5
            q_min {a {3.75 4.75 4.12} b {3.12 4.56 5.57}}
            matrix_nh {l_aa {4.532 4.838 5.464} l_bb {1.925 1.974 2.075} m {0.8104 0.8876 1.052}}
            modes_nh {low 4.200 mid 1.740 high 1.873} mode_tolerance 5
-           mode_q_min {low 3.31 mid 5.21 high 5.28}
-           axis x=0 ring ptap}
+           mode_q_min {low 3.31 mid 5.21 high 5.28} loop_q {low 8.9 mid 12.9 high 13.2}
+           axis x=0 ring ptap_open}
 }

@@ -64,6 +64,34 @@ case("stray_tap_outside_ring_fails",
      lambda: fails("stray_tap", "ptap", "device outside ring at (4.750, 1.000))"))
 case("ptap_ring_checked_as_nwell_fails", lambda: fails("ptap", "nwell", "no dnwell)"))
 
+# p-tap rings open at the axis
+case("open_ring_passes", lambda: passes("open_axis", "ptap_open"))
+case("open_gap_at_limit_passes", lambda: passes("open_at_limit", "ptap_open"))
+case("open_gap_one_step_over_axis_passes", lambda: passes("open_over_axis", "ptap_open"))
+case("open_staggered_gaps_overlapping_pass", lambda: passes("open_staggered_overlap", "ptap_open"))
+case("open_nested_rings_pass", lambda: passes("open_nested", "ptap_open"))
+case("open_nested_rings_reversed_pass", lambda: passes("open_nested_reversed", "ptap_open"))
+case("open_closed_ring_fails", lambda: fails("open_closed", "ptap_open", "ring closed in tap, li1, met1)"))
+case("open_gap_past_limit_fails", lambda: fails("open_past_limit", "ptap_open", "ring open wider than 5 um)"))
+case("open_missing_side_fails", lambda: fails("open_missing_side", "ptap_open", "ring open wider than 5 um)"))
+case("open_gap_off_axis_fails",
+     lambda: fails("open_off_axis", "ptap_open", "gap off the axis at (3.000, -9.750))"))
+case("open_gap_ending_on_axis_fails",
+     lambda: fails("open_to_axis", "ptap_open", "gap off the axis at (1.000, -9.750))"))
+case("open_two_gaps_fail", lambda: fails("open_two_gaps", "ptap_open", "ring has 2 gaps)"))
+case("open_tap_only_fails", lambda: fails("open_tap_only", "ptap_open", "ring closed in li1, met1)"))
+case("open_li_only_fails", lambda: fails("open_li_only", "ptap_open", "ring closed in tap, met1)"))
+case("open_met1_only_fails", lambda: fails("open_met1_only", "ptap_open", "ring closed in tap, li1)"))
+case("open_met1_closed_fails", lambda: fails("open_met1_closed", "ptap_open", "ring closed in met1)"))
+case("open_staggered_fails", lambda: fails("open_staggered", "ptap_open", "ring closed across layers)"))
+case("open_island_in_gap_fails", lambda: fails("open_island", "ptap_open", "ring in 2 pieces)"))
+case("open_ring_without_licon_fails", lambda: fails("open_no_licon", "ptap_open", "no contact on ring)"))
+case("open_device_outside_fails",
+     lambda: fails("open_device_outside", "ptap_open", "device outside ring at (16.500, 1.000))"))
+case("open_ring_checked_as_ptap_fails", lambda: fails("open_axis", "ptap", "ring open)"))
+case("closed_ring_checked_as_ptap_open_fails", lambda: fails("ptap", "ptap_open", "ring closed in tap, li1)"))
+case("nwell_ring_checked_as_ptap_open_fails", lambda: fails("nwell", "ptap_open", "no ring)"))
+
 # n-well rings over deep n-well
 case("nwell_ring_passes", lambda: passes("nwell", "nwell"))
 case("device_well_inside_dnwell_passes", lambda: passes("nwell_device_well", "nwell"))
@@ -111,6 +139,11 @@ case("missing_gds_fails", lambda: cannot_run(missing, "ptap", "ptap", cells=["pt
 case("garbled_gds_fails", lambda: cannot_run(garbled, "ptap", "ptap", cells=["ptap"]))
 case("empty_gds_fails", lambda: cannot_run(empty, "ptap", "ptap", cells=["ptap"]))
 case("missing_cell_fails", lambda: cannot_run(layouts, "nocell", "ptap", cells=["nocell"]))
+case("open_missing_gds_fails", lambda: cannot_run(missing, "open_axis", "ptap_open", cells=["open_axis"]))
+case("open_garbled_gds_fails", lambda: cannot_run(garbled, "open_axis", "ptap_open", cells=["open_axis"]))
+case("open_empty_gds_fails", lambda: cannot_run(empty, "open_axis", "ptap_open", cells=["open_axis"]))
+case("open_cell_without_devices_or_ring_fails",
+     lambda: cannot_run(layouts, "labels_only", "ptap_open", cells=["labels_only"]))
 case("ring_alone_passes", lambda: passes("ring_only", "ptap"))
 case("ring_alone_open_fails", lambda: fails("ring_only_open", "ptap", "ring open)"))
 case("cell_without_devices_or_ring_fails",

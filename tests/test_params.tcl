@@ -308,7 +308,34 @@ rejects spiral_size_below_minimum {checked spiral size 101.19} "spiral: the inne
 case spiral_crossover_strip {dict get [checked spiral width 10 branch_width 10] crossover} 17.0
 # met4 twins: b and v of a star, and up to every turn of the A winding
 set star_targets {kind star l_nh {a {2 2 2} b {1 1 1}} q_min {a {1 1 1} b {1 1 1}} size 300
-    matrix_nh {l_aa {3 3 3} l_bb {1 1 1} m {0.5 0.5 0.5}} modes_nh {low 2 mid 1 high 1} mode_q_min {low 1 mid 1 high 1}}
+    matrix_nh {l_aa {3 3 3} l_bb {1 1 1} m {0.5 0.5 0.5}} modes_nh {low 2 mid 1 high 1} mode_q_min {low 1 mid 1 high 1}
+    loop_q {low 1 mid 1 high 1}}
+case spiral_loop_q_star {dict get [checked spiral {*}$star_targets loop_q {low 9 mid 12 high 14}] loop_q} {low 9 mid 12 high 14}
+case spiral_loop_q_plain {dict get [checked spiral loop_q {a {5 8 10}}] loop_q} {a {5 8 10}}
+rejects spiral_loop_q_missing_mode {checked spiral {*}$star_targets loop_q {low 9 mid 12}} \
+    "spiral: parameter loop_q must give low, mid, high for a star spiral, not 'low 9 mid 12'"
+rejects spiral_loop_q_plain_short {checked spiral loop_q {a {5 8}}} \
+    "spiral: parameter loop_q must give 3 values, one per band, for a, not '5 8'"
+rejects spiral_loop_q_zero {checked spiral {*}$star_targets loop_q {low 9 mid 0 high 14}} \
+    "spiral: parameter loop_q holds '0' for mid, not a positive number"
+rejects spiral_loop_q_garbled {checked spiral {*}$star_targets loop_q {low 9 mid 12 high}} \
+    "spiral: parameter loop_q must give low, mid, high for a star spiral, not 'low 9 mid 12 high'"
+
+# the loop check judges the vco set against a Q no lower than any corner's
+case spiral_vco_loop_q_above_record {
+    set table [source [file join $root design parasitics.tcl]]
+    set params [tilco::resolve spiral vco]
+    set low {}
+    dict for {mode value} [dict get $params loop_q] {
+        foreach corner {tt ss ff} {
+            if {[dict get $table parts spiral $corner q_$mode] > $value} {
+                lappend low "$mode $corner"
+            }
+        }
+    }
+    set low
+} {}
+
 case spiral_stack_short_branches {dict get [checked spiral {*}$star_targets stack {v b}] stack} {v b}
 rejects spiral_stack_a {checked spiral {*}$star_targets stack {a}} "spiral: parameter stack names 'a', not a short branch of a star spiral (b, v)"
 rejects spiral_stack_plain {checked spiral stack {b}} "spiral: parameter stack names 'b', not a short branch of a plain spiral ()"
@@ -395,7 +422,7 @@ rejects spiral_mode_tolerance_whole {checked spiral {*}$star_targets mode_tolera
 rejects spiral_targets_two {checked spiral l_nh {a {2 2}}} "spiral: parameter l_nh must list 3 values for a, one per band*"
 rejects spiral_targets_zero {checked spiral q_min {a {1 0 1}}} "spiral: parameter q_min holds '0' for a, not a positive number"
 rejects spiral_tolerance_whole {checked spiral l_tolerance 100} "spiral: parameter l_tolerance must be a percentage*"
-rejects spiral_ring {checked spiral ring nwell} "spiral: parameter ring is 'nwell', not one of ptap"
+rejects spiral_ring {checked spiral ring ptap} "spiral: parameter ring is 'ptap', not one of ptap_open"
 rejects spiral_axis {checked spiral axis x=1} "spiral: parameter axis is 'x=1', but the spiral is drawn about x=0"
 rejects spiral_unknown_key {checked spiral shape octagon} "spiral: parameter shape is not known"
 

@@ -6,6 +6,10 @@ namespace eval tilco {
     # deep n-well edge to box, n-well band outside and inside that edge, and
     # the n-tap inside the band, in um
     variable ring_nwell [dict create clear 2.0 outside 0.5 inside 1.6 tap_inside 1.2]
+
+    # opening of a ptap_open ring, in um, well above the tap, li, met1 and
+    # implant spacing between its two ends
+    variable ring_gap 2.0
 }
 
 proc tilco::ring_defaults {} {
@@ -35,13 +39,16 @@ proc tilco::ring_draw {params} {
     ring_around $kind [expr {-$half_width}] [expr {-$half_height}] $half_width $half_height $net
 }
 
-# Draws the ring of the given kind around the box and labels its net. Returns
-# the outer box of the ring.
+# Draws the ring of the given kind around the box and labels its net. A
+# ptap_open ring is a ptap ring open at the middle of its bottom side, so that
+# it makes no shorted turn around a spiral. Returns the outer box of the ring.
 proc tilco::ring_around {kind x0 y0 x1 y1 net} {
+    variable ring_gap
     switch -- $kind {
-        ptap {
+        ptap - ptap_open {
             set clear [rule ring_clear]
-            return [tap_ring p [expr {$x0 - $clear}] [expr {$y0 - $clear}] [expr {$x1 + $clear}] [expr {$y1 + $clear}] $net]
+            set gap [expr {$kind eq "ptap_open" ? [iu $ring_gap] : 0}]
+            return [tap_ring p [expr {$x0 - $clear}] [expr {$y0 - $clear}] [expr {$x1 + $clear}] [expr {$y1 + $clear}] $net $gap]
         }
         nwell {
             return [nwell_ring $x0 $y0 $x1 $y1 $net]
@@ -55,9 +62,10 @@ proc tilco::ring_around {kind x0 y0 x1 y1 net} {
     }
 }
 
-# a closed tap ring whose inner edge is the given box, labelled at its lower
-# left corner
-proc tilco::tap_ring {type x0 y0 x1 y1 net} {
+# a tap ring whose inner edge is the given box, labelled at its lower left
+# corner, and closed unless gap (internal units) opens its bottom side about
+# the ring's vertical centre line
+proc tilco::tap_ring {type x0 y0 x1 y1 net {gap 0}} {
     set width [rule ring_width]
     set ox0 [expr {$x0 - $width}]
     set oy0 [expr {$y0 - $width}]
@@ -65,18 +73,41 @@ proc tilco::tap_ring {type x0 y0 x1 y1 net} {
     set oy1 [expr {$y1 + $width}]
     set contact [rule licon]
     set inset [expr {($width - $contact) / 2}]
+
+    # pieces of the bottom side
+    set bottom [list [list $ox0 $ox1]]
+    if {$gap > 0} {
+        if {($ox0 + $ox1 + $gap) % 2} {
+            error "ring: a gap of [um $gap] um does not centre on the 5 nm grid between x = [um $ox0] and [um $ox1]"
+        }
+        set left [expr {($ox0 + $ox1 - $gap) / 2}]
+        set right [expr {$left + $gap}]
+        if {$left - $ox0 < $width} {
+            error "ring: a gap of [um $gap] um leaves no bottom side between x = [um $ox0] and [um $ox1]"
+        }
+        set bottom [list [list $ox0 $left] [list $right $ox1]]
+    }
+
     foreach layer [list ${type}sd locali metal1] {
-        rect $layer $ox0 $oy0 $ox1 [expr {$oy0 + $width}]
+        foreach piece $bottom {
+            lassign $piece px0 px1
+            rect $layer $px0 $oy0 $px1 [expr {$oy0 + $width}]
+        }
         rect $layer $ox0 [expr {$oy1 - $width}] $ox1 $oy1
         rect $layer $ox0 $oy0 [expr {$ox0 + $width}] $oy1
         rect $layer [expr {$ox1 - $width}] $oy0 $ox1 $oy1
     }
-    set gap [expr {$width + $contact}]
+
+    # contact rows end an inset from every corner and from the gap
+    set offset [expr {$width + $contact}]
     foreach layer [list ${type}sc mcon] {
-        rect $layer [expr {$ox0 + $inset}] [expr {$oy0 + $inset}] [expr {$ox1 - $inset}] [expr {$oy0 + $inset + $contact}]
+        foreach piece $bottom {
+            lassign $piece px0 px1
+            rect $layer [expr {$px0 + $inset}] [expr {$oy0 + $inset}] [expr {$px1 - $inset}] [expr {$oy0 + $inset + $contact}]
+        }
         rect $layer [expr {$ox0 + $inset}] [expr {$oy1 - $inset - $contact}] [expr {$ox1 - $inset}] [expr {$oy1 - $inset}]
-        rect $layer [expr {$ox0 + $inset}] [expr {$oy0 + $gap}] [expr {$ox0 + $inset + $contact}] [expr {$oy1 - $gap}]
-        rect $layer [expr {$ox1 - $inset - $contact}] [expr {$oy0 + $gap}] [expr {$ox1 - $inset}] [expr {$oy1 - $gap}]
+        rect $layer [expr {$ox0 + $inset}] [expr {$oy0 + $offset}] [expr {$ox0 + $inset + $contact}] [expr {$oy1 - $offset}]
+        rect $layer [expr {$ox1 - $inset - $contact}] [expr {$oy0 + $offset}] [expr {$ox1 - $inset}] [expr {$oy1 - $offset}]
     }
     port_label $net metal1 $ox0 $oy0 [expr {$ox0 + $width}] [expr {$oy0 + $width}]
     return [list $ox0 $oy0 $ox1 $oy1]

@@ -15,7 +15,8 @@
 # flows from either port towards the common nodes circulates in one sense,
 # so the A and B windings aid each other. The trunk is two short wires in
 # the separation from the columns to the supply pad v on the axis. A p-tap
-# ring (b) surrounds the spiral at the clearance.
+# ring (b) surrounds the spiral at the clearance, open at the axis below the
+# ports, because a closed ring would be a shorted turn in the spiral's field.
 #
 # A twin is a met4 wire under rm4 along the centre line of a met5 wire and
 # between the same two pads, which then hold met4 and via4, so that the two
@@ -42,7 +43,7 @@ namespace eval tilco {
 proc tilco::spiral_defaults {} {
     return {kind plain turns 2 width 10 branch_width 10 spacing 2 size 200 clearance 20 b_turns 1 separation 40 \
         stack {} stack_turns 0 l_nh {a {2 2 2}} l_tolerance 5 q_min {a {1 1 1}} q_tt {} \
-        matrix_nh {} modes_nh {} mode_tolerance 3 mode_q_min {} mode_q_tt {} axis x=0 ring ptap}
+        matrix_nh {} modes_nh {} mode_tolerance 3 mode_q_min {} mode_q_tt {} loop_q {a {1 1 1}} axis x=0 ring ptap_open}
 }
 
 # the branches of a kind, measured from port a, b and c of the bench
@@ -64,7 +65,7 @@ proc tilco::spiral_modes {} {
 proc tilco::spiral_check {params} {
     set name spiral
     require $name $params {kind turns width branch_width spacing size b_turns separation stack stack_turns clearance
-        l_nh l_tolerance q_min q_tt matrix_nh modes_nh mode_tolerance mode_q_min mode_q_tt axis ring}
+        l_nh l_tolerance q_min q_tt matrix_nh modes_nh mode_tolerance mode_q_min mode_q_tt loop_q axis ring}
     set params [spiral_shape $params]
     set kind [dict get $params kind]
     set star [expr {$kind eq "star"}]
@@ -103,6 +104,24 @@ proc tilco::spiral_check {params} {
         }
     }
 
+    # the Q that the loop check judges a loop against, per mode of a star
+    # and per band of branch a of a plain spiral
+    set targets [dict get $params loop_q]
+    set wanted [expr {$star ? [dict keys [spiral_modes]] : {a}}]
+    if {[catch {dict keys $targets} names] || [lsort $names] ne [lsort $wanted]} {
+        error "$name: parameter loop_q must give [join $wanted {, }] for a $kind spiral, not '$targets'"
+    }
+    dict for {entry values} $targets {
+        if {[llength $values] != ($star ? 1 : 3)} {
+            error "$name: parameter loop_q must give [expr {$star ? "one Q" : "3 values, one per band,"}] for $entry, not '$values'"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$name: parameter loop_q holds '$value' for $entry, not a positive number"
+            }
+        }
+    }
+
     # the tt targets, a band and a least Q for some branches, and a least Q
     # for some modes
     set targets [dict get $params q_tt]
@@ -137,7 +156,7 @@ proc tilco::spiral_check {params} {
         }
     }
     check_number $name $params clearance [um [rule ring_clear]]
-    check_choice $name $params ring {ptap}
+    check_choice $name $params ring {ptap_open}
     if {[check_axis $name $params] ne "x=0"} {
         error "$name: parameter axis is '[dict get $params axis]', but the spiral is drawn about x=0"
     }
@@ -462,7 +481,7 @@ proc tilco::spiral_draw {params} {
     set half [expr {[iu [dict get $params size]] / 2}]
     set distance [expr {[iu [dict get $params clearance]] - [rule ring_clear]}]
     set outer [expr {$half + $distance}]
-    ring_around ptap -$outer -$outer $outer $outer b
+    ring_around [dict get $params ring] -$outer -$outer $outer $outer b
 }
 
 proc tilco::spiral_symbol {params} {
@@ -531,8 +550,9 @@ proc tilco::spiral_netlist {mode name nets args} {
 # annotator applied to the generator's own wires, with the body capacitance
 # to the substrate from Magic's coefficients. With shield 1 the bodies face
 # a grounded met1 shield on the substrate node instead, as in the lever study
-# of doc/primitives.rst; no cell draws that shield.
-proc tilco::spiral_model {params name map frequency {shield 0}} {
+# of doc/primitives.rst; no cell draws that shield. loops are closed
+# conductors in the field, as annotate::netlist takes them.
+proc tilco::spiral_model {params name map frequency {shield 0} {loops {}}} {
     variable spiral_substrate
     variable spiral_shield
     set coefficients [expr {$shield ? $spiral_shield : $spiral_substrate}]
@@ -588,7 +608,7 @@ proc tilco::spiral_model {params name map frequency {shield 0}} {
         lappend lines "C${name}_body$index $body $substrate $capacitance" "Rfloat${name}_$index $body 0 1e15"
     }
     set geometry [dict create nodes $nodes wires $wires]
-    return [string trimright [annotate::netlist [join $lines \n] $geometry $frequency $substrate ${name}_ $shield] \n]
+    return [string trimright [annotate::netlist [join $lines \n] $geometry $frequency $substrate ${name}_ $shield $loops] \n]
 }
 
 # a coordinate in um as signoff writes it in a node name

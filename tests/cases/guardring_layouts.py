@@ -11,6 +11,7 @@ TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
 LI1 = (67, 20)
+MET1 = (68, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 DIFF_LABEL = (65, 6)
@@ -19,6 +20,8 @@ RING = (-4.0, -2.0, 4.0, 4.5)
 RING_WIDTH = 0.5
 DEEP = (-3.0, -1.5, 3.0, 3.5)
 SUBSTRATE = (-4.9, -3.4, 4.9, 5.4)
+OPEN_RING = (-15.0, -10.0, 15.0, 12.0)
+INNER_RING = (-6.0, -3.0, 6.0, 5.0)
 STEP = 0.005
 
 
@@ -84,6 +87,39 @@ class Builder:
                 self.square(cell, LICON, x, RING[3] - RING_WIDTH / 2)
         return cell
 
+    def open_ring(self, cell, box=OPEN_RING, gaps=((-1.0, 1.0),), cut=(TAP, LI1, MET1), licon=True, missing=None,
+                  drawn=(TAP, LI1, MET1, PSDM)):
+        """Draws the layers in drawn of a ring of tap, li, met1 and psdm, with
+        gaps (x0, x1) in its bottom side through the layers in cut, psdm held
+        back as Magic draws it."""
+        for layer, grow in ((TAP, 0), (LI1, 0), (MET1, 0), (PSDM, 0.125)):
+            if layer not in drawn:
+                continue
+            x0, y0, x1, y1 = box
+            boxes = sides(x0 - grow, y0 - grow, x1 + grow, y1 + grow, RING_WIDTH + 2 * grow)
+            boxes.pop(missing, None)
+            bottom = boxes.pop("bottom", None)
+            if bottom and layer in cut + ((PSDM,) if TAP in cut else ()):
+                left = bottom[0]
+                for gap_x0, gap_x1 in sorted(gaps):
+                    self.box(cell, layer, left, bottom[1], gap_x0 + grow, bottom[3])
+                    left = gap_x1 - grow
+                self.box(cell, layer, left, bottom[1], bottom[2], bottom[3])
+            elif bottom:
+                self.box(cell, layer, *bottom)
+            for part in boxes.values():
+                self.box(cell, layer, *part)
+
+        # licon rows on the top and on the bottom, clear of the gaps
+        if licon:
+            middle = RING_WIDTH / 2
+            for step in range(round((box[2] - box[0]) / 0.5) - 1):
+                x = box[0] + 0.5 + step * 0.5
+                self.square(cell, LICON, x, box[3] - middle)
+                if missing != "bottom" and all(x + 0.3 < gap_x0 or x - 0.3 > gap_x1 for gap_x0, gap_x1 in gaps):
+                    self.square(cell, LICON, x, box[1] + middle)
+        return cell
+
     def nwell_ring(self, name, cut_band=False, ntap=True, licon=True, outside=0.4):
         cell = self.layout.create_cell(name)
         self.nfet(cell)
@@ -145,6 +181,61 @@ def write_all(folder):
     labelled = builder.ptap_ring("label_outside")
     builder.text(labelled, DIFF, "d", 6.0, 1.0)
     builder.text(labelled, DIFF_LABEL, "d", 6.0, 1.0)
+
+    # p-tap rings open at the axis
+    opened = (
+        ("open_axis", {}),
+        ("open_closed", {"gaps": ()}),
+        ("open_off_axis", {"gaps": ((2.0, 4.0),)}),
+        ("open_to_axis", {"gaps": ((0.0, 2.0),)}),
+        ("open_over_axis", {"gaps": ((-STEP, 2.0),)}),
+        ("open_two_gaps", {"gaps": ((-1.0, 1.0), (5.0, 7.0))}),
+        ("open_at_limit", {"gaps": ((-2.5, 2.5),)}),
+        ("open_past_limit", {"gaps": ((-2.5, 2.5 + STEP),)}),
+        ("open_tap_only", {"cut": (TAP,)}),
+        ("open_li_only", {"cut": (LI1,)}),
+        ("open_met1_only", {"cut": (MET1,)}),
+        ("open_met1_closed", {"cut": (TAP, LI1)}),
+        ("open_no_licon", {"licon": False}),
+    )
+    for name, options in opened:
+        cell = builder.layout.create_cell(name)
+        builder.nfet(cell)
+        builder.open_ring(cell, **options)
+
+    # Tap open left of the axis and li and met1 open right of it close the
+    # ring although no one layer is closed. Where the gaps overlap across
+    # the axis, the ring is open there.
+    for name, tap_gap, li_gap in (("open_staggered", (-1.0, -0.2), (0.2, 1.0)),
+                                  ("open_staggered_overlap", (-1.0, 0.5), (-0.5, 1.0))):
+        staggered = builder.layout.create_cell(name)
+        builder.nfet(staggered)
+        builder.open_ring(staggered, gaps=(tap_gap,), drawn=(TAP, PSDM))
+        builder.open_ring(staggered, gaps=(li_gap,), drawn=(LI1, MET1), licon=False)
+
+    # a tap island in the lower half of the gap, apart from both ends
+    island = builder.layout.create_cell("open_island")
+    builder.nfet(island)
+    builder.open_ring(island, gaps=((-2.0, 2.0),))
+    for layer, grow in ((TAP, 0), (LI1, 0), (PSDM, 0.125)):
+        builder.box(island, layer, -0.5 - grow, OPEN_RING[1] - grow, 0.5 + grow, OPEN_RING[1] + 0.2)
+
+    missing = builder.layout.create_cell("open_missing_side")
+    builder.nfet(missing)
+    builder.open_ring(missing, missing="bottom")
+
+    stray = builder.layout.create_cell("open_device_outside")
+    builder.nfet(stray)
+    builder.open_ring(stray)
+    builder.box(stray, DIFF, 16.0, 0.5, 17.0, 1.5)
+
+    # an open ring inside another, drawn in both orders: the outer one is
+    # the ring
+    for name, order in (("open_nested", (OPEN_RING, INNER_RING)), ("open_nested_reversed", (INNER_RING, OPEN_RING))):
+        nested = builder.layout.create_cell(name)
+        builder.nfet(nested)
+        for box in order:
+            builder.open_ring(nested, box=box)
 
     # n-well rings over deep n-well
     builder.nwell_ring("nwell")
