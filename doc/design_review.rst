@@ -5,7 +5,7 @@ The table below records every finding against the tilco_vco plan. Each row gives
 severity, the change made to the design and the test or run that must cover it. Rows R1 to R10 are the
 findings of the Design review of the Tilco architecture, and their severities are the ones given there.
 Rows S1 to S3 come from a second review of the plan, filed as an issue and done by reading only. Their
-figures were recomputed from the stated values and were not simulated. Rows B1 and B6 are findings of
+figures were recomputed from the stated values and were not simulated. Rows B1, B4 and B6 are findings of
 the second round of the Design review of the Tilco architecture, on the block plan, that the design code
 covers. Rows L1 and up are found while building the library.
 
@@ -202,6 +202,28 @@ simulation can show it.
        ``ron_tank_sx``, ``ron_tank_sy``, ``ron_sz_iso`` and ``coff_sz_iso`` of signoff/prims.toml; the
        trade in doc/tank_design.rst. tank_low and tank_high at code 0 and ff are planned, pending row
        ``vco:*``.
+   * - B4
+     - A closed loop in the spiral's field is a shorted turn that neither the extraction nor the lumped
+       model sees. On the lumped model at a9153d5, the closed met1 of the vco spiral's guard ring lowered
+       Q_b at 2.6 GHz from 10.67 to 9.24. Cutting only the met1 leaves the loop closed through the li
+       under the gap, and a check that asks only whether a loop encircles the centre passes closed rings
+       set off-centre in the hollow.
+     - major
+     - The spiral's ring is opened by 2 um at the axis through tap, li, met1 and both contact rows (ring
+       kind ``ptap_open``, checked by ``make guardring``). ``checks/loops.py`` follows tap, li and the
+       metals through their cuts, finds the least resistive path around every hole and estimates its
+       loss from its mutual inductance with the winding currents of each mode (doc/spiral_model.rst,
+       Shorted turns). ``make loops`` fails any loop above 1 % of a mode's Q on every spiral and on a
+       trial placement of the hollow's primitives, whose worst loop (the varactor's ring) takes 0.69 %
+       of the high mode's Q. With the new drawing the closed ring would take 5.6, 4.0 and 0.03 % of the
+       low, mid and high modes' Q at tt (run at 656823f).
+     - Tests ``closed_met1_ring_fails``, ``met1_cut_over_closed_li_fails``,
+       ``closed_met1_ring_180um_off_centre_fails``, ``tap_li_ring_passes``,
+       ``closed_met1_ring_40um_in_hollow_passes``, ``formula_against_lumped_model_closed_ring`` (the
+       estimate against the lumped model of the closed ring within 10 %), ``closed_ring_*_by_hand``,
+       ``mutual_by_partial_sum``, ``loop_just_past_limit_fails``, ``worst_mode_*`` and the refusals in
+       tests/test_loops.py; the loop cases of tests/test_loop.tcl; the ``open_*`` cases of
+       tests/test_guardring.py; ``make loops`` in CI.
    * - B6
      - The drawn resonator does not realize the three modes. The port matrix of tilco_spiral_vco at
        2.6 GHz and tt is L_AA 6.741, L_BB 0.809 and M -0.012 nH (benches/spiral.tcl on the extraction,

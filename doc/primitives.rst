@@ -22,7 +22,10 @@ with a guard ring calls. A ``ptap`` ring is a closed band of p-tap, li and met1,
 clear of the box, with licon and mcon along its whole length. An ``nwell`` ring is a deep n-well 2 um
 beyond the box, an n-well band over its edge from 1.6 um inside to 0.5 um outside (rules nwell.5a and
 nwell.7 ask for 1.03 and 0.4 um), and a closed n-tap ring on li and met1 inside the band, 1.2 um in from
-the deep n-well edge. The net is labelled on met1 at the lower left corner of the tap ring.
+the deep n-well edge. The net is labelled on met1 at the lower left corner of the tap ring. A
+``ptap_open`` ring is a ``ptap`` ring with a 2 um gap through tap, li, met1 and both contact rows in the
+middle of its bottom side. Only the spiral draws it, because a closed ring around a spiral is a shorted
+turn (doc/spiral_model.rst, Shorted turns).
 
 The cell ``tilco_ring_SET`` is a ring around an empty box centred on the origin. Its port is ``b`` for a
 ``ptap`` ring and ``w`` for an ``nwell`` ring. A ring alone holds no device, and signoff's LVS refuses a
@@ -667,7 +670,9 @@ these devices in LVS mode from the same plan that the generator draws (``tilco::
 Magic's l agrees with it exactly on all three sets. Netgen merges the two met5 segments on either side of
 a bare pad into one, so the extracted netlist names such a pad after its corner (``net_n17_90_m5``), and
 every other node by the schematic (``x1_x0a_n``). In simulation the symbol writes the lumped model of
-the same plan (doc/spiral_model.rst). A p-tap ring (``b``) surrounds the spiral at the clearance.
+the same plan (doc/spiral_model.rst). A p-tap ring (``b``) surrounds the spiral at the clearance. It is
+open at the axis below the ports (kind ``ptap_open``), and ``make loops`` proves that no closed loop in
+the spiral's field takes more than 1 % of a mode's Q.
 
 A plain spiral starts at the pads ``a_p`` and ``a_n`` at the bottom of its outer turn and closes its
 innermost turn across the axis. A star starts its A winding in the same way and ends it in the
@@ -826,8 +831,12 @@ separation of about 0.02 nH, carries no row.
    * - mode_q_min, mode_q_tt
      - least Q of each mode at every corner, and at tt alone for some modes
      - positive values; empty for a plain spiral
+   * - loop_q
+     - Q against which the loop check judges a loop, for each mode of a star or branch a of a plain
+       spiral at the three bands, the highest figure of the sign-off's corners rounded up
+     - a positive value for each mode, or three for branch a
    * - axis, ring
-     - mirror axis (``x=0``) and guard ring (``ptap``)
+     - mirror axis (``x=0``) and guard ring (``ptap_open``)
      -
 
 Spiral levers

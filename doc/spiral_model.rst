@@ -451,6 +451,133 @@ The windings are near their own resonance at 3.9 GHz when the other port is open
 L_AA of the vco set rises from 8.38 nH at 1.6 GHz to 15.06 nH at 3.9 GHz. No mode sees that figure,
 because the high mode shorts port A. The modal inductances move by less than 0.4 % over the corners.
 
+Shorted turns
+-------------
+
+A closed conductor loop in the field of a spiral carries the current that the spiral's flux through it
+induces, and it reflects a loss into every mode that links it. Neither the extraction nor the lumped
+model sees this, because Magic extracts no inductance and the model couples only the spiral's own
+segments. A loop of resistance R and self inductance L_loop that links a mode by the mutual inductance M
+adds to the mode's port impedance
+
+.. math::
+
+   Z_{loop} = \frac{\omega^2 M^2}{R + j \omega L_{loop}}
+            = \frac{\omega^2 M^2 R}{R^2 + \omega^2 L_{loop}^2} - j \frac{\omega^3 M^2 L_{loop}}{R^2 + \omega^2 L_{loop}^2}
+
+A mode of inductance L and quality Q has the series resistance ωL / Q, so the loop lowers its Q by the
+fraction
+
+.. math::
+
+   \frac{\Delta Q}{Q} = 1 - \frac{\omega L + \operatorname{Im} Z_{loop}}{Q \left(\omega L / Q + \operatorname{Re} Z_{loop}\right)}
+
+A loop well above its own reactance (R >> ωL_loop, any guard ring of tap, li or met1) takes the share
+ωM²Q / (LR) of the mode's Q, which grows with Q and with the square of M and falls with R.
+The fraction is evaluated with the highest Q that the mode reaches over the sign-off's corners
+(``loop_q`` of the spiral set), because a loop takes the larger share of the larger Q.
+
+M is the loop's flux per ampere of the mode's drive. The currents in the windings are not the port
+currents: near a winding's self resonance its capacitance draws current that also flows in the turns,
+and L_AA rises from a geometric 7.61 nH to 9.995 nH at 2.6 GHz in the vco set. The estimate takes that
+capacitance as lumped at the ports. The flux of each port per ampere of drive comes from the set's port
+matrix at the mode's band (low: L_AA - M^2 / L_BB at port A with port B shorted; high: L_BB - M^2 /
+L_AA at port B; mid: (L_AA L_BB - M^2) / (L_AA + L_BB - 2M) at both ports), and the winding currents
+are those that the geometric inductance matrix of the ports needs for that flux. The geometric matrix
+comes from the partial-inductance sum of the wires, as the lumped model takes them, each port carrying
+its dc current distribution with the other port open. M is then the sum over the ports of the winding
+current times the flux of that port's distribution through the loop. That flux is the line integral of
+the vector potential of the spiral's wires along the loop's centre line, each leg of a wire being three
+filaments across its width, each with a third of the current. A straight filament of length l carrying
+one ampere has, at a point at distances r_a and r_b from its ends, the potential
+
+.. math::
+
+   A = \frac{\mu_0}{4\pi} \ln \frac{r_a + r_b + l}{r_a + r_b - l}
+
+along the filament. Four Gauss points on every 2 um of the loop integrate it.
+
+The loop's resistance is that of the path of least resistance that winds once around its hole. The
+conductors are cut into rectangles no longer than their width (0.5 to 5 um), neighbours in one piece are
+joined by the resistance between their centres, and a cut joins the rectangles of two layers by its
+resistance divided by the number of cuts. The sheet and cut resistances are those of the extract section
+of the kit's Magic technology file (tap 120, li 12.8, met1 and met2 0.125, met3 and met4 0.047 and met5
+0.029 ohm per square; licon 185, mcon 9.3, via 4.5, via2 and via3 3.41 and via4 0.38 ohm per cut). Tap
+takes the n+ figure and licon the n+ contact, the lower ones, so a loop through tap is never estimated
+cheaper than it is. L_loop is the mutual inductance between the loop's centre line and a copy raised by
+its geometric mean distance 0.2235 (w + t).
+
+For the vco set, at tt, the old guard ring closed in tap, li and met1 (460.6 um on its centre line,
+0.6 um wide, 383.8 ohm through met1 and 2.54 nH) links the low mode by 1.71 nH, the mid mode by 0.51 nH
+and the high mode by 0.04 nH. The high mode shorts port A, whose winding lies between the B winding and
+the ring, and its current cancels nearly all the flux that reaches the ring. The hollow sees the
+opposite: the low mode shorts port B, whose winding surrounds the hollow, so a loop there links the mid
+and high modes and hardly the low one.
+
+The estimate is compared with the lumped model of the same ring (``tclsh benches/loop.tcl``), which adds
+the ring to the model as one more inductor of the partial-inductance matrix, closed through its
+resistance and coupled to every segment. On the schematic model at tt, with the model's own modes and
+port matrix as targets, the estimate gives Q drops of 5.455, 3.826 and 0.031 % for the low, mid and high
+modes where the simulation gives 5.50, 3.81 and 0.028 % (test
+``formula_against_lumped_model_closed_ring``). A trial that took the port currents as the winding
+currents gave about 4.5 and 2.1 % for the low and mid modes against the 5.6 and 4.0 % of the lumped
+model on the extraction.
+
+On the extraction of the sign-off run at 656823f (signoff/prims.toml), the ring closed and open gives
+each mode of the vco set the Q below. The open ring is the signed-off figure, the same as with the ring
+closed, because the extraction sees no loop, and the closed ring is the lumped model with the ring added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Q tt, closed / open
+     - Q ss, closed / open
+     - Q ff, closed / open
+   * - low
+     - 5.84 / 6.19
+     - 3.88 / 4.03
+     - 8.93 / 9.76
+   * - mid
+     - 8.24 / 8.58
+     - 5.58 / 5.74
+     - 12.14 / 12.88
+   * - high
+     - 9.87 / 9.87
+     - 6.60 / 6.60
+     - 14.82 / 14.83
+
+Branch a loses most, 11.3 % at 2.6 and 3.9 GHz at tt, because the A winding runs next to the ring.
+The inductances move by less than 0.13 %.
+
+The loop check
+~~~~~~~~~~~~~~
+
+``checks/loops.py`` applies the estimate to every closed loop of a cell. It takes every piece of tap,
+li1 and met1 to met5 and joins the pieces through their cuts. A group of joined pieces that carries a
+pin of the spiral is the spiral's own and is left out. In every other group a loop can wind around a
+hole of one layer, of two adjacent layers taken together or of the whole group, and for each such hole
+the check finds the path of least resistance that winds around a point in it once. The rectangles form
+a graph whose edges cross a ray from the point an odd or even number of times, and the least odd closed
+path is a shortest path in the graph doubled by that parity. Loops found from several holes are counted
+once. A loop fails when it lowers the Q of any mode by more than 1 %.
+
+``make loops`` runs the check on every spiral cell and on a trial placement of the primitives that sit
+in the hollow of the vco set (``scripts/hollow.py``): tilco_varactor_vco, tilco_modesw_sxy, two
+tilco_tailsw_vco and two tilco_xpair_vco, each within 38.7 um of the centre, which keeps 20 um from the
+innermost turn. Their rings are closed in tap, li and met1. Each passes, and the varactor's ring is the
+worst, a 36.1 ohm met1 loop of 1703 um2 that takes 0.69 % of the high mode's Q and 0.39 % of the mid
+mode's. The nine loops of the placement add up to 1.26 % of the high mode's Q and 0.72 % of the mid
+mode's. The limit holds for each loop, so the sum is printed and not judged.
+
+The estimate is first order in the coupling and takes each loop alone, so loops that share a conductor
+or link each other are not solved together. Only the least resistive path counts, and layers in
+parallel with it (li and tap under a met1 ring) are left out, which overstates R by their share of the
+conductance, 1 % for the guard ring. The resistance is the dc one. A loop through three or more layers
+whose every plan-view hole is covered by a joined conductor of another layer is not found. Loops
+through the spiral's own nets belong to the tank and are left to the extraction of the block that holds
+it. Eddy currents in the substrate and in wide plates are not estimated.
+
 Limits of the model
 -------------------
 
@@ -507,3 +634,20 @@ cos x) at 2.6 GHz within 1e-6, the pair's current and its division at 1 MHz, the
 loss picked from unequal values in both orders, and the refusal of a thickness, resistivity or
 frequency that is not a positive number. tests/test_annotate.tcl checks a body name that reads onto two
 wires, settled by another body in either order of the names, and refused when nothing settles it.
+
+tests/test_loops.py runs the loop check on copies of the built tilco_spiral_vco with loops planted in
+its field (tests/cases/loops_layouts.py). The guard ring closed in met1, its met1 cut at the axis over
+tap and li closed under the cut, and a closed met1 ring of 180 um set 10 um off the centre of the hollow
+fail; the ring closed in tap and li with no met1 and a closed met1 ring of 40 um in the hollow pass, as
+does the cell as built. The closed ring's resistance is checked against its squares by hand within 1 %,
+its inductance against the partial-inductance sum of its sides within 3 %, and the vector potential
+against Grover's sum for two offset squares within 0.5 %. The estimate is compared with the lumped model
+as above within 10 % for each mode that loses more than 1 %. A loop set just past and just within the
+limit by its targets fails and passes, the worst mode is picked from unequal drops in three orders, the
+port fluxes of the vco set are checked against its port matrix by hand, and a missing or garbled GDS,
+cell, targets file or listing cannot run. tests/test_loop.tcl checks the loop in the lumped model: the
+elements it adds, a K only where M is not zero, the guard ring by hand and against Grover's square loop,
+a loop 1 mm away that moves no Q by 0.1 %, one segment and one loop whose added resistance and
+inductance agree with the formula above by hand, and the refusal of bad loops. tests/test_guardring.py
+checks the open spiral ring: one gap at the axis passes, and a closed ring, two gaps, a gap off the
+axis, a gap past 5 um and a ring cut in one layer only fail.

@@ -34,7 +34,7 @@ doc/primitives.rst.
 On a fresh machine these two commands do all set-up and work:
 
     make          # every view: GDS, Magic views and LEF in build/, LVS netlists from xschem
-    make test     # the tests, the symmetry and guard ring checks of every cell, and the tap contact check
+    make test     # the tests, the symmetry, guard ring and loop checks of every cell, and the tap contact check
 
 `make signoff` runs `signoff run signoff/prims.toml`, the library sign-off: DRC, LVS, extraction and LEF
 of every cell, the characterisation rows at tt, ss and ff (on-resistance of the mode switches with their
@@ -86,7 +86,7 @@ gap plus the wider track.
 ## Guard ring check
 
 RC extraction cannot show whether a cell is enclosed by its guard ring, so `make guardring` checks it on
-the GDS of every cell whose parameters name a ring (`ring ptap` or `ring nwell`). It runs
+the GDS of every cell whose parameters name a ring (`ring ptap`, `ring ptap_open` or `ring nwell`). It runs
 `checks/guardring.py GDS CELL [CELL ...] KIND` and prints `guardring CELL KIND: pass` or
 `guardring CELL KIND: fail (REASON)` for each cell. Device shapes are diff, poly, capm, capm2, rpm and
 urpm, plus the n-well and tap that are not part of the ring.
@@ -94,6 +94,7 @@ urpm, plus the n-well and tap that are not part of the ring.
 | Kind | Passes when |
 |---|---|
 | ptap | tap, psdm and li1 together form a closed ring with licon on it, and every device shape lies in its hole |
+| ptap_open | the same band, with tap, li1 and met1, is one piece open at exactly one gap of at most 5 um that crosses x = 0; no layer and no pair of layers closes it |
 | nwell | n-well covers the deep n-well edge by at least one 5 nm grid step on both sides, carries a contacted n-tap, and every device shape lies inside the deep n-well |
 
 Tap that touches a p-tap ring belongs to the ring, so a tap strip on the axis that joins the ring splits
@@ -106,6 +107,28 @@ is not counted as a device.
 | 0 | every cell passes |
 | 1 | a cell fails |
 | 2 | the check cannot run: a missing or unreadable GDS, a missing cell, a cell with neither device nor ring shapes, an unknown kind or wrong arguments |
+
+## Loop check
+
+Every closed conductor loop in a spiral's field is a shorted turn, whose loss neither the extraction nor
+the lumped model sees. `make loops` runs `checks/loops.py GDS CELL TARGETS` on every spiral cell, with the
+targets that `tclsh scripts/loops.tcl SET` writes from the set's parameters, and on a trial placement of
+the primitives of the vco spiral's hollow (`scripts/hollow.py`). The check follows tap, li1 and met1 to
+met5 through licon, mcon and the vias, leaves out the conductors that carry a pin of the spiral, and
+prints each loop's place, layers, area, resistance, inductance, its mutual inductance with each mode and
+the share of each mode's Q that it takes. It prints `loops CELL TARGETS: pass`, or `fail (REASON)` when a
+loop takes more than 1 % of a mode's Q. The exit codes are those of the guard ring check, and a missing
+or unreadable GDS, cell or targets file, a garbled line, a non-Manhattan conductor or a spiral that cannot
+be traced means it cannot run. The estimate is stated in doc/spiral_model.rst, Shorted turns.
+
+| Targets line | Meaning |
+|---|---|
+| `pins NAME ...` | the spiral's pins; a conductor that carries one is the spiral's own |
+| `mode NAME HZ NH Q FLUX_A FLUX_B` | a mode of a star or a band of a plain spiral: its frequency, inductance and the Q a loop is judged against, and the flux of ports a and b per ampere of drive in nH |
+
+`tclsh benches/loop.tcl [FOLDER [RUN]]`, which CI does not run, measures each mode and branch of the vco
+spiral on the lumped model with the guard ring closed and open, on the schematic model and, with RUN, a
+sign-off run folder of the spiral, on that run's extraction.
 
 ## Tap contact check
 
