@@ -25,9 +25,9 @@
 #
 # loop_q is the Q against which the loop check (checks/loops.py) judges a
 # closed loop in the spiral's field, for each mode of a star and for branch
-# a of a plain spiral at each band. It is the highest Q of the sign-off's
-# corners (ff) rounded up, because a loop takes a share of Q that grows
-# with Q.
+# a of a plain spiral at each band. It is the ff figure of the sign-off run
+# at 656823f rounded up, the highest of the corners, because a loop takes a
+# share of Q that grows with Q.
 #
 # The vco set is drawn to the design code's matrix (build/design/matrix.tcl,
 # L_AA 8.335, L_BB 2.476 and M 0.900 nH), whose modes are its modes_nh within
