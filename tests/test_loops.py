@@ -290,3 +290,21 @@ def wires_refuse(text):
 
 case("wires_garbled_listing_fails", lambda: wires_refuse("wire W1 layer metal5 width\n"))
 case("wires_empty_listing_fails", lambda: wires_refuse(""))
+
+
+# The limit holds for each loop. The loops of the hollow's trial placement
+# together should still take under 1 % of every mode's Q.
+def hollow_loops_together():
+    trial = work / "hollow.gds"
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "hollow.py"), str(BUILT), str(trial)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr.strip()
+    code, output = run(trial, "tilco_hollow_vco", targets)
+    assert code == 0, output.strip()
+    [line] = [line for line in output.splitlines() if "add up to" in line]
+    sums = {key: float(value) for key, value in re.findall(r"(\w+) (\S+) %", line.split("add up to")[1])}
+    assert sorted(sums) == ["high", "low", "mid"], line
+    assert max(sums.values()) < 1.0, line
+
+
+case("hollow_loops_together_within_one_percent", hollow_loops_together)
