@@ -27,13 +27,13 @@ LIMIT_PERCENT = 1.0
 # Tap takes the n+ sheet, the lower of the two, so that a tap loop is never
 # estimated cheaper than it is.
 CONDUCTORS = {
-    "tap": {"layer": (65, 44), "sheet": 120.0, "z": 0.0, "thickness": 0.12, "labels": [(65, 5), (65, 6), (65, 16)]},
-    "li": {"layer": (67, 20), "sheet": 12.8, "z": 0.9861, "thickness": 0.1, "labels": [(67, 5), (67, 16)]},
-    "met1": {"layer": (68, 20), "sheet": 0.125, "z": 1.5561, "thickness": 0.36, "labels": [(68, 5), (68, 16)]},
-    "met2": {"layer": (69, 20), "sheet": 0.125, "z": 2.1861, "thickness": 0.36, "labels": [(69, 5), (69, 16)]},
-    "met3": {"layer": (70, 20), "sheet": 0.047, "z": 3.2086, "thickness": 0.845, "labels": [(70, 5), (70, 16)]},
-    "met4": {"layer": (71, 20), "sheet": 0.047, "z": 4.4436, "thickness": 0.845, "labels": [(71, 5), (71, 16)]},
-    "met5": {"layer": (72, 20), "sheet": 0.029, "z": 6.0011, "thickness": 1.26, "labels": [(72, 5), (72, 16)]},
+    "tap": {"layer": (65, 44), "sheet": 120.0, "z": 0.0, "thickness": 0.12},
+    "li": {"layer": (67, 20), "sheet": 12.8, "z": 0.9861, "thickness": 0.1},
+    "met1": {"layer": (68, 20), "sheet": 0.125, "z": 1.5561, "thickness": 0.36},
+    "met2": {"layer": (69, 20), "sheet": 0.125, "z": 2.1861, "thickness": 0.36},
+    "met3": {"layer": (70, 20), "sheet": 0.047, "z": 3.2086, "thickness": 0.845},
+    "met4": {"layer": (71, 20), "sheet": 0.047, "z": 4.4436, "thickness": 0.845},
+    "met5": {"layer": (72, 20), "sheet": 0.029, "z": 6.0011, "thickness": 1.26},
 }
 
 # cut layer, the conductors below and above, ohms per cut and the cut's side
@@ -46,6 +46,9 @@ VIAS = [
     ("via3", (70, 44), "met3", "met4", 3.41, 0.2),
     ("via4", (71, 44), "met4", "met5", 0.38, 0.8),
 ]
+
+# resistor markers of the spiral's wires on met4 and met5
+MARKERS = {"met4": (71, 13), "met5": (72, 13)}
 
 SPIRAL_SHEET = {"metal4": 0.047, "metal5": 0.029}
 SPIRAL_Z = {"metal4": 4.4436, "metal5": 6.0011}
@@ -213,13 +216,15 @@ class Conductors:
             parent[root(cut["below"])] = root(cut["above"])
         self.component = [root(index) for index in range(len(self.pieces))]
 
-        self.labels = {}
-        for name, spec in CONDUCTORS.items():
-            for label in spec["labels"]:
-                for text in segments.texts(layout, cell, label):
-                    index = self.holding(name, db.Point(text.x, text.y))
-                    if index is not None:
-                        self.labels.setdefault(self.component[index], set()).add(text.string)
+        # the groups that hold a wire of the spiral, metal under its marker
+        self.marked = set()
+        for name, spec in MARKERS.items():
+            markers = region(layout, cell, spec)
+            if markers.is_empty():
+                continue
+            for index, piece in enumerate(self.pieces):
+                if piece["layer"] == name and not markers.interacting(db.Region(piece["polygon"])).is_empty():
+                    self.marked.add(self.component[index])
 
     def holding(self, layer, point):
         for index in self.bins[layer].near(point.x, point.y):
@@ -654,9 +659,9 @@ def check_cell(layout, name, arguments):
 
     conductors = Conductors(layout, cell)
 
-    spiral = {component for component, labels in conductors.labels.items() if labels & set(targets.pins)}
+    spiral = conductors.marked
     if not spiral:
-        raise CannotRun(f"no conductor of {name} carries a pin of the spiral ({' '.join(targets.pins)})")
+        raise CannotRun(f"no conductor of {name} holds a wire of the spiral (met5 under rm5 or met4 under rm4)")
 
     reasons = []
     seen = set()

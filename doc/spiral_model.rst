@@ -554,8 +554,9 @@ The loop check
 ~~~~~~~~~~~~~~
 
 ``checks/loops.py`` applies the estimate to every closed loop of a cell. It takes every piece of tap,
-li1 and met1 to met5 and joins the pieces through their cuts. A group of joined pieces that carries a
-pin of the spiral is the spiral's own and is left out. In every other group a loop can wind around a
+li1 and met1 to met5 and joins the pieces through their cuts. A group of joined pieces that holds a
+wire of the spiral (met5 under rm5 or met4 under rm4) is the spiral's own and is left out, whatever the
+labels say. In every other group a loop can wind around a
 hole of one layer, of two adjacent layers taken together or of the whole group, and for each such hole
 the check finds the path of least resistance that winds around a point in it once. The rectangles form
 a graph whose edges cross a ray from the point an odd or even number of times, and the least odd closed
@@ -568,7 +569,8 @@ tilco_tailsw_vco and two tilco_xpair_vco, each within 38.7 um of the centre, whi
 innermost turn. Their rings are closed in tap, li and met1. Each passes, and the varactor's ring is the
 worst, a 36.1 ohm met1 loop of 1703 um2 that takes 0.69 % of the high mode's Q and 0.39 % of the mid
 mode's. The nine loops of the placement add up to 1.26 % of the high mode's Q and 0.72 % of the mid
-mode's. The limit holds for each loop, so the sum is printed and not judged.
+mode's. The limit holds for each loop, so the sum is printed and not judged, and a sum above 1 % is a
+listed test miss (``hollow_loops_together_within_one_percent``).
 
 The estimate is first order in the coupling and takes each loop alone, so loops that share a conductor
 or link each other are not solved together. Only the least resistive path counts, and layers in

@@ -112,6 +112,7 @@ case("spiral_vco_open_ring_passes", lambda: passes(SPIRAL, targets))
 case("closed_met1_ring_fails", lambda: fails(plant("closed_met1"), targets, "of the Q of low"))
 case("met1_cut_over_closed_li_fails", lambda: fails(plant("cut_over_li"), targets, "on li+met1"))
 case("closed_met1_ring_180um_off_centre_fails", lambda: fails(plant("hollow_180"), targets, "of the Q of high"))
+case("closed_met1_ring_named_like_a_pin_fails", lambda: fails(plant("hollow_180_named_v"), targets, "of the Q of high"))
 case("tap_li_ring_passes", lambda: passes(plant("tap_li"), targets))
 case("closed_met1_ring_40um_in_hollow_passes", lambda: passes(plant("hollow_40"), targets))
 
@@ -308,3 +309,5 @@ def hollow_loops_together():
 
 
 case("hollow_loops_together_within_one_percent", hollow_loops_together)
+case("cell_without_spiral_fails",
+     lambda: cannot_run(BUILT / "tilco_ring_ptap.gds", targets, "has no wire on metal5 under rm5", cell="tilco_ring_ptap"))

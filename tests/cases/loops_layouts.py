@@ -6,6 +6,7 @@ TAP = (65, 44)
 PSDM = (94, 20)
 LI1 = (67, 20)
 MET1 = (68, 20)
+MET1_LABEL = (68, 5)
 RING_WIDTH = 0.6
 GAP = 2.0
 
@@ -68,12 +69,17 @@ def write_all(source, name, folder):
         # closed met1 rings in the hollow
         "hollow_180": [(MET1, ring(10.0, 0.0, 180.0, RING_WIDTH), [])],
         "hollow_40": [(MET1, ring(0.0, 0.0, 40.0, RING_WIDTH), [])],
+        # the 180 um ring labelled with the name of a pin of the spiral
+        "hollow_180_named_v": [(MET1, ring(10.0, 0.0, 180.0, RING_WIDTH), [])],
     }
+    labels = {"hollow_180_named_v": [(MET1_LABEL, "v", 10.0, -89.7)]}
     paths = {}
     for plant, changes in plants.items():
         copy, top = flat_copy(source, name)
         for spec, add, remove in changes:
             change(copy, top, spec, add, remove)
+        for spec, text, x, y in labels.get(plant, []):
+            top.shapes(copy.layer(*spec)).insert(db.DText(text, db.DTrans(x, y)))
         path = folder / f"{plant}.gds"
         copy.write(str(path))
         paths[plant] = path

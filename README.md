@@ -114,7 +114,8 @@ Every closed conductor loop in a spiral's field is a shorted turn, whose loss ne
 the lumped model sees. `make loops` runs `checks/loops.py GDS CELL TARGETS` on every spiral cell, with the
 targets that `tclsh scripts/loops.tcl SET` writes from the set's parameters, and on a trial placement of
 the primitives of the vco spiral's hollow (`scripts/hollow.py`). The check follows tap, li1 and met1 to
-met5 through licon, mcon and the vias, leaves out the conductors that carry a pin of the spiral, and
+met5 through licon, mcon and the vias, leaves out the conductors joined to a wire of the spiral (met5
+under rm5 or met4 under rm4), and
 prints each loop's place, layers, area, resistance, inductance, its mutual inductance with each mode and
 the share of each mode's Q that it takes. It prints `loops CELL TARGETS: pass`, or `fail (REASON)` when a
 loop takes more than 1 % of a mode's Q. The exit codes are those of the guard ring check, and a missing
@@ -123,7 +124,7 @@ be traced means it cannot run. The estimate is stated in doc/spiral_model.rst, S
 
 | Targets line | Meaning |
 |---|---|
-| `pins NAME ...` | the spiral's pins; a conductor that carries one is the spiral's own |
+| `pins NAME ...` | the spiral's pins, among which a_p, a_n, b_p and b_n name its ports |
 | `mode NAME HZ NH Q FLUX_A FLUX_B` | a mode of a star or a band of a plain spiral: its frequency, inductance and the Q a loop is judged against, and the flux of ports a and b per ampere of drive in nH |
 
 `tclsh benches/loop.tcl [FOLDER [RUN]]`, which CI does not run, measures each mode and branch of the vco
