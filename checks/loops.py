@@ -391,16 +391,18 @@ class Network:
 
 # holes that a loop may wind round
 
-def hole_points(polygons, dbu):
+def hole_points(polygons, covered, dbu):
+    """A point in each hole that no conductor of the group covers, off the
+    middle of the largest free rectangle, so that the ray from it misses
+    the centre lines and joints of a symmetric drawing."""
     points = []
     for polygon in polygons:
         for index in range(polygon.holes()):
-            hole = db.Polygon(list(polygon.each_point_hole(index)))
-            parts = hole.decompose_trapezoids(db.Polygon.TD_htrapezoids)
+            free = db.Region(db.Polygon(list(polygon.each_point_hole(index)))) - covered
+            parts = [part for piece in free.each() for part in piece.decompose_trapezoids(db.Polygon.TD_htrapezoids)]
+            if not parts:
+                continue
             box = max(parts, key=lambda part: part.area()).bbox()
-
-            # off the middle, so that the ray from the point misses the
-            # centre lines and joints of a symmetric drawing
             points.append(((box.left + 0.4142 * box.width()) * dbu, (box.bottom + 0.3819 * box.height()) * dbu))
     return points
 
@@ -409,15 +411,16 @@ def candidates(conductors, members):
     layers = {}
     for index in members:
         layers.setdefault(conductors.pieces[index]["layer"], []).append(conductors.pieces[index]["polygon"])
+    every = [polygon for polygons in layers.values() for polygon in polygons]
+    covered = db.Region(every).merged()
     found = []
     for polygons in layers.values():
-        found += hole_points(polygons, conductors.dbu)
+        found += hole_points(polygons, covered, conductors.dbu)
     names = list(CONDUCTORS)
     for first, second in zip(names, names[1:]):
         if first in layers and second in layers:
-            found += hole_points(db.Region(layers[first] + layers[second]).merged().each(), conductors.dbu)
-    every = [polygon for polygons in layers.values() for polygon in polygons]
-    found += hole_points(db.Region(every).merged().each(), conductors.dbu)
+            found += hole_points(db.Region(layers[first] + layers[second]).merged().each(), covered, conductors.dbu)
+    found += hole_points(covered.each(), covered, conductors.dbu)
     return found
 
 

@@ -558,7 +558,8 @@ li1 and met1 to met5 and joins the pieces through their cuts. A group of joined 
 wire of the spiral (met5 under rm5 or met4 under rm4) is the spiral's own and is left out, whatever the
 labels say. In every other group a loop can wind around a
 hole of one layer, of two adjacent layers taken together or of the whole group, and for each such hole
-the check finds the path of least resistance that winds around a point in it once. The rectangles form
+the check finds the path of least resistance that winds once around a point of the hole that no
+conductor of the group covers. The rectangles form
 a graph whose edges cross a ray from the point an odd or even number of times, and the least odd closed
 path is a shortest path in the graph doubled by that parity. Loops found from several holes are counted
 once. A loop fails when it lowers the Q of any mode by more than 1 %.
@@ -640,8 +641,9 @@ wires, settled by another body in either order of the names, and refused when no
 tests/test_loops.py runs the loop check on copies of the built tilco_spiral_vco with loops planted in
 its field (tests/cases/loops_layouts.py). The guard ring closed in met1, its met1 cut at the axis over
 tap and li closed under the cut, and a closed met1 ring of 180 um set 10 um off the centre of the hollow
-fail; the ring closed in tap and li with no met1 and a closed met1 ring of 40 um in the hollow pass, as
-does the cell as built. The closed ring's resistance is checked against its squares by hand within 1 %,
+fail, and so does that ring labelled with a pin's name or with a met2 plate joined to it over part of
+its hole; the ring closed in tap and li with no met1 and a closed met1 ring of 40 um in the hollow pass,
+as does the cell as built. The closed ring's resistance is checked against its squares by hand within 1 %,
 its inductance against the partial-inductance sum of its sides within 3 %, and the vector potential
 against Grover's sum for two offset squares within 0.5 %. The estimate is compared with the lumped model
 as above within 10 % for each mode that loses more than 1 %. A loop set just past and just within the

@@ -113,6 +113,8 @@ case("closed_met1_ring_fails", lambda: fails(plant("closed_met1"), targets, "of 
 case("met1_cut_over_closed_li_fails", lambda: fails(plant("cut_over_li"), targets, "on li+met1"))
 case("closed_met1_ring_180um_off_centre_fails", lambda: fails(plant("hollow_180"), targets, "of the Q of high"))
 case("closed_met1_ring_named_like_a_pin_fails", lambda: fails(plant("hollow_180_named_v"), targets, "of the Q of high"))
+case("closed_met1_ring_under_joined_plate_fails",
+     lambda: fails(plant("hollow_180_plate"), targets, "loop 1 on met1 (-79.700"))
 case("tap_li_ring_passes", lambda: passes(plant("tap_li"), targets))
 case("closed_met1_ring_40um_in_hollow_passes", lambda: passes(plant("hollow_40"), targets))
 

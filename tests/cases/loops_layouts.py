@@ -7,6 +7,8 @@ PSDM = (94, 20)
 LI1 = (67, 20)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
+VIA = (68, 44)
+MET2 = (69, 20)
 RING_WIDTH = 0.6
 GAP = 2.0
 
@@ -71,6 +73,10 @@ def write_all(source, name, folder):
         "hollow_40": [(MET1, ring(0.0, 0.0, 40.0, RING_WIDTH), [])],
         # the 180 um ring labelled with the name of a pin of the spiral
         "hollow_180_named_v": [(MET1, ring(10.0, 0.0, 180.0, RING_WIDTH), [])],
+        # the 180 um ring with a met2 plate joined to its left side over part of its hole
+        "hollow_180_plate": [(MET1, ring(10.0, 0.0, 180.0, RING_WIDTH), []),
+                             (MET2, [(-80.0, -40.0, 20.0, 40.0)], []),
+                             (VIA, [(-79.775, y - 0.075, -79.625, y + 0.075) for y in (-2.0, -1.0, 0.0, 1.0, 2.0)], [])],
     }
     labels = {"hollow_180_named_v": [(MET1_LABEL, "v", 10.0, -89.7)]}
     paths = {}
