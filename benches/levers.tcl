@@ -38,7 +38,7 @@ proc levers::header {corner path} {
 }
 
 # the figures of one variant at one corner
-proc levers::measure {params shield header folder} {
+proc levers::measure {params shield header folder {loops {}}} {
     set kind [dict get $params kind]
     set pins [tilco::spiral_pins $kind]
     set map {}
@@ -51,7 +51,7 @@ proc levers::measure {params shield header folder} {
     set netlists {}
     foreach {tag frequency} $spiral::bands {
         set path [file join $folder model_$tag.spice]
-        set body [tilco::spiral_model $params x $map $frequency $shield]
+        set body [tilco::spiral_model $params x $map $frequency $shield $loops]
         bench::write_text $path ".subckt ${cell}_$tag [join $pins]\n$body\n.ends ${cell}_$tag\n"
         lappend netlists $path
     }

@@ -8,7 +8,7 @@
 # (build/loop by default).
 
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
-source [file join [file dirname [file normalize [info script]]] spiral.tcl]
+source [file join [file dirname [file normalize [info script]]] levers.tcl]
 
 namespace eval loop {
     # centre height and thickness of met1, in um
@@ -54,57 +54,23 @@ proc loop::ring {params {name ring}} {
 
 # the figures of a spiral set's schematic model with the loops at a corner
 proc loop::measure {params loops corner folder} {
-    set kind [dict get $params kind]
-    set pins [tilco::spiral_pins $kind]
-    set map {}
-    foreach pin $pins {
-        dict set map $pin $pin
-    }
-    set params [tilco::spiral_shape $params]
-    set cell tilco_spiral_loop
     file mkdir $folder
     set header [bench::corner_header loop $corner [file join $folder header.spice]]
-    set netlists {}
-    foreach {tag frequency} $spiral::bands {
-        set path [file join $folder model_$tag.spice]
-        set body [tilco::spiral_model $params x $map $frequency 0 $loops]
-        bench::write_text $path ".subckt ${cell}_$tag [join $pins]\n$body\n.ends ${cell}_$tag\n"
-        lappend netlists $path
-    }
-    set log [bench::simulate loop [spiral::deck $cell $kind $pins $header $netlists] $folder spiral]
-    return [spiral::figures $log $kind]
+    return [levers::measure $params 0 $header $folder $loops]
 }
 
 # The figures of a sign-off run of a spiral cell with the loops, from the
-# run's extracted netlist and header and the cell's GDS, annotated at each
-# band as spiral::measure does. The run folder is .../spiral_SET/CORNER.
+# run's extracted netlist and header and the cell's GDS, as spiral::measure
+# takes them. The run folder is .../spiral_SET/CORNER.
 proc loop::measure_run {run loops folder} {
     set cell tilco_[file tail [file dirname [file normalize $run]]]
-    set params [spiral::params $cell]
-    set kind [dict get $params kind]
-    set header [file join $run header.spice]
-    if {![file isfile $header]} {
-        error "loop: the header $header does not exist"
+    spiral::params $cell
+    foreach {name what} {header.spice header cells.spice netlist} {
+        if {![file isfile [file join $run $name]]} {
+            error "loop: the $what [file join $run $name] does not exist"
+        }
     }
-    set text [bench::read_text loop [file join $run cells.spice] netlist]
-    set order [bench::subckt_ports loop $text $cell]
-
-    set build [expr {[info exists ::env(TILCO_BUILD)] ? $::env(TILCO_BUILD) : [file join [tilco::root] build]}]
-    set gds [file join $build gds $cell.gds]
-    if {![file isfile $gds]} {
-        error "loop: the layout $gds does not exist"
-    }
-    set geometry [annotate::geometry $gds $cell]
-
-    file mkdir $folder
-    set netlists {}
-    foreach {tag frequency} $spiral::bands {
-        set path [file join $folder annotated_$tag.spice]
-        bench::write_text $path [spiral::band_cell $cell [annotate::netlist $text $geometry $frequency b {} 0 $loops] $tag]
-        lappend netlists $path
-    }
-    set log [bench::simulate loop [spiral::deck $cell $kind $order $header $netlists] $folder spiral]
-    return [spiral::figures $log $kind]
+    return [spiral::measure $cell [file join $run header.spice] [file join $run cells.spice] $folder $loops]
 }
 
 # one line per figure: without, with the loops, and the change in percent

@@ -155,7 +155,9 @@ proc spiral::figures {text kind} {
     return $figures
 }
 
-proc spiral::measure {cell header netlist folder} {
+# loops, closed conductors in the field, go into the lumped model as
+# annotate::netlist takes them (benches/loop.tcl); signoff passes none
+proc spiral::measure {cell header netlist folder {loops {}}} {
     variable bands
     set params [params $cell]
     set kind [dict get $params kind]
@@ -175,7 +177,7 @@ proc spiral::measure {cell header netlist folder} {
     set netlists {}
     foreach {tag frequency} $bands {
         set path [file join $folder annotated_$tag.spice]
-        bench::write_text $path [band_cell $cell [annotate::netlist $text $geometry $frequency] $tag]
+        bench::write_text $path [band_cell $cell [annotate::netlist $text $geometry $frequency b {} 0 $loops] $tag]
         lappend netlists $path
     }
     set log [bench::simulate spiral [deck $cell $kind $order $header $netlists] $folder spiral]

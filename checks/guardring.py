@@ -105,12 +105,16 @@ def check_ptap(layers):
     ring = db.Region(polygon)
     inside = db.Region(db.Polygon(list(polygon.each_point_hull()))) - ring
 
+    return ring_contents(layers, found, tap, ring, inside)
+
+
+# A ring must carry a contact. Tap that touches the ring (an axis strip, say)
+# is part of it and may split the hole in two. Any other tap is checked like
+# a device.
+def ring_contents(layers, found, tap, ring, inside):
     reasons = []
     if layers(LICON).inside(ring).is_empty():
         reasons.append("no contact on ring")
-
-    # Tap that touches the ring (an axis strip, say) is part of it and may
-    # split the hole in two. Any other tap is checked like a device.
     found.append(("nwell", layers(NWELL)))
     found.append(("tap", tap.not_interacting(ring)))
     reasons += outside(layers, found, inside, "ring")
@@ -159,15 +163,7 @@ def check_ptap_open(layers):
     if not gap.bbox().left < 0 < gap.bbox().right:
         return [f"gap off the axis at {layers.place(gap)}"]
 
-    ring = conductor.interacting(outline)
-    reasons = []
-    if layers(LICON).inside(ring).is_empty():
-        reasons.append("no contact on ring")
-
-    found.append(("nwell", layers(NWELL)))
-    found.append(("tap", tap.not_interacting(ring)))
-    reasons += outside(layers, found, inside, "ring")
-    return reasons
+    return ring_contents(layers, found, tap, conductor.interacting(outline), inside)
 
 
 def substrate_ring(layers, well):

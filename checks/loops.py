@@ -204,17 +204,7 @@ class Conductors:
                 self.cuts.append({"via": name, "below": below, "above": above, "count": count,
                                   "ohms": ohms, "polygon": polygon})
 
-        parent = list(range(len(self.pieces)))
-
-        def root(item):
-            while parent[item] != item:
-                parent[item] = parent[parent[item]]
-                item = parent[item]
-            return item
-
-        for cut in self.cuts:
-            parent[root(cut["below"])] = root(cut["above"])
-        self.component = [root(index) for index in range(len(self.pieces))]
+        self.component = segments.joined(len(self.pieces), [(cut["below"], cut["above"]) for cut in self.cuts])
 
         # the groups that hold a wire of the spiral, metal under its marker
         self.marked = set()

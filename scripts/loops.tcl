@@ -8,6 +8,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require tilco
+source [file join $root design resonance.tcl]
 
 namespace eval loops {
     variable frequencies {1g6 1.6e9 2g6 2.6e9 3g9 3.9e9}
@@ -15,19 +16,16 @@ namespace eval loops {
 
 # The flux of ports a and b per unit of drive current, in nH, from the port
 # matrix at the mode's band: low shorts port b, high shorts port a, and mid
-# joins the ports, so both carry one flux.
+# joins the ports, so both carry the mode's flux.
 proc loops::flux {mode l_aa l_bb m} {
+    if {$mode eq "mid" && $l_aa + $l_bb - 2.0 * $m <= 0} {
+        error "loops: the port matrix L_AA $l_aa, L_BB $l_bb, M $m has no mid mode"
+    }
+    set modes [resonance::modes $l_aa $l_bb $m]
     switch -- $mode {
-        low {return [list [expr {$l_aa - $m * $m / $l_bb}] 0.0]}
-        high {return [list 0.0 [expr {$l_bb - $m * $m / $l_aa}]]}
-        mid {
-            set sum [expr {$l_aa + $l_bb - 2.0 * $m}]
-            if {$sum <= 0} {
-                error "loops: the port matrix L_AA $l_aa, L_BB $l_bb, M $m has no mid mode"
-            }
-            set flux [expr {($l_aa * $l_bb - $m * $m) / $sum}]
-            return [list $flux $flux]
-        }
+        low {return [list [dict get $modes low] 0.0]}
+        high {return [list 0.0 [dict get $modes high]]}
+        mid {return [list [dict get $modes mid] [dict get $modes mid]]}
     }
     error "loops: no mode '$mode'"
 }
