@@ -450,6 +450,13 @@ simulation can show it.
        misses until Magic is mended, and ``crash_varactor_body_c`` and ``crash_marked_line_c``, which
        extract the same layouts without the resistance step and pass.
 
+   * - L12
+     - At ss, 125 C with low resistors and capacitors, the LSB of tilco_mimbank_small falls below
+       ``lsb_low_small``.
+     - minor
+     - Not mended yet.
+     - Pending row ``tilco:corners:mimbank_small``.
+
 Figures of the second review
 ----------------------------
 

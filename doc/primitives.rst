@@ -235,9 +235,12 @@ that every edge stays on the 5 nm grid. The check adds ``l``, the total ``length
 The schematic holds one device of the whole length for each resistor, the kit's generic
 ``sky130_fd_pr__res_high_po`` with W = w and L = segments x l, because a symbol cannot choose the
 fixed-width model name for each cell. LVS merges the drawn segments in series and drops the shorted
-dummies. Note that the schematic device has one head where the layout has one for each segment, so a
-simulation of the schematic reads low by (segments - 1) heads, 6 % for the gate set. The figures below
-come from the extracted netlist.
+dummies. The schematic device takes one head and one end length of 0.247 um, where the layout takes
+them for each segment, so a simulation of the schematic reads low by (segments - 1) heads and
+(segments - 1) end lengths. For the gate set (4 segments of l = 9.49 um) the sum above, with the body
+0.15 % lower at 27 C, gives 18404 ohm for the schematic against 19982 ohm for the drawn segments (19981
+ohm extracted in the sign-off results). The schematic reads 7.9 % low, 6.1 % from the three heads and
+1.75 % from the three end lengths. The figures below come from the extracted netlist.
 
 The MIM bank reuses the drawing through ``tilco::biasnet_body params x y``. It draws the pair with its
 dummies, without ring or labels, centred on x with its lower edge at y, both in internal units (5 nm).
@@ -1040,13 +1043,13 @@ Parameter sets
      - 8 um units, 4 by 5, groups 1, 2, 4 and 8
      - larger array
    * - tilco_mimbank_vco
-     - array vco, fingers 3, 9, 16 and 32 of 6.5 um, hold divider, LSB 30 fF
+     - array vco, fingers 6, 17, 33 and 54 of 3.25 um, hold divider, LSB 30 fF
      - bank of port A of tilco_vco
    * - tilco_mimbank_small
-     - array small, fingers 2, 10, 17 and 34 of 3 um, hold divider, LSB 13.5 fF
+     - array small, fingers 3, 13, 23 and 41 of 3 um, hold divider, LSB 13.5 fF
      - smaller bank
    * - tilco_mimbank_large
-     - array large, fingers 5, 12, 26 and 48 of 6 um, hold divider, LSB 56.5 fF
+     - array large, fingers 10, 24, 47 and 78 of 3 um, hold divider, LSB 56.5 fF
      - larger bank
    * - tilco_varactor_vco
      - w 2, l 0.18, 192 fingers in 8 rows, vg 0.3 V
@@ -1398,6 +1401,11 @@ CORNER`` at that commit.
      - 1.16 / 1.68 / 0.97
      - 0.258 / 0.259 / 0.255
      - 0.900 / 0.900 / 0.900
+
+At ss transistors and 125 C with the kit's low resistor and capacitor corner, a crossing of passives
+against transistors that none of the sign-off corners reaches, the LSB of tilco_mimbank_small falls
+below its row ``lsb_low_small`` (10.125 fF, lsb_ff less 25 %) and the set fails, a case that stands in
+signoff/pending as ``tilco:corners:mimbank_small``.
 
 .. list-table::
    :header-rows: 1
