@@ -237,9 +237,9 @@ The schematic holds one device of the whole length for each resistor, the kit's 
 fixed-width model name for each cell. LVS merges the drawn segments in series and drops the shorted
 dummies. The schematic device takes one head and one end length of 0.247 um, where the layout takes
 them for each segment, so a simulation of the schematic reads low by (segments - 1) heads and
-(segments - 1) end lengths. For the gate set (4 segments of l = 9.49 um) the sum above, with the body
-0.15 % lower at 27 C, gives 18404 ohm for the schematic against 19982 ohm for the drawn segments (19981
-ohm extracted in the sign-off results). The schematic reads 7.9 % low, 6.1 % from the three heads and
+(segments - 1) end lengths. For the gate set (4 segments of l = 9.49 um) the sum above, taken at 27 C,
+gives 18404 ohm for the schematic against 19982 ohm for the drawn segments (19981 ohm extracted in the
+sign-off results). The schematic reads 7.9 % low, 6.1 % from the three heads and
 1.75 % from the three end lengths. The figures below come from the extracted netlist.
 
 The MIM bank reuses the drawing through ``tilco::biasnet_body params x y``. It draws the pair with its
